@@ -1,0 +1,60 @@
+# Bukira build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists rtl logic test check receiver signoff tia-sweep clean
+
+all: netlists rtl logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+rtl: build/rtl/bukira_cal.vvp
+
+build/rtl/bukira_cal.vvp: rtl/bukira_cal.sv rtl/bukira_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s bukira_cal_cosim -o $@ $^
+
+logic: build/logic/bukira_cal_gates.spice
+
+build/logic/bukira_cal_gates.spice: rtl/bukira_cal.sv scripts/synth_logic.ys scripts/netlist_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_logic.ys
+	$(PYTHON) scripts/netlist_to_spice.py build/logic/bukira_cal.json $(KIT_SPICE) bukira_cal $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+receiver: all
+	signoff sim signoff/bukira.toml receiver --corner tt
+
+signoff: all
+	signoff run signoff/bukira.toml
+
+tia-sweep: all
+	signoff sim signoff/bukira.toml tia_sweep --corner tt
+
+clean:
+	rm -rf build
+
+# The project's test command: build, known-answer and script tests, then the
+# whole sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
+# passes CI while every miss is on signoff/pending.
+check: all
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'

@@ -1,0 +1,148 @@
+Bukira receiver: wake-up, calibration and reception
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlist/tia.spice
+.include ../build/netlist/mixer.spice
+.include ../spice/core.spice
+.include ../spice/clockgen.spice
+.include ../build/netlist/dac.spice
+.include ../build/netlist/bias_buffer.spice
+.include ../spice/detector.spice
+.include ../spice/bukira_logic_cosim.spice
+.include ../spice/bukira.spice
+
+.param vdd=1.8
+.param flo=1e9
+.param vbn_pin=1.45
+.param ten=0.22u
+* done rises at a fixed time after enable: 2 clocks of synchroniser, 15 of start,
+* 6 frames of 23 and 4 of settling, at 10 MHz.
+.param tdone={ten + 16.0u}
+.param trx=1.2u
+.param twin=200n
+.param tstop={tdone + trx}
+.param fif=5e6
+.param frf={flo + fif}
+* -40 dBm available from 100 ohm differential, 0 dBm for 2fLO
+.param vrf={sqrt(8*100*1e-7)/2}
+.param vlo={sqrt(8*100*1e-3)/2}
+
+* supply, clock and control
+vdd vdd 0 {vdd}
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_s clk 50
+ven enable_s 0 pwl(0 0 {ten} 0 {ten + 1n} {vdd})
+ren enable_s enable 50
+vm1 mode1 0 0
+vm0 mode0 0 0
+vci5 ci5 0 0
+vci4 ci4 0 0
+vci3 ci3 0 0
+vci2 ci2 0 0
+vci1 ci1 0 0
+vci0 ci0 0 0
+vvbn vbn_s 0 {vbn_pin}
+rvbn vbn_s vbn 10k
+
+* 2fLO, quiet until done
+vlop lop_s 0 sin(0 {vlo} {2*flo} {tdone})
+vlon lon_s 0 sin(0 {-vlo} {2*flo} {tdone})
+rlop lop_s lo2p 50
+rlon lon_s lo2n 50
+
+* RF tone through 1 nF blocks that start discharged
+vrfp rfp_s 0 sin(0 {vrf} {frf} {tdone})
+vrfn rfn_s 0 sin(0 {-vrf} {frf} {tdone})
+rrfp rfp_s rfp_a 50
+rrfn rfn_s rfn_a 50
+cblkp rfp_a rfp 1n
+cblkn rfn_a rfn 1n
+.ic v(rfp)=0 v(rfn)=0 v(rfp_a)=0 v(rfn_a)=0
+
+xdut rfp rfn lo2p lo2n clk enable vbn mode1 mode0 ci5 ci4 ci3 ci2 ci1 ci0
++ outip outin outqp outqn done code5 code4 code3 code2 code1 code0
++ bbip bbin bbqp bbqn vdd 0 bukira
+
+* loads
+cloip outip 0 2p
+cloin outin 0 2p
+cloqp outqp 0 2p
+cloqn outqn 0 2p
+
+* phasors for the figures
+bcm cm 0 v=(v(outip)+v(outin)+v(outqp)+v(outqn))/4
+bic ic 0 v=(v(outip)-v(outin))*cos(2*pi*fif*time)
+bis is 0 v=(v(outip)-v(outin))*sin(2*pi*fif*time)
+bqc qc 0 v=(v(outqp)-v(outqn))*cos(2*pi*fif*time)
+bqs qs 0 v=(v(outqp)-v(outqn))*sin(2*pi*fif*time)
+bvc vc 0 v=(v(rfp)-v(rfn))*cos(2*pi*frf*time)
+bvs vs 0 v=(v(rfp)-v(rfn))*sin(2*pi*frf*time)
+bjc jc 0 v=((v(rfp_s)-v(rfp_a))-(v(rfn_s)-v(rfn_a)))/100*cos(2*pi*frf*time)
+bjs js 0 v=((v(rfp_s)-v(rfp_a))-(v(rfn_s)-v(rfn_a)))/100*sin(2*pi*frf*time)
+
+.save v(cm) v(ic) v(is) v(qc) v(qs) v(vc) v(vs) v(jc) v(js) i(vdd) i(vvbn) v(done)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+.csparam vdd_level={vdd}
+.csparam vbn_level={vbn_pin}
+.csparam ten={ten}
+.csparam tdone={tdone}
+.csparam tstop={tstop}
+.csparam twin={twin}
+.tran 0.5n {tstop}
+
+.control
+set num_threads=1
+run
+let t2 = tstop
+let t1 = tstop - twin
+
+* receive window phasors
+meas tran ic_i integ v(ic) from=$&t1 to=$&t2
+meas tran is_i integ v(is) from=$&t1 to=$&t2
+meas tran qc_i integ v(qc) from=$&t1 to=$&t2
+meas tran qs_i integ v(qs) from=$&t1 to=$&t2
+meas tran vc_i integ v(vc) from=$&t1 to=$&t2
+meas tran vs_i integ v(vs) from=$&t1 to=$&t2
+meas tran jc_i integ v(jc) from=$&t1 to=$&t2
+meas tran js_i integ v(js) from=$&t1 to=$&t2
+let vport = sqrt(vc_i^2 + vs_i^2)
+let gain_i_db = 20*log10(sqrt(ic_i^2 + is_i^2)/vport)
+let gain_q_db = 20*log10(sqrt(qc_i^2 + qs_i^2)/vport)
+let gain_db = (gain_i_db + gain_q_db - abs(gain_i_db - gain_q_db))/2
+
+* port impedance and S11 against 100 ohm differential
+let jmag2 = jc_i^2 + js_i^2
+let zr = (vc_i*jc_i + vs_i*js_i)/jmag2
+let zx = (vs_i*jc_i - vc_i*js_i)/jmag2
+let s11_db = 10*log10(((zr - 100)^2 + zx^2)/((zr + 100)^2 + zx^2))
+
+* power while receiving
+meas tran idd avg i(vdd) from=$&t1 to=$&t2
+meas tran ivbn avg i(vvbn) from=$&t1 to=$&t2
+let power_mw = -1000*(vdd_level*idd + vbn_level*ivbn)
+
+* wake-up: done, and the output common mode within 10 mV of its final value
+meas tran cm_final avg v(cm) from=$&t1 to=$&t2
+let cm_error = abs(v(cm) - cm_final)
+meas tran t_settled when cm_error=0.01 fall=last
+meas tran t_done when v(done)=0.9 rise=1
+let wakeup_us = 1e6*((t_done + t_settled + abs(t_done - t_settled))/2 - ten)
+
+let code = 0
+let bit = 0
+foreach node code0 code1 code2 code3 code4 code5
+  meas tran level find v($node) at=$&t2
+  if level gt 0.9
+    let code = code + 2^bit
+  end
+  let bit = bit + 1
+end
+print gain_i_db gain_q_db
+print zr zx
+print code
+print gain_db
+print s11_db
+print power_mw
+print wakeup_us
+.endc
+.end

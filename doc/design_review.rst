@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the findings were folded into it.
+This table keeps each failing case, how serious it was, what was done about it
+and the test or run that now covers it. Runs named here are benches of
+``signoff/bukira.toml`` at tt on schematics unless the row says otherwise.
+Corner and mismatch runs of these checks belong to the next stage and have not
+been run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Switch gates driven only up to vdd leave about 0.9 V of Vgs on a
+       source at the baseband DC. With body effect, Rsw lands at 34 to 72 ohm
+       at tt and fails gain, S11 and noise at ss_cold.
+     - blocking
+     - The gate-bias resistors return to the baseband DC plus about 0.3 V
+       while receiving, so Vgs is about 1.3 to 1.5 V. The switch body sits on
+       the baseband DC so no terminal pair sees more than 1.8 V.
+     - ``rsw`` bench (own row) at tt; gain and s11 rows of ``receiver``
+   * - R2
+     - With the gates free, the TIA's series branches pin the output common
+       mode, so a DC g2 never shows there, and the input common mode rings
+       near 4 MHz. The detector's sign then depends on the corner.
+     - blocking
+     - The gate resistors stay shorted through the step cycles, and the
+       detector reads the summed common mode of the four baseband nodes,
+       where g2 shows at DC within nanoseconds.
+     - ``calibration`` bench: detector decision beside the directly measured
+       shift at every swept code
+   * - R3
+     - The DAC string and the 10 kohm vbn feed cannot charge about 80 pF of
+       cross-coupling capacitance within a bit time.
+     - serious
+     - Unity-gain buffers drive vbp and vbn.
+     - stability rows for both buffers; ``calibration`` prints the bias error
+       at the start of every bit's step window after the up and down steps of
+       the search
+   * - R4
+     - Power-down current far above 5 uA through the vbn pin, the load and
+       combiner resistors, the running logic clock and short pFETs.
+     - serious
+     - The vbn pin only feeds a buffer input, every resistive path has an
+       enable switch, the biases and string turn off, the logic's clock is
+       gated by a synchronised enable, and devices held off use longer
+       channels, hvt or a header.
+     - ``powerdown`` bench at ff_hot with the synthesised logic on kit cells
+   * - R5
+     - An open sweep read through the same integrator and comparator as the
+       search moves with their offsets, so the code row could never fail.
+     - serious
+     - The sweep reads the common-mode shift on the four baseband nodes
+       directly, every code within 8 of the found one and every eighth code
+       elsewhere.
+     - ``calibration`` bench (open sweep in test mode). The planted 1 LSB
+       comparator offset run is not built yet and is listed as pending.
+   * - R6
+     - A manual mode that never raised done could not restart from a stored
+       code.
+     - serious
+     - Two-bit mode: calibrate, restore and test.
+     - ``calibration`` bench runs restore (IIP3 before calibration) and test
+       (the open sweep). The logic's own bench is not built yet.
+   * - R7
+     - The single-ended four-path numbers of the reference paper do not
+       describe an eight-switch mixer, so noise and linearity in the paper's
+       network were wrong.
+     - blocking
+     - The equivalent seen by a TIA is extracted from an ideal-switch run of
+       the eight-switch mixer with the real source, Rsw and Csh.
+     - known-answer test of the equivalent in ``make test``
+   * - R8
+     - The gain budget was referred to half the source EMF.
+     - minor
+     - Gain is referred to the RF port voltage.
+     - gain figure of ``receiver``
+   * - R9
+     - CI had no time margin, and the receive run was longer than needed.
+     - serious
+     - 2fLO starts at the fixed done time, the receive window is short, the
+       sweep is narrow, and the planted circuit fault aims at a short bench.
+     - CPU time of every bench in the README; CI wall time in the README
+   * - R10
+     - With the bias return above the baseband DC, switches held low by
+       their drivers would conduct during calibration.
+     - serious
+     - The bias return goes to vss in calibration and power-down.
+     - ``calibration`` bench prints the highest switch gate against the
+       baseband DC during calibration
+   * - R11
+     - Floating RF pins recharge the off-chip blocks through the TIA when the
+       mixer starts, and the output common mode takes over 3 us to recover.
+     - serious
+     - The RF pins are held at the baseband DC from a reference of their own
+       while the mixer is off.
+     - wakeup figure of ``receiver`` with 1 nF blocks started discharged
+   * - R12
+     - A TIA sized without care has its g2 zero far from the IIP3 optimum, or
+       two zeros, or none.
+     - blocking
+     - The TIA is sized so that g3 nearly cancels at the g2 zero, with a
+       definite slope of g2 against code.
+     - ``make tia-sweep`` (g2 and IIP3 against code at tt), recorded in
+       ``doc/tia_sweep.rst``
+   * - R13
+     - Four inversions in the search's sign chain, any of which sends the
+       code to a rail.
+     - minor
+     - The logic's header states the sign of g2 that raises the code, and the
+       calibration bench flags codes 0 and 63.
+     - ``calibration`` bench
+   * - R14
+     - The detector's reading depends on when it samples after a steering
+       edge.
+     - minor
+     - The integrator samples half a clock after each steering edge.
+     - a run with the sampling instant moved by one clock phase is not built
+       yet

@@ -1,0 +1,51 @@
+* bukira: receiver front end, top level
+* The deck includes the cells, this file and one bukira_logic (RTL through
+* d_cosim, or the synthesised netlist on kit cells).
+
+.subckt bukira rfp rfn lo2p lo2n clk enable vbn mode1 mode0
++ code_in5 code_in4 code_in3 code_in2 code_in1 code_in0
++ outip outin outqp outqn done code5 code4 code3 code2 code1 code0
++ bbip bbin bbqp bbqn vdd vss
+
+* enable to the analog blocks
+xen_buf enable vss vss vdd vdd en sky130_fd_sc_hd__buf_4
+
+* search logic
+xlogic clk enable mode1 mode0 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp
++ l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_done l_short l_src l_snk l_step l_det
++ l_az l_sum l_cmpclk l_lo l_mix vdd vss bukira_logic
+
+* kit buffers at the logic outputs
+* buf_4 where a control fans out to switches in both TIAs
+xb_code0 l_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+xb_code1 l_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+xb_code2 l_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+xb_code3 l_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+xb_code4 l_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+xb_code5 l_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2
+xb_done l_done vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xb_short l_short vss vss vdd vdd rc_short sky130_fd_sc_hd__buf_4
+xb_src l_src vss vss vdd vdd src_p sky130_fd_sc_hd__buf_4
+xb_snk l_snk vss vss vdd vdd snk_n sky130_fd_sc_hd__buf_4
+xb_step l_step vss vss vdd vdd step_en sky130_fd_sc_hd__buf_2
+xb_det l_det vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+xb_az l_az vss vss vdd vdd az sky130_fd_sc_hd__buf_2
+xb_sum l_sum vss vss vdd vdd sum sky130_fd_sc_hd__buf_2
+xb_cmpclk l_cmpclk vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+xb_lo l_lo vss vss vdd vdd lo_en sky130_fd_sc_hd__buf_2
+xb_mix l_mix vss vss vdd vdd mix_on sky130_fd_sc_hd__buf_2
+
+* bias
+xdac code0 code1 code2 code3 code4 code5 vbp_dac en vdd vss dac
+xbuffers vbp_dac vbp vbn vbn_buf en vdd vss bias_buffer
+
+* clock generator
+xclock lo2p lo2n p1 p2 p3 p4 lo_en vdd vss clockgen
+
+* mixer and TIAs
+xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 vbp vbn_buf
++ rc_short src_p snk_n step_en mix_on en vdd vss core
+
+* g2 detector
+xdetector bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd vss detector
+.ends bukira
