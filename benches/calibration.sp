@@ -12,7 +12,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 .include mixer_equivalent.spice
 
 .param vdd=1.8
-.param vbn_pin=1.45
+.param vbn_pin=1.65
 .option reltol=1e-4
 
 * Sequence: restore at code 32 and two-tone test, then calibrate and two-tone
@@ -29,7 +29,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 
 * two tones at 3 and 4 MHz, -25 dBm each from the 100 ohm RF source
 .param ptone=-25
-.param vtone={sqrt(800*10^(ptone/10))}
+.param vtone={sqrt(800*1e-3*10^(ptone/10))}
 
 * supply, clock and control
 vdd vdd 0 {vdd}

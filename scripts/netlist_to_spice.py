@@ -35,6 +35,8 @@ def main(netlist_path, cells_path, top, out_path):
         width = len(info["bits"])
         for index, bit in enumerate(info["bits"]):
             name = f"{port}{index}" if width > 1 else port
+            if bit in names or bit in ("0", "1"):
+                raise SystemExit(f"port {name} shares its net with another port or a constant; buffer it in synthesis")
             names[bit] = name
             order.append(name)
 

@@ -1,0 +1,103 @@
+# Mixer LTI equivalent
+
+The TIA inputs see the eight-switch mixer, the 100 ohm differential source and Csh on every baseband node. Each baseband node meets the source twice a period (bbip through rfp in p1 and through rfn in p3), so the single-ended four-path values of the paper's LTI model (gamma and Rsh in Section III of "A Four-Phase Passive Mixer-First Receiver With a Low-Power Complementary Common-Gate TIA") do not apply. We extract the equivalent instead, from an ideal-switch run, and use it for three things: the two-tone source of the calibration bench, the noise estimate and the TIA sweep.
+
+## Extraction
+
+`benches/extract_equivalent.sp` runs the eight switches as ngspice `S` switches (ron = Rsw, roff = 1 Gohm) on ideal 25% phases at 1 GHz, with 50 ohm a side, an ideal 9 pF on each node and a resistor from each node to ground. The source EMF is a tone at fLO + 5 MHz. Two copies of the mixer run side by side, one with 0.5/(2 g1) and one with 2/(2 g1) on every node, which brackets the TIA's own input. Phasors come from integrating against cos and sin over exactly one IF period (200 ns, which is also 201 RF periods), after 20 ns of settling.
+
+For one baseband pair the deck fits a linear two-port at 5 MHz:
+
+- baseband side, `vbb = H vs - Z iload` (differential Thevenin, vs is the source EMF),
+- RF side, `irf = Y0 vs + K iload`.
+
+Two loads fix all four complex numbers. H and Z are the equivalent. Y0 and K give the port impedance for any other load, and the deck prints it for G = 2 g1 a node and for the core's Z_B of 137 ohm a node. Rsw is a `.param`, and a second pass at Rsw + 4 ohm gives the slopes that the noise bench uses to move the equivalent to its own Rsw.
+
+Results at tt, Rsw = 14.2 ohm (the rsw bench), g1 = 4.4 mS, all from `benches/extract_equivalent.sp`:
+
+| Figure | Value |
+|---|---|
+| H = V_oc / V_s | 0.904, -0.39 deg |
+| Z_eq, differential | 261.6 - j8.7 ohm |
+| Per node as R parallel C | 130.9 ohm, 8.13 pF |
+| Norton transfer, H / Z_eq | 3.455 mS, +1.5 deg |
+| Source's share of the open-circuit noise | 0.625 |
+| Port impedance, G = 2 g1 a node | 108.4 - j11.9 ohm, S11 -23.1 dB |
+| Port impedance, 137 ohm a node | 121.7 - j13.2 ohm, S11 -18.8 dB |
+| Baseband voltage over V_s, G = 2 g1 a node | -7.53 dB |
+| dH/dRsw, dR_node/dRsw | -2e-5 /ohm, 2.00 |
+
+These sit close to the textbook limit of a long hold time: H is 2 sqrt(2)/pi = 0.900 of the EMF, and each node sees 100 ohm plus two switches (128.4 ohm) with 2.5 ohm of harmonic loss on top. The effective capacitance is 0.9 of Csh. The same deck with a 3 MHz tone gives the same R and Norton phase, and 7.6 pF, so Y_eq is not exactly G + jwC. The difference is far below what the gain, match or IIP3 can see.
+
+## Bench model
+
+`benches/mixer_equivalent.spice` holds `mixer_equivalent tone bbp bbn on`, which the calibration bench closes onto the baseband pairs of the real core. The core keeps its own Csh (the kit's MIM, 9.09 pF at 5 MHz), so the model adds only the rest: a floating Norton current gn x v(tone), a floating 2 x req, and the difference (ceq - csh)/2 between the nodes. That difference is negative (-0.48 pF). A negative capacitor on the open internal nodes would be unstable, so it is a current sensed on the core side and gated with the switch. Everything is floating, so the model draws no DC and no common-mode current. The 1.5 deg of Norton phase is dropped.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| gn | 3.455 mS | Norton transfer, differential current over source EMF |
+| req | 130.9 ohm | resistance a node |
+| ceq | 8.13 pF | capacitance a node, Csh included |
+| csh | 9.09 pF | the core's own Csh, subtracted |
+
+v(tone) is the RF EMF written at baseband: an RF tone of EMF amplitude A at fLO + f is a tone of amplitude A at f.
+
+## Known-answer test
+
+`tests/test_mixer_equivalent.py` runs the decks in `tests/cases/` and the extraction deck with plain ngspice (no kit models, about 15 s in all).
+
+| Check | Tolerance | Result |
+|---|---|---|
+| H against 2 sqrt(2)/pi, R a node against 100 + 2 Rsw | 2 %, 4 % | 0.904, 130.9 ohm against 128.4 ohm |
+| Model defaults against the extraction | 1 % (2 % on ceq) | equal |
+| Gain on G = 2 g1 a node: switched circuit, extraction, model (`kat_linear.sp`) | 0.1 dB and 3 deg | -7.520 dB +0.65 deg, -7.529 dB +0.64 deg, -7.529 dB -0.89 deg |
+| Port impedance on G = 2 g1 a node, switched against two-port | 2 % | 108.2 - j12.0 ohm against 108.4 - j11.9 ohm |
+| IIP3 with i = G1 v + G3 v^3 a node, G1 = 8.8 mS, G3 = -0.5 A/V^3, tones of -25 dBm at fLO + 3 and 4 MHz (`kat_cubic.sp`) | 1 dB from Eq. 12 | switched +1.25 dBm, model +1.33 dBm, closed form +1.55 dBm |
+| Deck with failing measures (`kat_garbled.sp`), deck with a missing include (`kat_missing.sp`), missing deck | must raise | raise |
+
+The closed form is the paper's Eq. 12 with g2 = 0 at the source of the equivalent (A^2 = (4/3)|G1/G3||1 + T|^3 with T = G1 Z_eq/2), referred to the EMF through |H| and to the power available from 100 ohm. The runner fails a deck on a non-zero exit, on any line with an error, a failed measure, an unavailable vector, nan or inf, and on a missing figure. Swapping the sign of gn or halving req in the model fails the linear case (both were tried on a copy).
+
+## Noise estimate
+
+`benches/noise.sp` is an estimate from .noise on the transistor TIA in the mixer's LTI equivalent, because ngspice has no periodic noise analysis. One tia instance sits between two floating resistors and 8.13 pF a node, with ideal sources for vbn (1.65 V) and vbp. In the same run:
+
+1. the code of the g2 zero is found by the calibration's rule (common-mode shift of the inputs between step on and step off, gates held, equivalent disconnected), from DC sweeps of vbp over the 64 codes, taking the code on the nearer side of the sign change,
+2. Rsw is read at DC from a kit nfet_01v8 of the switch's size (76/0.15, nf = 8) with its gate 1.41 V above the TIA input DC and its body 0.05 V above it, the top-of-phase drive of the rsw bench,
+3. the equivalent's resistance is moved to that Rsw with dR/dRsw = 2.0, and split into the source's share and the rest.
+
+The source's share counts the 100 ohm source in both sidebands of the LO, 2 |H|^2 x 100 / Re(Z_eq), which is the single-sideband figure of the I/Q receiver. The rest of Re(Z_eq) is Rsw and the source's noise folded from the LO harmonics. Both parts sit at 290 K. NF is the total output noise over the output noise of the source's share, at 5 MHz.
+
+| Figure (tt, `benches/noise.sp`) | Value |
+|---|---|
+| Code used, g2 zero | 34 (vbp 0.44 V), zero at 34.2 |
+| Rsw, DC replica | 14.3 ohm |
+| TIA input DC | 0.997 V |
+| Noise temperature of the equivalent, read back | 290.0 K |
+| Share of output noise: TIA, its four RL | 0.55, 0.15 |
+| NF | 5.52 dB |
+
+The NF meets the 7 dB row and misses the 5.5 dB stretch by 0.02 dB. The gate drive is a fixed 1.41 V, so at other corners Rsw follows the device but not the clock swing.
+
+## TIA sweep
+
+`benches/tia_sweep.sp` (`make tia-sweep`) gives g2 and IIP3 against code in the equivalent, with the tones of the calibration bench. The result and its reading are in `doc/tia_sweep.rst`. In short, at tt the g2 zero (code 34.2) is the only one in the DAC range, but it lies outside the window where IIP3 >= +2 dBm (codes 44 to 52), and IIP3 there is -5.4 dBm.
+
+## Findings for other blocks
+
+- The core's g2 zero moves with solver tolerance. tia_op.sp at default tolerances reads 34.5, and both benches here read 34.2 with reltol = 1e-6 (1e-5 in the sweep). The shift is a few uV on 1 V.
+- In the receive state (drains on RL) the devices' own g2 = g'mp - g'mn has no zero. It comes closest near codes 29 and 30 (-0.07 mA/V^2) and is -0.9 mA/V^2 at code 34. A side run with the replicas' drains on the rails, as in the calibration state, puts the device zero at code 31. The calibration therefore nulls g2 at drain voltages that the receive state does not have.
+- The calibration bench sets `vtone = sqrt(800*10^(ptone/10))`, which treats dBm as watts. Its tones are 30 dB above the intended -25 dBm (EMF 1.59 V instead of 50 mV). The factor 1e-3 is missing.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Figures of the first extraction pass could not be printed | `let` vectors live in the plot that is current, and the next run hides them | the pass at Rsw runs last, and values kept across analyses are made before the first one |
+| Cubic known answer gave +13 to +15 dBm instead of +1.8 dBm | ngspice takes x^3 and pow(x, 3) as abs(x)^3, so the "cubic" was even | cubes written as products |
+| Source resistor noise at 317 K with temp=16.85 | ngspice 45 takes a resistor's noise temperature as temp + 300.15 K | temp=-10.15, read back in the run as teq_kelvin |
+| .noise gave no per-device contributions | they need the points-per-summary argument | `noise ... lin 1 f f 1` |
+| TIA sweep could not read its DC sweeps | `.save` limited the plots to the phasor integrands | nodes that the sweep reads added to `.save` |
+| Table of the sweep showed the code as every figure | `vector(64)` holds 0 to 63, not zeros | holders start as `vector(64)*0` |
+| A measure past the end of the run gave 0 with no error | `meas integ` reports from=nan and no failure | the runner rejects nan, and `kat_garbled.sp` covers it |
+| g2 zero at 34.5 in one deck and 34.2 in another | default DC tolerances against a uV shift | reltol 1e-6 (noise) and 1e-5 (sweep) |
+| Negative extra capacitance in the bench model | Csh of the core exceeds the extracted ceq | gated current on the core side, not a capacitor on the open internal nodes |
