@@ -9,6 +9,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 .include ../spice/detector.spice
 .include ../spice/bukira_logic_cosim.spice
 .include ../spice/bukira.spice
+.model bukira_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bukira_cal.vvp"]
 .include mixer_equivalent.spice
 
 .param vdd=1.8

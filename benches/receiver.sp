@@ -9,6 +9,7 @@ Bukira receiver: wake-up, calibration and reception
 .include ../spice/detector.spice
 .include ../spice/bukira_logic_cosim.spice
 .include ../spice/bukira.spice
+.model bukira_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bukira_cal.vvp"]
 
 .param vdd=1.8
 .param flo=1e9

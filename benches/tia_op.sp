@@ -3,7 +3,7 @@ TIA operating point, g1, Z_B, gain and step common-mode shift against vbp
 .include ../build/netlist/tia.spice
 
 .param vdd=1.8
-.param code=34
+.param code=42
 .param vbn_pin=1.65
 
 vdd vdd 0 {vdd}
@@ -35,6 +35,7 @@ cshn inn 0 9p
 xtia inp inn outp outn vbp vbn short src_p snk_n step_en en vdd vss tia
 clp outp 0 2p
 cln outn 0 2p
+.csparam code={code}
 
 .control
 set num_threads=1
@@ -109,6 +110,24 @@ if zero_count > 0
   print shift_per_lsb_uv sum4_per_lsb_uv g2_per_lsb_ma
 end
 
+* saturation margin (Vds - Vdsat) of the four devices with the step on at the zero
+if zero_count > 0
+  let vbp_zero = 0.10 + 0.01 * floor(zero_code + 0.5)
+  alter vbpsrc dc = $&vbp_zero
+  alter vsrc dc = 1.8
+  alter vsnk dc = 1.8
+  op
+  let margin_n1 = v(xtia.dnp) - v(inp) - @m.xtia.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_n2 = v(xtia.dnn) - v(inn) - @m.xtia.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin_p1 = v(inp) - v(xtia.dpp) - @m.xtia.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let margin_p2 = v(inn) - v(xtia.dpn) - @m.xtia.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let step_margin_n_mv = 1e3 * min(margin_n1, margin_n2)
+  let step_margin_p_mv = 1e3 * min(margin_p1, margin_p2)
+  print step_margin_n_mv step_margin_p_mv
+  let vbp_code = 0.10 + 0.01 * code
+  alter vbpsrc dc = $&vbp_code
+end
+
 * output common-mode settling when the shorts open after calibration
 alter vshort dc = 0
 alter vstep dc = 0
@@ -124,12 +143,16 @@ let out_cm = (v(outp) + v(outn)) / 2
 meas tran cm_final find out_cm at=2.5u
 meas tran cm_start find out_cm at=100n
 let cm_error = abs(out_cm - cm_final)
-meas tran t_within_10mv when cm_error=10m fall=last
-let cm_e37 = 0.368 * abs(cm_final - cm_start)
-meas tran t_37 when cm_error=$&cm_e37 fall=last
-let settle_10mv_us = 1e6 * (t_within_10mv - 110n)
-let out_cm_tau_us = 1e6 * (t_37 - 110n)
-print cm_start cm_final settle_10mv_us out_cm_tau_us
+meas tran cm_jump max cm_error from=110n to=2.5u
+* The drains stay on their loads in calibration, so the output common mode
+* may never leave the 10 mV band and a crossing measure would fail.
+let cm_jump_mv = 1e3 * cm_jump
+let settle_10mv_us = 0
+if cm_jump > 10m
+  meas tran t_within_10mv when cm_error=10m fall=last
+  let settle_10mv_us = 1e6 * (t_within_10mv - 110n)
+end
+print cm_start cm_final cm_jump_mv settle_10mv_us
 alter @vshort[pwl] = [ 0 0 1 0 ]
 
 * supply current in receive and in power-down, from transients

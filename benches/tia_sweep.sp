@@ -14,7 +14,7 @@ Bukira TIA sweep: g2 and IIP3 against the DAC code in the mixer's LTI equivalent
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vbpsrc vbp 0 0.44
+vbpsrc vbp 0 0.52
 vbnsrc vbn 0 {vbn_pin}
 vshort short 0 0
 vsrc src_p 0 {vdd}
@@ -36,20 +36,20 @@ von on 0 1
 xeq tone inp inn on mixer_equivalent
 
 * replicas of MN1 and MP1 for the devices' own g2, biased at the TIA's operating point
-xrepn repn_d repn_g repn_s repn_s sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=8
+xrepn repn_d repn_g repn_s repn_s sky130_fd_pr__nfet_01v8_lvt L=1 W=108 nf=18
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xrepp repp_d repp_g repp_s repp_s sky130_fd_pr__pfet_01v8_lvt L=0.5 W=150 nf=30
+xrepp repp_d repp_g repp_s repp_s sky130_fd_pr__pfet_01v8_lvt L=1 W=500 nf=100
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-vrepn_d repn_d 0 1.3
+vrepn_d repn_d 0 1.4
 vrepn_g repn_g 0 1.6
-vrepn_s repn_s 0 1.0
-vrepp_d repp_d 0 0.5
-vrepp_g repp_g 0 0.4
-vrepp_s repp_s 0 1.0
+vrepn_s repn_s 0 1.05
+vrepp_d repp_d 0 0.45
+vrepp_g repp_g 0 0.52
+vrepp_s repp_s 0 1.05
 
 * phasor integrands of the differential output
 bd d 0 v=v(outp) - v(outn)

@@ -5,47 +5,47 @@ V {}
 S {}
 E {}
 T {CCC-CG stack} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=0.5 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=1 W=108 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=dnp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gnp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=inp}
-T {W: 6 uA/um, past its g'' peak at the g2 zero} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MN2 L=0.5 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W: 1.6 uA/um at the calibrated code; L: 1 um for smaller drain terms} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MN2 L=1 W=108 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=dnn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=gnn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=inn}
 T {W: as MN1} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=0.5 W=150 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=1 W=500 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=gpp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=dpp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=inp}
-T {W: below its g'' peak, g''mp = -g''mn at the g2 zero} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2 L=0.5 W=150 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W: sets the g2 zero next to the IIP3 peak; L: as MN1} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2 L=1 W=500 nf=100 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=inn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=gpn}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=dpn}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=inn}
 T {W: as MP1} 940 40 0 0 0.2 0.2 {}
 T {Loads} 0 130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RLN1 L=8.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RLN1 L=6.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=dnp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=vss}
-T {L: 2.3 kohm, lower than RLP to give the nMOS its Vds} 20 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=RLN2 L=8.9 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {L: 2.0 kohm, lower than RLP to give the nMOS its Vds} 20 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=RLN2 L=6.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l21 lab=dnn}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l22 lab=vss}
 T {L: as RLN1} 320 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 200 0 0 {name=RLP1 L=11.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 200 0 0 {name=RLP1 L=8.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l23 lab=dpp}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l25 lab=vss}
-T {L: 2.8 kohm, gain g1 RL} 620 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 200 0 0 {name=RLP2 L=11.1 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {L: 2.4 kohm, gain g1 RL} 620 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 200 0 0 {name=RLP2 L=8.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l26 lab=dpn}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l28 lab=vss}
@@ -112,33 +112,8 @@ C {devices/lab_pin.sym} 880 800 0 0 {name=l62 lab=short}
 C {devices/lab_pin.sym} 920 830 0 0 {name=l63 lab=gpn}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l64 lab=vss}
 T {W: as MSP1} 940 840 0 0 0.2 0.2 {}
-T {Drains to the rails for the step} 0 930 0 0 0.4 0.4 {}
-T {With short high the drains go to the rails, not to each other. Through the loads, the stack reaches triode at low codes and g2 gets a second zero near code 9.} 0 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=MRN1 L=0.15 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1020 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} -20 1050 0 0 {name=l66 lab=short_b}
-C {devices/lab_pin.sym} 20 1080 0 0 {name=l67 lab=dnp}
-C {devices/lab_pin.sym} 20 1050 0 0 {name=l68 lab=vdd}
-T {W: 80 ohm, 60 mV at 0.8 mA on code 0} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1050 0 0 {name=MRN2 L=0.15 W=40 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1020 0 0 {name=l204 lab=vdd}
-C {devices/lab_pin.sym} 280 1050 0 0 {name=l205 lab=short_b}
-C {devices/lab_pin.sym} 320 1080 0 0 {name=l206 lab=dnn}
-C {devices/lab_pin.sym} 320 1050 0 0 {name=l207 lab=vdd}
-T {W: as MRN1} 340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MRP1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1220 0 0 {name=l69 lab=dpp}
-C {devices/lab_pin.sym} -20 1250 0 0 {name=l70 lab=short}
-C {devices/lab_pin.sym} 20 1280 0 0 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 20 1250 0 0 {name=l72 lab=vss}
-T {W: 40 ohm} 40 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MRP2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1220 0 0 {name=l208 lab=dpn}
-C {devices/lab_pin.sym} 280 1250 0 0 {name=l209 lab=short}
-C {devices/lab_pin.sym} 320 1280 0 0 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 320 1250 0 0 {name=l211 lab=vss}
-T {W: as MRP1} 340 1290 0 0 0.2 0.2 {}
 T {Output combiner} 600 930 0 0 0.4 0.4 {}
+T {The drains stay on their loads while short is high, so the step sees the same drain swing as the receive state.} 0 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CON1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {devices/lab_pin.sym} 600 970 0 0 {name=l73 lab=dnp}
 C {devices/lab_pin.sym} 600 1030 0 0 {name=l74 lab=outp}
@@ -200,18 +175,18 @@ C {devices/lab_pin.sym} 320 1570 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l106 lab=jbias}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l107 lab=jsrc}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l108 lab=vdd}
-T {W: 4x MJD for about 30 mV a node} 340 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=RJS L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {W: 4x MJD, 45 mV a node at the zero} 340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=RJS L=8.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l109 lab=jbias}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l110 lab=jsrc_r}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l112 lab=vss}
-T {L: sets the diode current} 620 1630 0 0 0.2 0.2 {}
+T {L: about 50 uA into the diode} 620 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MJE L=0.18 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1570 0 0 {name=l113 lab=jsrc_r}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l114 lab=inj}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=l116 lab=vss}
-T {W: small drop at 35 uA} 940 1640 0 0 0.2 0.2 {}
+T {W: small drop at 50 uA} 940 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MJU L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1570 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l118 lab=inj}
@@ -243,17 +218,17 @@ C {devices/lab_pin.sym} 280 1800 0 0 {name=l134 lab=kbias}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
 T {W: 4x MKD, matches the source} 340 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RKS L=24.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RKS L=15.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l137 lab=ksnk_r}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l138 lab=kbias}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l139 lab=vss}
-T {L: sets the diode current} 620 1830 0 0 0.2 0.2 {}
+T {L: about 50 uA into the diode} 620 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=MKE L=0.18 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1770 0 0 {name=l140 lab=vdd}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l141 lab=inj_b}
 C {devices/lab_pin.sym} 920 1830 0 0 {name=l142 lab=ksnk_r}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=l143 lab=vdd}
-T {W: small drop at 35 uA} 940 1840 0 0 0.2 0.2 {}
+T {W: small drop at 50 uA} 940 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MKU L=0.18 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l144 lab=kbias}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l145 lab=inj_b}
