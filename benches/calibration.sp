@@ -113,7 +113,7 @@ bcm cm 0 v=(v(bbip)+v(bbin)+v(bbqp)+v(bbqn))/4
 
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
-+ v(cm) v(sweep) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
++ v(cm) v(sweep) v(found) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .csparam ptone={ptone}

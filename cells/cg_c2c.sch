@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l26 lab=x}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l27 lab=out}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l28 lab=vdd}
 T {hvt: off in power-down} 940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l31 lab=vss}

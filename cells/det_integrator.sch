@@ -48,10 +48,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -420 0 0 {name=CAZ W=31.5 L=31.5 MF=1 mode
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l13 lab=ninv}
 C {devices/lab_pin.sym} 600 -390 0 0 {name=l14 lab=sg}
 T {W, L: 2 pF, ten times the OTA input, little loss of loop gain} 630 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -420 0 0 {name=CSG W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -420 0 0 {name=CSG W=27.2 L=27.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=l35 lab=sg}
 C {devices/lab_pin.sym} 900 -390 0 0 {name=l36 lab=vss}
-T {W, L: 1 pF on the summing node. It caps the feedback factor while the plates are off the node,
+T {W, L: 1.5 pF on the summing node. It caps the feedback factor while the plates are off the node,
 so the loop keeps 60 degrees there. Returned to vss: a return to vref closes a positive loop
 through the OTA's + input} 930 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=SAZ1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

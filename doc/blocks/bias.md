@@ -34,7 +34,7 @@ With en low the reference resistors are switched off, the tail gates are pulled 
 
 The detector has two identical halves. Each is a switched-capacitor integrator (`det_integrator`) around a folded-cascode OTA (`det_ota`). The signal half has its four 1 pF sampling capacitors on the baseband nodes. The replica half has its inputs on vss and sees the same clocks, switch charge and auto-zero. The StrongARM comparator (`det_strongarm`) compares the two outputs, and `det_reference` supplies the 0.8 V reference that both halves track. The switches inject about 10 mV a cycle into each integrator, far more than the signal, and the replica cancels it.
 
-In each half the plates sit on vref while sum is low and move to the summing node while sum is high. Each cycle therefore adds Cs x (V_nostep - V_step) a node to CF (167 fF). The ideal gain is 8 cycles x 4 x Cs/CF, which is 192 mV per mV of per-cycle shift. CAZ (2 pF) stores the OTA offset during az, while CF is emptied to vref. A 1 pF capacitor (CSG) from the summing node to vss caps the feedback factor while the plates are off the node, which keeps the loop at 60 degrees in that phase.
+In each half the plates sit on vref while sum is low and move to the summing node while sum is high. Each cycle therefore adds Cs x (V_nostep - V_step) a node to CF (167 fF). The ideal gain is 8 cycles x 4 x Cs/CF, which is 192 mV per mV of per-cycle shift. CAZ (2 pF) stores the OTA offset during az, while CF is emptied to vref. A 1.5 pF capacitor (CSG) from the summing node to vss caps the feedback factor while the plates are off the node, which keeps the loop above 60 degrees in that phase.
 
 The OTA has a pMOS lvt input pair (120/0.5 um, 200 uA tail). Its folded branches carry 50 uA each, and its low-frequency gain is about 930. The closed-loop crossover is about 44 MHz while sum is high, so each transfer settles well inside the 50 ns before its sampling edge.
 
@@ -67,7 +67,7 @@ All figures are from the schematic at tt, 1.8 V, 27 C. The testbench model of th
 | DAC string current | 13.5 uA | benches/dac.sp |
 | DAC source resistance at codes 0, 63 | 13.6, 47.2 kohm | benches/dac.sp |
 | DAC string current with en low | 0.43 nA | benches/dac.sp |
-| integrator_pm_deg (worse of sum high 116, sum low 63) | 63.2 deg | benches/stability.sp |
+| integrator_pm_deg (worse of sum high 109, sum low 66), after CSG became 1.5 pF | 66.3 deg | `stability` bench through signoff sim at tt |
 | vbp_buffer_pm_deg (short 100 ohm 96, 300 ohm 100, released 75) | 74.8 deg | benches/stability.sp |
 | vbn_buffer_pm_deg (short 100 ohm 93, 300 ohm 97, released 90) | 90.4 deg | benches/stability.sp |
 | vbp settling to 2.5 mV, 320 mV up and down, DAC driven | 315, 324 ns | benches/buffer_settle.sp |
@@ -104,7 +104,7 @@ buffer_settle.sp also prints the settled step sizes. vbp_out steps by 311 mV for
 | Buffer loop could not be opened from a testbench | The inverting gate and the output were one net inside the cell | 0.5 kohm link to the gate. The testbench injects a current across it (a series voltage source by source transformation) and one into the output, and combines the two as in Middlebrook's double injection |
 | Single-ended integrator drifted about 10 mV a cycle at zero shift | Charge of the plate switches, the same every cycle | Replica half with inputs on vss, compared by the StrongARM |
 | Zero-shift residual of 11 mV (84 uV equivalent) | The OTA (80 uA tail) settled with a 26 ns time constant at a feedback factor of 1/27, so the signal half's step transients were still decaying at the sampling edges. Minimum plate switches made it worse | 200 uA tail, 120 um pair, 1 um plate switches. Residual now 0.16 mV |
-| 37 degrees of phase margin with sum low | The feedback factor rises to about 0.8 with the plates off the summing node | CSG, 1 pF on the summing node. Now 63 degrees |
+| 37 degrees of phase margin with sum low | The feedback factor rises to about 0.8 with the plates off the summing node | CSG, 1 pF on the summing node, 63 degrees in the block bench. The sign-off run at tt then read 59.7 degrees, so CSG became 1.5 pF (66.3 degrees, `stability` bench at tt) |
 | Loop-gain phase rose with falling gain when CSG returned to vref | CSG to vref closes a positive loop through the OTA's + input, since vref has 11 kohm behind it | CSG returned to vss |
 | First decision after det_en lost 40% of its gain | At the first az the floating summing and feedback nodes, still near vss, pulled vref from 0.79 to 0.39 V. vref then recovered during the steps and the outputs drifted into the top rail | Hold latch keeps auto-zero on from power-down to the first az pulse. The reference runs at 40 uA (11 kohm source) |
 | Comparator kept its last decision up to 3 mV | The NAND latch loaded outp and outn differently in its two states | Identical inverter pairs between the core and the latch |
