@@ -3,7 +3,7 @@ TIA operating point, g1, Z_B, gain and step common-mode shift against vbp
 .include ../build/netlist/tia.spice
 
 .param vdd=1.8
-.param code=42
+.param code=44
 .param vbn_pin=1.65
 
 vdd vdd 0 {vdd}

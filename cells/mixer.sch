@@ -146,22 +146,22 @@ C {devices/lab_pin.sym} 900 630 0 0 {name=l80 lab=vss}
 T {MF: as CSH1} 920 630 0 0 0.2 0.2 {}
 T {Gate-bias return} 0 730 0 0 0.4 0.4 {}
 T {ret is bbcm plus 0.3 V while receiving and vss otherwise. 2.9 uA flows into the baseband nodes while receiving, none in calibration.} 0 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 850 0 0 {name=RA1 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 850 0 0 {name=RA1 L=22.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 820 0 0 {name=l81 lab=bbip}
 C {devices/lab_pin.sym} 0 880 0 0 {name=l82 lab=bbcm}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l83 lab=vss}
-T {L: 100 kohm, 0.7 uA a node} 20 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 850 0 0 {name=RA2 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L: 25 kohm, so the return network settles within the first 0.7 us of reception} 20 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 850 0 0 {name=RA2 L=22.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 820 0 0 {name=l84 lab=bbin}
 C {devices/lab_pin.sym} 300 880 0 0 {name=l85 lab=bbcm}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l86 lab=vss}
 T {L: as RA1} 320 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 850 0 0 {name=RA3 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 850 0 0 {name=RA3 L=22.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 820 0 0 {name=l87 lab=bbqp}
 C {devices/lab_pin.sym} 600 880 0 0 {name=l88 lab=bbcm}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l89 lab=vss}
 T {L: as RA1} 620 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 850 0 0 {name=RA4 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 850 0 0 {name=RA4 L=22.35 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 820 0 0 {name=l90 lab=bbqn}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l91 lab=bbcm}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l92 lab=vss}
@@ -170,28 +170,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 850 0 0 {name=CBODY model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1200 820 0 0 {name=l93 lab=bbcm}
 C {devices/lab_pin.sym} 1200 880 0 0 {name=l94 lab=vss}
 T {W: 2 pF, quiets the well against the junction swing} 1220 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1050 0 0 {name=RX L=66.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1050 0 0 {name=RX L=29.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l95 lab=bbcm}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l96 lab=shift}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l97 lab=vss}
-T {L: 75 kohm, with RY sets the 0.3 V shift} 20 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1050 0 0 {name=RY L=164 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L: 33 kohm, with RY sets a 0.4 V shift, of which gate charge pumping takes about 0.1 V} 20 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1050 0 0 {name=RY L=22.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1020 0 0 {name=l98 lab=shift_top}
 C {devices/lab_pin.sym} 300 1080 0 0 {name=l99 lab=shift}
 C {devices/lab_pin.sym} 280 1050 0 0 {name=l100 lab=vss}
-T {L: 183 kohm} 320 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=MRU L=0.18 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L: 25 kohm, about 12 uA} 320 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=MRU L=0.18 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1020 0 0 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 580 1050 0 0 {name=l102 lab=mix_b}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l103 lab=shift_top}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l104 lab=vdd}
-T {W: small against 183 kohm} 640 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1050 0 0 {name=MRP L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W: small against 25 kohm} 640 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1050 0 0 {name=MRP L=0.18 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1020 0 0 {name=l105 lab=shift}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l106 lab=mix_b}
 C {devices/lab_pin.sym} 920 1080 0 0 {name=l107 lab=ret}
 C {devices/lab_pin.sym} 920 1050 0 0 {name=l108 lab=vdd}
-T {W: passes 1.3 V with a few kohm} 940 1090 0 0 0.2 0.2 {}
+T {W: passes 1.5 V with about 1 kohm, so ret rises within 0.3 us} 940 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=MRD L=0.18 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1020 0 0 {name=l109 lab=ret}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l110 lab=mix_b}

@@ -8,22 +8,22 @@ The stack follows Fig. 3 of "A Four-Phase Passive Mixer-First Receiver With a Lo
 
 | Device | Size | Reason |
 |---|---|---|
-| MN1, MN2 | nfet_01v8_lvt 108/1, nf = 18 | 1.6 uA/um at the calibrated code, g1 of 4.9 mS at 176 uA |
-| MP1, MP2 | pfet_01v8_lvt 500/1, nf = 100 | places the calibration's zero next to the IIP3 peak |
-| RLN, RLP | 2.0 kohm to vdd, 2.4 kohm to vss | the smaller top load gives the nMOS the Vds it is short of |
+| MN1, MN2 | nfet_01v8_lvt 108/1, nf = 18 | 1.6 uA/um at the calibrated code, g1 of 4.9 mS at 170 uA |
+| MP1, MP2 | pfet_01v8_lvt 600/1, nf = 120 | places the calibration's zero on the IIP3 peak |
+| RLN, RLP | 1.6 kohm to vdd, 2.0 kohm to vss | the smaller top load gives the nMOS the Vds it is short of, and the pair sets the current of the IIP3 peak |
 | Rc, Cc | 20 kohm, 20 pF | RcCc = 0.4 us |
 | Co, Rco | 9.1 pF, 30 kohm | output DC is the mean of the drains |
-| Step mirrors | 4:1, about 50 uA into each diode | 45 mV a node at the zero |
+| Step mirrors | 4:1, about 65 uA into each diode | 56 mV a node at the zero |
 
-We sized for linearity in the spirit of Section IV-C of the paper, but the IIP3 at -25 dBm is set by more than the gate derivatives. In the receive state the drains swing about eight times the input, and with the first cut (L = 0.5 um, drains on the rails in calibration) the IIP3 peak sat 14 codes above the g2 zero, at any vbn and any width we tried. Two changes close the gap. The channels are 1 um long, which weakens the drain terms, and the calibration keeps the drains on their loads, so the step sees the same drain swing as the signal. The widths then place the calibration's zero at 176 uA, 3 codes below the IIP3 peak, with g1 still above 4.4 mS. The loads are 0.8 of the first cut's, and the higher g1 makes up most of the gain. vbn stays at 1.65 V (0.15 V below vdd).
+We sized for linearity in the spirit of Section IV-C of the paper, but the IIP3 at -25 dBm is set by more than the gate derivatives. In the receive state the drains swing about eight times the input, and with the first cut (L = 0.5 um, drains on the rails in calibration) the IIP3 peak sat 14 codes above the g2 zero, at any vbn and any width we tried. Two changes close the gap. The channels are 1 um long, which weakens the drain terms, and the calibration keeps the drains on their loads, so the step sees the same drain swing as the signal. That left the zero 3 codes below the IIP3 peak (attempt 1), and in the whole receiver the search stopped 2 codes below the zero, outside the +2 dBm window. The present sizes put the zero on the peak. The wider pMOS and the larger step move the zero up against the peak, and the lower loads move the peak up to 170 uA, where g1 is 4.9 mS. The loads are about 0.7 of the first cut's, and the higher g1 makes up part of the gain. vbn stays at 1.65 V (0.15 V below vdd).
 
 A higher code lowers g2. Below the zero the baseband common mode with the step on is lower than without it. Above the zero it is higher.
 
 ### Calibration state
 
-With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 41.8). Below the zero it stays negative, but near code 24 the stack is close to triode and the shift comes back to -2.2 mV a node. The search starts at code 32, where the sign is already right, and never tests a code below it at tt.
+With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 44.2). Below the zero it stays negative, but near code 24 the stack is close to triode and the shift comes back to -1.4 mV a node. The search starts at code 32, where the sign is already right, and never tests a code below it at tt.
 
-The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 50 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step is 1.6 times that of the first cut because the shift at 45 mV is not purely quadratic, and the extra fourth-order part moves the zero 2 codes closer to the IIP3 peak. The price is headroom: with the step on, the compressed nMOS is only 47 mV above its Vdsat at tt.
+The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 65 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step current is twice that of the first cut because the shift at 56 mV is not purely quadratic, and the extra fourth-order part moves the zero up against the IIP3 peak (2.5 codes for the last 1.25 times). The price is headroom: with the step on, the compressed nMOS is only 51 mV above its Vdsat at tt. Note that the source delivers about 250 uA and the sink about 270 uA, so the step also carries a small common-mode current.
 
 ### Power-down
 
@@ -41,25 +41,25 @@ Note that when the clocks start, the gate coupling capacitors dump charge into `
 
 ## Results at tt
 
-TIA figures are from the reworked TIA (schematic, tt). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has risen from 0.997 V to 1.075 V.
+TIA figures are from attempt 2 of the TIA (schematic, tt). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has risen from 0.997 V to 1.078 V.
 
 | Figure | Value | Deck |
 |---|---|---|
-| Calibrated code, zero of the shift | 42, 41.8 (vbp 0.52 V), one zero in 0 to 63 | benches/tia_op.sp, benches/tia_sweep.sp |
-| IIP3 at code 42, peak IIP3 | +4.5 dBm, +12.7 dBm at code 45 (window 41 to 48) | benches/tia_sweep.sp |
-| Branch current at code 42 | 176 uA | benches/tia_op.sp |
-| g1 = gmn + gmp | 4.89 mS (2.64 + 2.25) | benches/tia_op.sp |
-| Z_B at 5 MHz, a node | 113 ohm | benches/tia_op.sp |
-| Differential gain at 5 MHz | 17.8 dB | benches/tia_op.sp |
-| Input DC, output DC | 1.075 V, 0.954 V | benches/tia_op.sp |
-| Vds nMOS, Vsd pMOS (Vdsat) | 0.38 V (0.11), 0.65 V (0.12) | benches/tia_op.sp |
-| Step at each node at the zero | 45.5 mV | benches/tia_op.sp |
-| Margin over Vdsat with the step on, nMOS, pMOS | 47 mV, 305 mV | benches/tia_op.sp |
-| CM shift per LSB near the zero | +452 uV a node, +1.81 mV for the sum of four nodes | benches/tia_op.sp |
-| g2 per LSB near the zero | -2.3 mA/V^2 | benches/tia_op.sp |
+| Calibrated code, zero of the shift | 44, 44.2 (vbp 0.54 V), one zero in 0 to 63 | benches/tia_op.sp, benches/tia_sweep.sp |
+| IIP3 at codes 44, 43, 42; peak IIP3 | +12.3, +9.1, +6.8 dBm; +12.3 dBm at code 44 (window 40 to 50) | benches/tia_sweep.sp |
+| Branch current at code 44 | 170 uA | benches/tia_op.sp |
+| g1 = gmn + gmp | 4.86 mS (2.58 + 2.28) | benches/tia_op.sp |
+| Z_B at 5 MHz, a node | 114 ohm | benches/tia_op.sp |
+| Differential gain at 5 MHz | 16.8 dB | benches/tia_op.sp |
+| Input DC, output DC | 1.078 V, 0.949 V | benches/tia_op.sp |
+| Vds nMOS, Vsd pMOS (Vdsat) | 0.42 V (0.11), 0.70 V (0.11) | benches/tia_op.sp |
+| Step at each node at the zero | 55.7 mV | benches/tia_op.sp |
+| Margin over Vdsat with the step on, nMOS, pMOS | 51 mV, 336 mV | benches/tia_op.sp |
+| CM shift per LSB near the zero | +416 uV a node, +1.66 mV for the sum of four nodes | benches/tia_op.sp |
+| g2 per LSB near the zero | -1.3 mA/V^2 | benches/tia_op.sp |
 | Output CM when the shorts open | moves 0.4 mV, never leaves the 10 mV band | benches/tia_op.sp |
-| TIA supply current, en high, en low | 388 uA, 0.04 nA | benches/tia_op.sp |
-| NF estimate at the calibrated code | 5.65 dB | benches/noise.sp |
+| TIA supply current, en high, en low | 380 uA, 0.04 nA | benches/tia_op.sp |
+| NF estimate at the calibrated code | 5.80 dB | benches/noise.sp |
 | Rsw at the top of the p1 phase | 14.2 ohm | benches/rsw.sp |
 | Switch Vgs on, Vgs off | 1.41 V, -0.12 V | benches/rsw.sp |
 | Gate high, low; ret; bbcm | 2.46 V, 0.86 V; 1.24 V; 1.05 V | benches/rsw.sp |
@@ -70,11 +70,12 @@ g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive
 
 ## Open items
 
-- The step leaves the compressed nMOS 47 mV above Vdsat at tt. At ss, 1.62 V, -40 C it will likely enter triode, which moves the zero. The step, the loads or vbn may need a trim rule once the corners are run.
-- The shift comes back to -2.2 mV a node near code 24. At other corners this bump may cross zero and give a second zero.
-- The branch current at the calibrated code is 176 uA, below the 190 to 200 uA of the plan, and the gain is 0.5 dB below the first cut's.
-- The shift per LSB is about 15 times that of the first cut (1.8 mV for the sum of four nodes), so the detector's integrator gain can come down. It was set for the first cut's 116 uV.
-- MP1 and MP2 are 500 um wide at L = 1 um, so each input node carries a few pF more than before. The extracted mixer equivalent assumed the first cut's input.
+- The step leaves the compressed nMOS 51 mV above Vdsat at tt. At ss, 1.62 V, -40 C it will likely enter triode, which moves the zero. The step, the loads or vbn may need a trim rule once the corners are run.
+- The shift comes back to -1.4 mV a node near code 24. At other corners this bump may cross zero and give a second zero. With MP at 700 um it did so at tt.
+- The branch current at the calibrated code is 170 uA, below the 190 to 200 uA of the plan, and the gain there is 16.8 dB, 1 dB below attempt 1's at its own calibrated code. Two codes lower, where the receiver's search may stop, it is 194 uA and 17.6 dB. The receiver's conversion gain has to be checked against its 16 dB row.
+- The shift per LSB is about 14 times that of the first cut (1.7 mV for the sum of four nodes), so the detector's integrator gain can come down. It was set for the first cut's 116 uV.
+- The detector's offset of +0.3 to +0.7 mV a node ended the receiver's search about one code below the true zero with attempt 1. Attempt 2 leaves room for two codes, but the offset itself is not fixed.
+- MP1 and MP2 are 600 um wide at L = 1 um, so each input node carries a few pF more than before. The extracted mixer equivalent assumed the first cut's input.
 - The clock drivers of the bench reach the full gate level only in the last 80 ps of each 250 ps phase. Rsw depends on the real drivers.
 
 ## Design failures met
@@ -91,3 +92,5 @@ g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive
 | Calibrated code 34 gave IIP3 -5.4 dBm, against a window of codes 44 to 52 | drains on the rails in calibration, so the step saw no drain swing, while in receive the drain terms put the IIP3 peak 14 codes higher | drains kept on their loads, L = 1 um, wider devices, loads at 0.8, step 1.6 times |
 | In side runs, vbn of 1.60 V or a smaller top load moved the only zero to code 24 to 26, above 300 uA | the shift's bump near code 24 rose above zero | vbn kept at 1.65 V and the load split kept near the first cut's |
 | Output CM settling measure failed after the rework | the output common mode no longer leaves the 10 mV band when the shorts open | the bench reads the largest excursion and measures settling only beyond 10 mV |
+| In the whole receiver at tt the search stopped at code 40 with IIP3 +1.7 dBm | the zero sat 0.8 codes above the lower edge of the IIP3 window in the TIA bench, the receiver's zero was a code lower, and the detector's offset stopped the search one code lower again | MP widened to 600 um, loads at 0.88, step current 1.25 times, which puts the zero on the IIP3 peak (attempt 2) |
+| With MP at 700 um the shift had three zeros | the wider pMOS lifts the bump near code 24 above zero | MP kept at 600 um, where the bump stays at -1.4 mV |
