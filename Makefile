@@ -42,8 +42,11 @@ receiver: all
 signoff: all
 	signoff run signoff/bukira.toml
 
-tia-sweep: all
-	signoff sim signoff/bukira.toml tia_sweep --corner tt
+# recorded in doc/tia_sweep.rst; plain ngspice at tt, outside CI
+tia-sweep: netlists
+	@mkdir -p build/tia_sweep
+	cd benches && ngspice -b tia_sweep.sp > ../build/tia_sweep/run.log 2>&1
+	@grep -E '^(zero|iip3|code)' build/tia_sweep/run.log || true
 
 clean:
 	rm -rf build

@@ -14,15 +14,16 @@ Vlow low 0 0
 * Buffers: the feedback resistor inside bias_buffer is the only path to the
 * inverting gate, so a current source across it injects a series voltage
 * (R times the current) and one into the output node injects a current.
-Vvbp vbp_in 0 0.42
-Vvbn vbn_pin 0 1.45
+Vvbp vbp_in 0 0.50
+Vvbn vbn_pin 0 1.57
 
-* TIA gate load: four gates an output, Cc to a 220 ohm input node, reached through the short or Rc
-.subckt gate_load drive rshort=100
+* TIA gate load: four gates an output, Cc to a 220 ohm input node, reached through the short or Rc.
+* The pMOS gates of the TIA are 800/1 um with 29 pF of Cc, the nMOS gates 108/1 um with 20 pF.
+.subckt gate_load drive rshort=100 cc=20p cgate=0.7p
 Rshort drive gate {rshort}
 Rc drive gate 20k
-Cgate gate input 0.2p
-Cc gate input 20p
+Cgate gate input {cgate}
+Cc gate input {cc}
 Rin input mid 220
 Vmid mid 0 0.9
 .ends
@@ -31,30 +32,30 @@ Vmid mid 0 0.9
 * each with its own vbn source resistor so the loops do not couple
 Rvbn_s1 vbn_pin vbn_in_s1 10k
 Xbuf_s1 vbp_in vbp_s1 vbn_in_s1 vbn_s1 en vdd 0 bias_buffer
-Xload_vbp_s1a vbp_s1 gate_load rshort=100
-Xload_vbp_s1b vbp_s1 gate_load rshort=100
-Xload_vbp_s1c vbp_s1 gate_load rshort=100
-Xload_vbp_s1d vbp_s1 gate_load rshort=100
+Xload_vbp_s1a vbp_s1 gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_s1b vbp_s1 gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_s1c vbp_s1 gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_s1d vbp_s1 gate_load rshort=100 cc=29p cgate=4.8p
 Xload_vbn_s1a vbn_s1 gate_load rshort=100
 Xload_vbn_s1b vbn_s1 gate_load rshort=100
 Xload_vbn_s1c vbn_s1 gate_load rshort=100
 Xload_vbn_s1d vbn_s1 gate_load rshort=100
 Rvbn_s3 vbn_pin vbn_in_s3 10k
 Xbuf_s3 vbp_in vbp_s3 vbn_in_s3 vbn_s3 en vdd 0 bias_buffer
-Xload_vbp_s3a vbp_s3 gate_load rshort=300
-Xload_vbp_s3b vbp_s3 gate_load rshort=300
-Xload_vbp_s3c vbp_s3 gate_load rshort=300
-Xload_vbp_s3d vbp_s3 gate_load rshort=300
+Xload_vbp_s3a vbp_s3 gate_load rshort=300 cc=29p cgate=4.8p
+Xload_vbp_s3b vbp_s3 gate_load rshort=300 cc=29p cgate=4.8p
+Xload_vbp_s3c vbp_s3 gate_load rshort=300 cc=29p cgate=4.8p
+Xload_vbp_s3d vbp_s3 gate_load rshort=300 cc=29p cgate=4.8p
 Xload_vbn_s3a vbn_s3 gate_load rshort=300
 Xload_vbn_s3b vbn_s3 gate_load rshort=300
 Xload_vbn_s3c vbn_s3 gate_load rshort=300
 Xload_vbn_s3d vbn_s3 gate_load rshort=300
 Rvbn_r vbn_pin vbn_in_r 10k
 Xbuf_r vbp_in vbp_r vbn_in_r vbn_r en vdd 0 bias_buffer
-Xload_vbp_ra vbp_r gate_load rshort=1e12
-Xload_vbp_rb vbp_r gate_load rshort=1e12
-Xload_vbp_rc vbp_r gate_load rshort=1e12
-Xload_vbp_rd vbp_r gate_load rshort=1e12
+Xload_vbp_ra vbp_r gate_load rshort=1e12 cc=29p cgate=4.8p
+Xload_vbp_rb vbp_r gate_load rshort=1e12 cc=29p cgate=4.8p
+Xload_vbp_rc vbp_r gate_load rshort=1e12 cc=29p cgate=4.8p
+Xload_vbp_rd vbp_r gate_load rshort=1e12 cc=29p cgate=4.8p
 Xload_vbn_ra vbn_r gate_load rshort=1e12
 Xload_vbn_rb vbn_r gate_load rshort=1e12
 Xload_vbn_rc vbn_r gate_load rshort=1e12

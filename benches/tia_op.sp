@@ -3,8 +3,8 @@ TIA operating point, g1, Z_B, gain and step common-mode shift against vbp
 .include ../build/netlist/tia.spice
 
 .param vdd=1.8
-.param code=44
-.param vbn_pin=1.65
+.param code=40
+.param vbn_pin=1.57
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -4,7 +4,7 @@ Bukira TIA sweep: g2 and IIP3 against the DAC code in the mixer's LTI equivalent
 .include mixer_equivalent.spice
 
 .param vdd=1.8
-.param vbn_pin=1.65
+.param vbn_pin=1.57
 .param ptone=-25
 .param vtone={sqrt(800*1e-3*10^(ptone/10))}
 .param tramp=1u
@@ -14,7 +14,7 @@ Bukira TIA sweep: g2 and IIP3 against the DAC code in the mixer's LTI equivalent
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-vbpsrc vbp 0 0.54
+vbpsrc vbp 0 0.50
 vbnsrc vbn 0 {vbn_pin}
 vshort short 0 0
 vsrc src_p 0 {vdd}
@@ -40,7 +40,7 @@ xrepn repn_d repn_g repn_s repn_s sky130_fd_pr__nfet_01v8_lvt L=1 W=108 nf=18
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-xrepp repp_d repp_g repp_s repp_s sky130_fd_pr__pfet_01v8_lvt L=1 W=600 nf=120
+xrepp repp_d repp_g repp_s repp_s sky130_fd_pr__pfet_01v8_lvt L=1 W=800 nf=160
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

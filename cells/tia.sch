@@ -17,35 +17,35 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=gnn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=inn}
 T {W: as MN1} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=1 W=600 nf=120 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MP1 L=1 W=800 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=gpp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=dpp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=inp}
-T {W: puts the calibration's zero on the IIP3 peak; L: as MN1} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2 L=1 W=600 nf=120 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W: lifts the calibration's zero onto the IIP3 peak against the smaller step; L: as MN1} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2 L=1 W=800 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=inn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=gpn}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=dpn}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=inn}
 T {W: as MP1} 940 40 0 0 0.2 0.2 {}
 T {Loads} 0 130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RLN1 L=5.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RLN1 L=8.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=dnp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l19 lab=vss}
-T {L: 1.6 kohm, lower than RLP to give the nMOS its Vds} 20 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=RLN2 L=5.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {L: 2.2 kohm for gain, lower than RLP to give the nMOS its Vds} 20 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 200 0 0 {name=RLN2 L=8.3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 170 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l21 lab=dnn}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l22 lab=vss}
 T {L: as RLN1} 320 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 200 0 0 {name=RLP1 L=7.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 200 0 0 {name=RLP1 L=10.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l23 lab=dpp}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l25 lab=vss}
-T {L: 2.0 kohm, sets the current of the IIP3 peak} 620 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 200 0 0 {name=RLP2 L=7.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {L: 2.7 kohm for gain, sets the current of the IIP3 peak} 620 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 200 0 0 {name=RLP2 L=10.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l26 lab=dpn}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l28 lab=vss}
@@ -79,14 +79,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CCN2 model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 300 570 0 0 {name=l43 lab=gnn}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l44 lab=inp}
 T {MF: as CCN1} 320 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CCP1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=CCP1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l45 lab=gpp}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l46 lab=inn}
-T {MF: as CCN1} 620 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CCP2 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+T {MF: 29 pF, the wide pMOS gate would take 17% of the swing from 20 pF} 620 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CCP2 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l47 lab=gpn}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l48 lab=inp}
-T {MF: as CCN1} 920 630 0 0 0.2 0.2 {}
+T {MF: as CCP1} 920 630 0 0 0.2 0.2 {}
 T {Rc shorts while short is high} 0 730 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSN1 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l49 lab=vbn}
@@ -114,19 +114,19 @@ C {devices/lab_pin.sym} 920 800 0 0 {name=l64 lab=vss}
 T {W: as MSP1} 940 840 0 0 0.2 0.2 {}
 T {Output combiner} 600 930 0 0 0.4 0.4 {}
 T {The drains stay on their loads while short is high, so the step sees the same drain swing as the receive state.} 0 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CON1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CON1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 600 970 0 0 {name=l73 lab=dnp}
 C {devices/lab_pin.sym} 600 1030 0 0 {name=l74 lab=outp}
-T {MF: 9 pF, 0.9 of the drain swing into 2 pF} 620 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=COP1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+T {MF: 29 pF, 0.97 of the drain swing into 2 pF} 620 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=COP1 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 900 970 0 0 {name=l75 lab=dpp}
 C {devices/lab_pin.sym} 900 1030 0 0 {name=l76 lab=outp}
 T {MF: as CON1} 920 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CON2 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CON2 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 970 0 0 {name=l77 lab=dnn}
 C {devices/lab_pin.sym} 1200 1030 0 0 {name=l78 lab=outn}
 T {MF: as CON1} 1220 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=COP2 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1000 0 0 {name=COP2 model=cap_mim_m3_1 W=30 L=30 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 970 0 0 {name=l79 lab=dpn}
 C {devices/lab_pin.sym} 1500 1030 0 0 {name=l80 lab=outn}
 T {MF: as CON1} 1520 1030 0 0 0.2 0.2 {}
@@ -175,12 +175,12 @@ C {devices/lab_pin.sym} 320 1570 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l106 lab=jbias}
 C {devices/lab_pin.sym} 320 1630 0 0 {name=l107 lab=jsrc}
 C {devices/lab_pin.sym} 320 1600 0 0 {name=l108 lab=vdd}
-T {W: 4x MJD, 56 mV a node at the zero} 340 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=RJS L=5.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {W: 4x MJD, 49 mV a node at the zero} 340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=RJS L=8.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=l109 lab=jbias}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=l110 lab=jsrc_r}
 C {devices/lab_pin.sym} 580 1600 0 0 {name=l112 lab=vss}
-T {L: about 65 uA into the diode} 620 1630 0 0 0.2 0.2 {}
+T {L: about 0.7 of attempt 2's current, keeps the nMOS out of triode} 620 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=MJE L=0.18 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1570 0 0 {name=l113 lab=jsrc_r}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l114 lab=inj}
@@ -218,11 +218,11 @@ C {devices/lab_pin.sym} 280 1800 0 0 {name=l134 lab=kbias}
 C {devices/lab_pin.sym} 320 1830 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 320 1800 0 0 {name=l136 lab=vss}
 T {W: 4x MKD, matches the source} 340 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RKS L=10.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1800 0 0 {name=RKS L=15.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l137 lab=ksnk_r}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l138 lab=kbias}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l139 lab=vss}
-T {L: about 65 uA into the diode} 620 1830 0 0 0.2 0.2 {}
+T {L: as RJS, matches the source} 620 1830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=MKE L=0.18 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1770 0 0 {name=l140 lab=vdd}
 C {devices/lab_pin.sym} 880 1800 0 0 {name=l141 lab=inj_b}

@@ -39,6 +39,14 @@ two tones of -25 dBm at 3 and 4 MHz.
      - +12.3 dBm at 44, +9.1 dBm at 43, +6.8 dBm at 42
      - +12.3 dBm (44)
      - ``benches/tia_sweep.sp``, 2026-12-21
+   * - Attempt 3
+     - loads 2.2 and 2.7 kohm (RLN 8.3 um, RLP 10.5 um), vbn 1.57 V,
+       MP 800/1 (nf = 160), step current 0.7 times attempt 2's (RJS and RKS
+       lengthened 1.43 times), Co 29 pF, Cc of the pMOS 29 pF
+     - 40 (40.2)
+     - +10.2 dBm at 40, +5.7 dBm at 39, +2.8 dBm at 38
+     - +10.2 dBm (40)
+     - ``benches/tia_sweep.sp``, 2026-12-21
 
 Attempt 1 met the +2 dBm row in this bench, with the zero inside the window of
 codes 41 to 48, but only 0.8 codes above its lower edge. In the whole receiver
@@ -88,3 +96,42 @@ zero from the IIP3 peak (attempt 1: 3.2 codes below it), they showed:
   16.4 dB). Loads of 0.88 move the peak up to 170 uA and the zero with it, and
   loads of 0.94 put the peak at 158 uA. Widening MN to 126 um lowers the peak's
   current and moves the zero down against it.
+
+Attempt 3 raises the TIA's differential gain at 5 MHz at the calibrated code
+from 16.8 dB to 19.2 dB (20.0 dB two codes lower, where the receiver's search
+may stop). The target was 21 dB, and it was not reached with the zero kept two
+codes inside the IIP3 window. The window is now codes 38 to 44 and the zero sits
+at 40.2, on the IIP3 peak. The receiver run that read 12.4 dB used attempt 1's
+TIA (17.8 dB), so this attempt adds only about 1.4 dB there, and Z_B has risen
+from 114 to 125 ohm a node, which worsens the port match. The receiver's 16 dB
+row will still be missed by about 2 dB.
+
+The side runs were made on copies of the netlist with some sizes changed, all
+with ``benches/tia_op.sp`` and ``benches/tia_sweep.sp`` at tt. They showed what
+limits the gain:
+
+- The calibration's zero falls where the nMOS that the step compresses comes
+  close to triode (within 0 to 90 mV of its Vdsat). Longer loads at
+  vbn = 1.65 V therefore move the zero to a lower current, and the gain at the
+  zero hardly rises. Loads of 1.43 times attempt 2's put the zero at code 54
+  (80 uA, 15.0 dB), and a longer RLP alone put it at code 30 with both devices
+  in triode.
+- Lowering vbn gives the nMOS that headroom back and moves the zero to a higher
+  current, but at 1.55 V and below the shift's bump near code 25 crosses zero,
+  and the only zero left lies with both devices in triode. 1.57 V is the lowest
+  vbn we kept.
+- A smaller step also frees headroom and moves the zero to a higher current,
+  but it moves the zero down against the IIP3 peak (0.6 times the step put it
+  2.2 codes below the peak). A wider pMOS moves it back up, about one code for
+  each 100 um.
+- Widening MN to 162 um gave 20.5 dB (vbn 1.58 V) and 21.3 dB (vbn 1.55 V,
+  Z_B 98 ohm), but the zero fell 3 to 4 codes below the IIP3 peak. Lifting it
+  back with a larger step left the compressed nMOS in triode, and a wider pMOS
+  moved the peak up with the zero. The best of these kept 20.1 dB with the zero
+  on the lower edge of the window, and a search stopping two codes low would
+  read -0.5 dBm.
+- The window narrows and the peak drops as the gain rises, because the drains
+  swing further: 11 codes and +12.3 dBm at 16.8 dB, 7 codes and +10.2 dBm at
+  19.2 dB, 5 codes and +8.7 to +10.4 dBm at 19.5 to 20.1 dB.
+- Co of 20 pF instead of 9.1 pF adds 0.5 dB and leaves the calibration alone,
+  because the step sees only the drains.

@@ -8,22 +8,24 @@ The stack follows Fig. 3 of "A Four-Phase Passive Mixer-First Receiver With a Lo
 
 | Device | Size | Reason |
 |---|---|---|
-| MN1, MN2 | nfet_01v8_lvt 108/1, nf = 18 | 1.6 uA/um at the calibrated code, g1 of 4.9 mS at 170 uA |
-| MP1, MP2 | pfet_01v8_lvt 600/1, nf = 120 | places the calibration's zero on the IIP3 peak |
-| RLN, RLP | 1.6 kohm to vdd, 2.0 kohm to vss | the smaller top load gives the nMOS the Vds it is short of, and the pair sets the current of the IIP3 peak |
-| Rc, Cc | 20 kohm, 20 pF | RcCc = 0.4 us |
-| Co, Rco | 9.1 pF, 30 kohm | output DC is the mean of the drains |
-| Step mirrors | 4:1, about 65 uA into each diode | 56 mV a node at the zero |
+| MN1, MN2 | nfet_01v8_lvt 108/1, nf = 18 | 1.3 uA/um at the calibrated code, g1 of 4.4 mS at 145 uA |
+| MP1, MP2 | pfet_01v8_lvt 800/1, nf = 160 | lifts the calibration's zero onto the IIP3 peak against the smaller step |
+| RLN, RLP | 2.2 kohm to vdd, 2.7 kohm to vss | gain; the smaller top load gives the nMOS the Vds it is short of |
+| Rc, Cc | 20 kohm; 20 pF on the nMOS, 29 pF on the pMOS | RcCc = 0.4 us and 0.58 us; the wide pMOS gate would take 17% of the swing from 20 pF |
+| Co, Rco | 29 pF, 30 kohm | 0.97 of the drain swing into 2 pF; output DC is the mean of the drains |
+| Step mirrors | 4:1, about 51 uA into each diode | 49 mV a node at the zero |
 
-We sized for linearity in the spirit of Section IV-C of the paper, but the IIP3 at -25 dBm is set by more than the gate derivatives. In the receive state the drains swing about eight times the input, and with the first cut (L = 0.5 um, drains on the rails in calibration) the IIP3 peak sat 14 codes above the g2 zero, at any vbn and any width we tried. Two changes close the gap. The channels are 1 um long, which weakens the drain terms, and the calibration keeps the drains on their loads, so the step sees the same drain swing as the signal. That left the zero 3 codes below the IIP3 peak (attempt 1), and in the whole receiver the search stopped 2 codes below the zero, outside the +2 dBm window. The present sizes put the zero on the peak. The wider pMOS and the larger step move the zero up against the peak, and the lower loads move the peak up to 170 uA, where g1 is 4.9 mS. The loads are about 0.7 of the first cut's, and the higher g1 makes up part of the gain. vbn stays at 1.65 V (0.15 V below vdd).
+We sized for linearity in the spirit of Section IV-C of the paper, but the IIP3 at -25 dBm is set by more than the gate derivatives. In the receive state the drains swing about eight times the input, and with the first cut (L = 0.5 um, drains on the rails in calibration) the IIP3 peak sat 14 codes above the g2 zero, at any vbn and any width we tried. Two changes close the gap. The channels are 1 um long, which weakens the drain terms, and the calibration keeps the drains on their loads, so the step sees the same drain swing as the signal. That left the zero 3 codes below the IIP3 peak (attempt 1), and in the whole receiver the search stopped 2 codes below the zero, outside the +2 dBm window. Attempt 2 put the zero on the peak, but with a gain of only 16.8 dB.
+
+The present sizes (attempt 3) raise the gain to 19.2 dB at the calibrated code and keep the zero on the peak. The zero falls where the nMOS that the step compresses comes close to triode, so longer loads alone only move it to a lower current. We lengthened both loads by 1.4 times and gave the nMOS its headroom back with a lower vbn (1.57 V) and a smaller step (0.7 times). The smaller step moves the zero down against the peak, and the wider pMOS (800 um) moves it back. The larger Co and the larger Cc of the pMOS add about 0.7 dB that costs no headroom.
 
 A higher code lowers g2. Below the zero the baseband common mode with the step on is lower than without it. Above the zero it is higher.
 
 ### Calibration state
 
-With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 44.2). Below the zero it stays negative, but near code 24 the stack is close to triode and the shift comes back to -1.4 mV a node. The search starts at code 32, where the sign is already right, and never tests a code below it at tt.
+With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 40.2). Below the zero it stays negative, but near code 30 the stack is close to triode and the shift comes back to -0.67 mV a node. The search starts at code 32, where the sign is already right.
 
-The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 65 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step current is twice that of the first cut because the shift at 56 mV is not purely quadratic, and the extra fourth-order part moves the zero up against the IIP3 peak (2.5 codes for the last 1.25 times). The price is headroom: with the step on, the compressed nMOS is only 51 mV above its Vdsat at tt. Note that the source delivers about 250 uA and the sink about 270 uA, so the step also carries a small common-mode current.
+The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 51 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step size trades the zero's place against headroom. A larger step moves the zero up against the IIP3 peak, because the shift is not purely quadratic, but it pushes the compressed nMOS toward triode. At 0.7 times attempt 2's current the compressed nMOS stays 63 mV above its Vdsat at the zero. Note that the source and the sink mirrors do not match exactly, so the step also carries a small common-mode current.
 
 ### Power-down
 
@@ -41,25 +43,25 @@ Note that when the clocks start, the gate coupling capacitors dump charge into `
 
 ## Results at tt
 
-TIA figures are from attempt 2 of the TIA (schematic, tt). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has risen from 0.997 V to 1.078 V.
+TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has since moved from 0.997 V to 1.008 V.
 
 | Figure | Value | Deck |
 |---|---|---|
-| Calibrated code, zero of the shift | 44, 44.2 (vbp 0.54 V), one zero in 0 to 63 | benches/tia_op.sp, benches/tia_sweep.sp |
-| IIP3 at codes 44, 43, 42; peak IIP3 | +12.3, +9.1, +6.8 dBm; +12.3 dBm at code 44 (window 40 to 50) | benches/tia_sweep.sp |
-| Branch current at code 44 | 170 uA | benches/tia_op.sp |
-| g1 = gmn + gmp | 4.86 mS (2.58 + 2.28) | benches/tia_op.sp |
-| Z_B at 5 MHz, a node | 114 ohm | benches/tia_op.sp |
-| Differential gain at 5 MHz | 16.8 dB | benches/tia_op.sp |
-| Input DC, output DC | 1.078 V, 0.949 V | benches/tia_op.sp |
-| Vds nMOS, Vsd pMOS (Vdsat) | 0.42 V (0.11), 0.70 V (0.11) | benches/tia_op.sp |
-| Step at each node at the zero | 55.7 mV | benches/tia_op.sp |
-| Margin over Vdsat with the step on, nMOS, pMOS | 51 mV, 336 mV | benches/tia_op.sp |
-| CM shift per LSB near the zero | +416 uV a node, +1.66 mV for the sum of four nodes | benches/tia_op.sp |
-| g2 per LSB near the zero | -1.3 mA/V^2 | benches/tia_op.sp |
-| Output CM when the shorts open | moves 0.4 mV, never leaves the 10 mV band | benches/tia_op.sp |
-| TIA supply current, en high, en low | 380 uA, 0.04 nA | benches/tia_op.sp |
-| NF estimate at the calibrated code | 5.80 dB | benches/noise.sp |
+| Calibrated code, zero of the shift | 40, 40.2 (vbp 0.50 V), one zero in 0 to 63 | benches/tia_op.sp, benches/tia_sweep.sp |
+| IIP3 at codes 40, 39, 38; peak IIP3 | +10.2, +5.7, +2.8 dBm; +10.2 dBm at code 40 (window 38 to 44) | benches/tia_sweep.sp |
+| Branch current at code 40 | 145 uA | benches/tia_op.sp |
+| g1 = gmn + gmp | 4.44 mS (2.31 + 2.12) | benches/tia_op.sp |
+| Z_B at 5 MHz, a node | 125 ohm | benches/tia_op.sp |
+| Differential gain at 5 MHz, 2 pF loads | 19.2 dB (19.6 dB at code 39, 20.0 dB at code 38) | benches/tia_op.sp |
+| Input DC, output DC | 1.008 V, 0.957 V | benches/tia_op.sp |
+| Vds nMOS, Vsd pMOS (Vdsat) | 0.43 V (0.10), 0.57 V (0.09) | benches/tia_op.sp |
+| Step at each node at the zero | 49 mV | benches/tia_op.sp |
+| Margin over Vdsat with the step on, nMOS, pMOS | 63 mV, 187 mV | benches/tia_op.sp |
+| CM shift per LSB near the zero | +260 uV a node, +1.04 mV for the sum of four nodes | benches/tia_op.sp |
+| g2 per LSB near the zero | -0.95 mA/V^2 | benches/tia_op.sp |
+| Output CM when the shorts open | moves 0.5 mV, never leaves the 10 mV band | benches/tia_op.sp |
+| TIA supply current, en high, en low | 327 uA, 0.04 nA | benches/tia_op.sp |
+| NF estimate at the calibrated code (attempt 2, not rerun) | 5.80 dB | benches/noise.sp |
 | Rsw at the top of the p1 phase | 14.2 ohm | benches/rsw.sp |
 | Switch Vgs on, Vgs off | 1.41 V, -0.12 V | benches/rsw.sp |
 | Gate high, low; ret; bbcm | 2.46 V, 0.86 V; 1.24 V; 1.05 V | benches/rsw.sp |
@@ -70,12 +72,14 @@ g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive
 
 ## Open items
 
-- The step leaves the compressed nMOS 51 mV above Vdsat at tt. At ss, 1.62 V, -40 C it will likely enter triode, which moves the zero. The step, the loads or vbn may need a trim rule once the corners are run.
-- The shift comes back to -1.4 mV a node near code 24. At other corners this bump may cross zero and give a second zero. With MP at 700 um it did so at tt.
-- The branch current at the calibrated code is 170 uA, below the 190 to 200 uA of the plan, and the gain there is 16.8 dB, 1 dB below attempt 1's at its own calibrated code. Two codes lower, where the receiver's search may stop, it is 194 uA and 17.6 dB. The receiver's conversion gain has to be checked against its 16 dB row.
-- The shift per LSB is about 14 times that of the first cut (1.7 mV for the sum of four nodes), so the detector's integrator gain can come down. It was set for the first cut's 116 uV.
-- The detector's offset of +0.3 to +0.7 mV a node ended the receiver's search about one code below the true zero with attempt 1. Attempt 2 leaves room for two codes, but the offset itself is not fixed.
-- MP1 and MP2 are 600 um wide at L = 1 um, so each input node carries a few pF more than before. The extracted mixer equivalent assumed the first cut's input.
+- The TIA gain at the calibrated code is 19.2 dB against the 21 dB that the receiver's 16 dB conversion-gain row needs, so that row will still be missed by about 2 dB at tt. Higher gain (up to 21.3 dB with MN at 162 um) put the zero on or below the lower edge of the IIP3 window. Closing the gap needs more headroom for the loads than the resistive stack gives at 1.8 V, for example a current source beside each load.
+- Z_B is 125 ohm a node at the calibrated code (114 ohm at code 38), above the 110 to 120 ohm aimed at, and g1 of 4.44 mS is at the bottom of its range. The port match has to be rechecked in the receiver.
+- The IIP3 window is 7 codes wide (11 in attempt 2) and two codes below the zero leave only 0.8 dB over the +2 dBm row. The window narrows as the gain rises.
+- The step leaves the compressed nMOS 63 mV above Vdsat at tt. At ss, 1.62 V, -40 C it may enter triode, which moves the zero. The step, the loads or vbn may need a trim rule once the corners are run.
+- The shift comes back to -0.67 mV a node near code 30, closer than in attempt 2. At other corners this bump may cross zero and give a second zero. At vbn = 1.55 V it did so at tt.
+- The shift per LSB is about 9 times that of the first cut (1.04 mV for the sum of four nodes), so the detector's integrator gain can come down. It was set for the first cut's 116 uV.
+- The detector's offset of +0.3 to +0.7 mV a node ended the receiver's search about one code below the true zero with attempt 1. Attempt 3 leaves room for two codes, but the offset itself is not fixed.
+- MP1 and MP2 are 800 um wide at L = 1 um, so each input node carries a few pF more than before. The extracted mixer equivalent assumed the first cut's input, and the noise estimate has not been rerun.
 - The clock drivers of the bench reach the full gate level only in the last 80 ps of each 250 ps phase. Rsw depends on the real drivers.
 
 ## Design failures met
@@ -94,3 +98,6 @@ g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive
 | Output CM settling measure failed after the rework | the output common mode no longer leaves the 10 mV band when the shorts open | the bench reads the largest excursion and measures settling only beyond 10 mV |
 | In the whole receiver at tt the search stopped at code 40 with IIP3 +1.7 dBm | the zero sat 0.8 codes above the lower edge of the IIP3 window in the TIA bench, the receiver's zero was a code lower, and the detector's offset stopped the search one code lower again | MP widened to 600 um, loads at 0.88, step current 1.25 times, which puts the zero on the IIP3 peak (attempt 2) |
 | With MP at 700 um the shift had three zeros | the wider pMOS lifts the bump near code 24 above zero | MP kept at 600 um, where the bump stays at -1.4 mV |
+| Longer loads at vbn = 1.65 V gave no gain, the zero moving to code 54 (80 uA) or, with RLP alone longer, to code 30 with both devices in triode | the zero falls where the nMOS compressed by the step nears triode, so the extra load drop moves it to a lower current | vbn lowered to 1.57 V and the step current cut to 0.7 times, MP widened to 800 um to keep the zero on the IIP3 peak (attempt 3) |
+| At vbn of 1.55 V or below the only zero lay at codes 16 to 25, with both devices in triode under the step | the shift's bump rose above zero | vbn kept at 1.57 V |
+| MN at 162 um gave 20.5 to 21.3 dB but put the zero 3 to 4 codes below the IIP3 peak, and the full step that lifted it left the nMOS 11 mV inside triode | the wider nMOS moves the zero down against the peak, and the step that moves it up costs nMOS headroom | MN kept at 108 um |
