@@ -13,7 +13,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 .include mixer_equivalent.spice
 
 .param vdd=1.8
-.param vbn_pin=1.57
+.param vbn_pin=1.60
 .option reltol=1e-4
 
 * Sequence: restore at code 32 and two-tone test, then calibrate and two-tone

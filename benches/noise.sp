@@ -5,7 +5,7 @@ Bukira noise figure estimate: .noise on the TIA in the mixer's LTI equivalent
 * ngspice has no periodic noise analysis, so this NF is an estimate from .noise
 * on the transistor TIA in the mixer's LTI equivalent.
 .param vdd=1.8
-.param vbn_pin=1.57
+.param vbn_pin=1.60
 .param fif=5e6
 
 * equivalent from extract_equivalent.sp at tt, with its slope against Rsw

@@ -13,7 +13,7 @@ Bukira receiver: wake-up, calibration and reception
 
 .param vdd=1.8
 .param flo=1e9
-.param vbn_pin=1.57
+.param vbn_pin=1.60
 .param ten=0.22u
 * done rises at a fixed time after enable: 2 clocks of synchroniser, 15 of start,
 * 6 frames of 23 and 4 of settling, at 10 MHz.
@@ -132,7 +132,7 @@ let wakeup_us = 1e6*((t_done + t_settled + abs(t_done - t_settled))/2 - ten)
 let code = 0
 let bit = 0
 foreach node code0 code1 code2 code3 code4 code5
-  meas tran level find v($node) at=$&t2
+  meas tran level find v($node) at=$&t1
   if level gt 0.9
     let code = code + 2^bit
   end

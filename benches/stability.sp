@@ -15,7 +15,7 @@ Vlow low 0 0
 * inverting gate, so a current source across it injects a series voltage
 * (R times the current) and one into the output node injects a current.
 Vvbp vbp_in 0 0.50
-Vvbn vbn_pin 0 1.57
+Vvbn vbn_pin 0 1.60
 
 * TIA gate load: four gates an output, Cc to a 220 ohm input node, reached through the short or Rc.
 * The pMOS gates of the TIA are 800/1 um with 29 pF of Cc, the nMOS gates 108/1 um with 20 pF.

@@ -124,3 +124,61 @@ been run yet.
      - The integrator samples half a clock after each steering edge.
      - a run with the sampling instant moved by one clock phase is not built
        yet
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification, without simulation, gave
+four more cases. Each was checked against the first cut at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - With both devices at their own g'' zero at the g2 zero, a code step
+       changes g2 by (g''mp - g''mn) times half the step, which is zero to
+       first order, so the search decides on detector offset and noise.
+     - serious
+     - The TIA is sized so that g2 crosses zero once with a definite slope.
+       The third TIA version moves the summed common mode by about 1 mV per
+       LSB at the zero, far above the detector's threshold, and has one zero
+       in the DAC range at tt.
+     - ``benches/tia_op.sp`` and ``make tia-sweep`` (one zero, slope per LSB);
+       ``calibration`` open sweep at tt
+   * - S2
+     - All locked rows are judged on the schematic core, so a drawn core
+       with wiring resistance and coupling could miss the gain row while CI
+       stays green.
+     - serious
+     - Not built yet. Once the core is drawn, every transistor bench in
+       ``signoff/bukira.toml`` takes the core netlist that CI extracts, and a
+       configuration of kind analog holds its DRC and LVS. Listed in
+       ``signoff/pending``.
+     - not built yet
+   * - S3
+     - At ss_cold the 30 mV calibration step swings the drains by about
+       0.2 V, leaving the devices in triode, so the common-mode shift no
+       longer shows g2.
+     - serious
+     - The first cut switched the drains to the rails in calibration, which
+       kept the devices saturated but calibrated at drain voltages the
+       receiver never sees (IIP3 of -5.4 dBm at the found code). The drains
+       now stay on their loads, the step is about 50 mV, and at tt the nMOS
+       keeps 63 mV over its saturation voltage with the step on. Still open
+       at ss_cold, which has not been run, and listed.
+     - ``benches/tia_op.sp`` (margin at tt); ss_cold not run yet
+   * - S4
+     - The open sweep uses the same on-chip injector as the search, so an
+       output-conductance mismatch between its source and sink moves both
+       codes together and the code row cannot see it.
+     - serious
+     - Not fixed in this cut; the injector's source and sink currents differ
+       by about 10% at tt. A bench-driven balanced step for the open sweep is
+       listed as open.
+     - not built yet

@@ -135,3 +135,31 @@ limits the gain:
   19.2 dB, 5 codes and +8.7 to +10.4 dBm at 19.5 to 20.1 dB.
 - Co of 20 pF instead of 9.1 pF adds 0.5 dB and leaves the calibration alone,
   because the step sees only the drains.
+
+Whole-receiver runs of attempt 3
+--------------------------------
+
+Attempt 3 was then run in the whole receiver at tt (``calibration`` bench
+through ``signoff sim``, schematic, nominal sample, 2026-12-21). The vbn buffer
+sits about 6 to 8 mV below its pin, and the vbp buffer a few mV above the DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vbn pin
+     - Shift along the open sweep
+     - Found code, best code of the sweep
+     - IIP3 before, after
+   * - 1.57 V
+     - the zero near code 40 is gone (the shift peaks at -0.6 mV a node
+       there); the only zero is the bump's, between codes 26 and 27
+     - 25, 26
+     - -8.5 dBm, -3.0 dBm
+   * - 1.60 V
+     - falls steadily from +11 mV at code 24 to -2 mV at 48, one zero
+       between 43 and 44
+     - 43, 43
+     - -9.1 dBm, +4.5 dBm
+
+The vbn pin is therefore set to 1.60 V in every bench. At 1.57 V the attempt is
+too close to the bump, so a few mV of buffer offset remove the wanted zero.

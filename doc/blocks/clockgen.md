@@ -40,7 +40,7 @@ The latch clock pairs sit under the data pairs, so the clock common mode must be
 
 The latch outputs sit between 1.35 and 1.8 V, which no CMOS gate can use directly. An nMOS pair with its gates there has its sources near 1 V and leaves no room for a pMOS mirror, because the kit's pFETs need about 1 V of gate drive at these sizes. The lvt source followers move the signals to about 0.65 to 1.0 V, where the mirror-load pair pulls its output to within 0.1 V of either rail.
 
-The edges of the converter output node x are slow (about 7 V/ns), so the threshold of the output inverter sets the phase width. Its nMOS width (1.1 um in cg_c2c) is the duty trim: Going from 0.6 um to 0.9 um moved the duty from 26% to 21.7% and the gap at 0.5 vdd from -16 ps to +28 ps. Each phase must start on the input at the foot of the NAND stack, because that input also has to discharge the stack node. Mixing the stack positions between phases split the duties into 22% and 18% pairs. The drivers' pull-down is stronger than their pull-up, so each phase falls faster than the next one rises.
+The edges of the converter output node x are slow (about 7 V/ns), so the threshold of the output inverter sets the phase width. Its nMOS width (0.9 um in cg_c2c) is the duty trim. Going from 0.6 um to 0.9 um moved the duty from 26% to 21.7% and the gap at 0.5 vdd from -16 ps to +28 ps in the first bench. The first cut used 1.1 um (21%), which the whole receiver showed to be too narrow, because the switches turn on at about 37% of the driver swing; 0.9 um keeps the phases apart at 30% of the supply. Each phase must start on the input at the foot of the NAND stack, because that input also has to discharge the stack node. Mixing the stack positions between phases split the duties into 22% and 18% pairs. The drivers' pull-down is stronger than their pull-up, so each phase falls faster than the next one rises.
 
 Each latch's cross-coupled pair is unbalanced on purpose (M6 is 5% wider than M7). The balanced state of a symmetric divider is an equilibrium, and in ngspice nothing else disturbs it.
 
@@ -50,14 +50,14 @@ With lo_en low, nbias is pulled to vss, every tail is off and the CML outputs ri
 
 ## Results
 
-All figures are from the schematic netlists, with benches/clockgen.sp at tt, 1.8 V, 27 C. The input is 0.316 V peak differential at the pins, 2 GHz, from 50 ohm a side. Each phase drives two switch gates, each a 0.5 pF cap_mim_m3_1 in series with the gate of an nfet_01v8 (W = 32 um, nf = 8, L = 0.15 um) with its source and drain at 0.9 V and 20 kohm of res_high_po to 1.2 V.
+All figures are from the schematic netlists, with benches/clockgen.sp at tt, 1.8 V, 27 C. The input is 0.316 V peak differential at the pins, 2 GHz, from 50 ohm a side. Each phase drives two switch gates, each a 0.5 pF cap_mim_m3_1 in series with the gate of an nfet_01v8 (W = 32 um, nf = 8, L = 0.15 um) with its source and drain at 0.9 V and 20 kohm of res_high_po to 1.2 V. The duty, gap and power rows are from the `clockgen` bench through `signoff sim` at tt after the duty trim moved to 0.9 um; the others are from the first cut.
 
 | Figure | Value |
 |---|---|
 | freq_ghz | 1.000 |
-| duty_p1, duty_p2, duty_p3, duty_p4 | 0.206, 0.214, 0.215, 0.208 |
-| gap_ps (fall to next rise, at 0.5 vdd) | 37.4 |
-| gap30_ps (at 0.3 vdd) | 17.7 |
+| duty_p1, duty_p2, duty_p3, duty_p4 | 0.225, 0.232, 0.234, 0.227 |
+| gap_ps (fall to next rise, at 0.5 vdd) | 18.8 |
+| gap30_ps (at 0.3 vdd) | -0.7 |
 | power_mw (vdd, load included) | 4.46 |
 | startup_ns (lo_en to the first p1 above 0.9 vdd) | 6.0 |
 | off_current_ua (lo_en low, from the transient) | 0.0003 |
@@ -68,7 +68,7 @@ Two further runs were made with copies of the bench in a scratch folder. With a 
 ## Open points
 
 - Start-up takes 6 ns, about 12 input periods. Most of it is the reference and vcm settling (vcm charges the input couplers through 5 kohm). After the bias settles, the divider starts within a few periods.
-- The phases are narrower than 25% (20.6% to 21.5%) because the gap comes from the phase width. The duty follows the converter inverter threshold closely, so it will move with corner. The ff_hot run already gives 18.5%.
+- The phases are narrower than 25% (22.5% to 23.4%) because the gap comes from the phase width. At 30% of the supply they touch (-0.7 ps), just below where the switches turn on. The duty follows the converter inverter threshold closely, so it will move with corner. The ff_hot run already gives 18.5%.
 - The start-up offset in the latch spreads the duties by about 1% between phases (10% offset gave 1.6%).
 - Starting from a state other than the power-down state (lo_en dropping and rising again mid-cycle) has not been simulated.
 
