@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work, and the findings were folded into it.
 This table keeps each failing case, how serious it was, what was done about it
 and the test or run that now covers it. Runs named here are benches of
-``signoff/bukira.toml`` at tt on schematics unless the row says otherwise.
-Corner and mismatch runs of these checks belong to the next stage and have not
-been run yet.
+``signoff/bukira.toml`` on schematics. The sign-off run of 2026-12-21 ran them
+at tt, ss_cold and ff_hot (with eight mismatch samples where the lock asks for
+them); the receiver works at tt only so far, and the corner misses are listed in
+``signoff/pending``. The crossings outside CI have not been run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,8 @@ been run yet.
      - The gate-bias resistors return to the baseband DC plus about 0.3 V
        while receiving, so Vgs is about 1.3 to 1.5 V. The switch body sits on
        the baseband DC so no terminal pair sees more than 1.8 V.
-     - ``rsw`` bench (own row) at tt; gain and s11 rows of ``receiver``
+     - ``rsw`` bench (own row, 12.5 to 15.5 ohm over the three corners in
+       the sign-off run); gain and s11 rows of ``receiver``
    * - R2
      - With the gates free, the TIA's series branches pin the output common
        mode, so a DC g2 never shows there, and the input common mode rings

@@ -14,7 +14,32 @@ Bukira is a quadrature mixer-first receiver front end in SKY130 for LO frequenci
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematics (no layout is drawn yet), from the whole run of `signoff run signoff/bukira.toml` on 2026-12-21 (the same run that CI makes), with the TIA of the third attempt and the vbn pin at 1.60 V. The tt column is the nominal sample; rows with mismatch give the range over eight fixed seeds. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Met | Bench |
+|---|---|---|---|---|---|---|
+| receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.06 dB (code 43) | | | yes | `receiver` |
+| receive, the same at every corner | >= 16 dB | 17.06 dB | -46.4 dB | 12.1 dB | no | `receiver` |
+| gain, LO 1 GHz and 0.5 GHz | >= 16 dB | 17.06, 17.31 dB | -46.4, -46.4 dB | 12.1, -57.4 dB | no | `receiver` |
+| s11, LO 1 GHz and 0.5 GHz | <= -10 dB | -16.4, -17.3 dB | -0.2, -0.2 dB | -10.0, -13.3 dB | no | `receiver` |
+| iip3 after calibration, 8 samples | >= +2 dBm | +1.6 to +7.8 dBm | -14.2 to -1.0 dBm | -6.9 to -6.7 dBm | no | `calibration` |
+| iip3 at tt, nominal sample (stretch) | >= +6 dBm | +4.5 dBm | | | no, printed only | `calibration` |
+| iip3 before calibration (printed only) | | -9.1 to -8.4 dBm | | | | `calibration` |
+| cal_code, 8 samples | <= 2 LSB | 0 to 1 LSB | 2 to 7 LSB | 1 LSB | no | `calibration` |
+| nf, estimate from .noise in the mixer's LTI equivalent | <= 7 dB | 5.35 dB | 4.75 dB | 5.83 dB | yes | `noise` |
+| nf stretch | <= 5.5 dB | 5.35 dB | 4.75 dB | 5.83 dB | no, printed only | `noise` |
+| wakeup, enable to done with the output common mode within 10 mV | <= 20 us | 16.94 us | 15.98 us | 16.87 us | yes | `receiver` |
+| power, receiving at LO 1 GHz | <= 12 mW | 7.57 mW | | | yes | `receiver` |
+| powerdown at ff_hot | <= 5 uA | | | 1.36 uA | yes | `powerdown` |
+| stability_integrator | >= 60 deg | 66.3 deg | | 63.0 deg (worst) | yes | `stability` |
+| stability_vbp_buffer | >= 60 deg | 72.7 deg | | 68.2 deg (worst) | yes | `stability` |
+| stability_vbn_buffer | >= 60 deg | 94.4 deg | | 92.4 deg (worst) | yes | `stability` |
+| model, logic_bench, logic_reset, flow_* | | not built | | | open | |
+| switch_resistance (own row) | <= 20 ohm | 14.2 ohm | 15.5 ohm | 12.5 ohm | yes | `rsw` |
+| phase_gap (own row) | >= 0 ps | 18.8 ps | no figure | no figure | no | `clockgen` |
+| clock_power (own row) | <= 8 mW | 4.46 mW | | | yes | `clockgen` |
+
+The receiver works at typical: it wakes, calibrates itself to code 43 and receives with 17.1 dB of gain at LO 1 GHz. At ss_cold and ff_hot it does not yet. The clock generator is the first suspect there, and the calibration's g2 zero moves away from the IIP3 window with corner and mismatch. Those rows, with their figures and reasons, are listed in `signoff/pending`. Note that the wake-up row is met at ss_cold only because the mixer never starts there, so nothing disturbs the output common mode.
 
 ## Getting started
 
@@ -44,8 +69,24 @@ Tools the project needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog's lib
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a plain ngspice deck that the sign-off tool runs at each corner of the locked configuration. The CPU time is one run at tt, one thread, measured with `signoff sim signoff/bukira.toml BENCH --corner tt --samples 0` under `/usr/bin/time` on 2026-12-21 (the calibration figure is the CPU time of its ngspice process).
+
+| Bench | Figures | What it does | CPU a run at tt |
+|---|---|---|---|
+| `receiver` | `gain_db`, `s11_db`, `power_mw`, `wakeup_us` | whole receiver from enable: the logic in Icarus through d_cosim with kit buffers at its outputs, calibration with 2fLO quiet, 2fLO and a -40 dBm tone at LO + 5 MHz from the fixed done time through 1 nF blocks started discharged, 1.2 us of reception, phasors over the last 200 ns; run at LO 0.5 and 1 GHz | 9.9 min |
+| `calibration` | `iip3_before_dbm`, `iip3_dbm`, `code_error_lsb` | one die: two-tone IIP3 at the reset code in restore mode, calibration, IIP3 at the found code, then the open sweep in test mode, reading the summed baseband common-mode shift on the four nodes beside the detector's decision; prints the bias error at each bit and flags codes 0 and 63 | 8.2 min |
+| `noise` | `nf_db` | `.noise` on the transistor TIA in the extracted mixer equivalent, at the code of the g2 zero found by the calibration rule in the same run; an estimate, since ngspice has no periodic noise analysis | 3 s |
+| `powerdown` | `current_ua` | enable low, clk running at 10 MHz, vbn driven through 10 kohm, the logic as its synthesised netlist on kit cells | 61 s |
+| `stability` | `integrator_pm_deg`, `vbp_buffer_pm_deg`, `vbn_buffer_pm_deg` | loop gain of the integrator's OTA and of both bias buffers in their worse load | 4 s |
+| `rsw` | `rsw_ohm` | on-resistance of one mixer switch with a real gate drive and the baseband DC, terminal-pair maxima | 101 s |
+| `clockgen` | `gap_ps`, `power_mw` | clock generator at 2 GHz input with its switch-gate load | 15 s |
+
+Outside CI, `make tia-sweep` runs `benches/tia_sweep.sp` (g2 and IIP3 against code in the extracted equivalent, recorded in `doc/tia_sweep.rst`), and `benches/tia_op.sp`, `benches/extract_equivalent.sp`, `benches/dac.sp`, `benches/detector.sp` and `benches/buffer_settle.sp` are the block benches behind the design notes.
 
 ## Status
 
-STATUS_TEXT
+This is the first cut of every block, built and run at typical. The next stage closes the corners and mismatch, then draws the core in Magic Tcl and re-simulates it after extraction; the real-number model, the logic's own bench, reset test and OpenROAD flow, and the datasheet come last. Everything not met or not built is in `signoff/pending`, which CI prints.
+
+CI (`bash .ci/run` in a fresh clone with an empty HOME) took 32 minutes 53 seconds of wall time on eight cores, 230 CPU-minutes, in its run of 2026-12-21. It ends in `SIGNOFF OPEN`.
+
+Design notes for each block are in `doc/blocks/`, the review table of the plan in `doc/design_review.rst`, the TIA's IIP3 attempts in `doc/iip3_attempts.rst` and `doc/tia_sweep.rst`, and the failures met while putting the receiver together in `doc/integration_failures.rst`.
