@@ -34,6 +34,7 @@ build/logic/bukira_cal_gates.spice: rtl/bukira_cal.sv scripts/synth_logic.ys scr
 	$(PYTHON) scripts/netlist_to_spice.py build/logic/bukira_cal.json $(KIT_SPICE) bukira_cal $@
 
 test: all
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 receiver: all
@@ -55,6 +56,7 @@ clean:
 # whole sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 # passes CI while every miss is on signoff/pending.
 check: all
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log

@@ -111,9 +111,13 @@ bq5s s5q 0 v=v(dq)*sin(2*pi*5e6*time)
 * summed baseband common mode
 bcm cm 0 v=(v(bbip)+v(bbin)+v(bbqp)+v(bbqn))/4
 
+* highest mixer switch gate against the baseband DC
+bgate gate_above 0 v=max(max(max(v(xdut.xcore.xmixer.g1p), v(xdut.xcore.xmixer.g1n)), max(v(xdut.xcore.xmixer.g2p), v(xdut.xcore.xmixer.g2n))),
++ max(max(v(xdut.xcore.xmixer.g3p), v(xdut.xcore.xmixer.g3n)), max(v(xdut.xcore.xmixer.g4p), v(xdut.xcore.xmixer.g4n)))) - v(cm)
+
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
-+ v(cm) v(sweep) v(found) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
++ v(cm) v(gate_above) v(sweep) v(found) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .csparam ptone={ptone}
@@ -177,6 +181,13 @@ while bit ge 0
   let t_bit = t_bit + 2.3u
   let bit = bit - 1
 end
+
+* switch gates during calibration, which must stay below the baseband DC
+let tg1 = t_calibrate + 0.5u
+let tg2 = t_calibrate + 15.9u
+meas tran gate_above_max max v(gate_above) from=$&tg1 to=$&tg2
+let switch_gate_above_baseband_mv = 1000*gate_above_max
+print switch_gate_above_baseband_mv
 
 * open sweep: direct common-mode shift on the four nodes beside the detector
 let found_code = 0

@@ -96,7 +96,7 @@ them); the receiver works at tt only so far, and the corner misses are listed in
      - serious
      - The bias return goes to vss in calibration and power-down.
      - ``calibration`` bench prints the highest switch gate against the
-       baseband DC during calibration
+       baseband DC during calibration (-850 mV at tt)
    * - R11
      - Floating RF pins recharge the off-chip blocks through the TIA when the
        mixer starts, and the output common mode takes over 3 us to recover.

@@ -46,11 +46,11 @@ The receiver works at typical: it wakes, calibrates itself to code 43 and receiv
 Two commands set up and run everything on a fresh machine of this kind (Debian with the open-source chip tools and the sky130A PDK under `$PDK_ROOT`):
 
 ```
-make receiver      # builds netlists and logic, runs the whole receiver at typical, LO 1 GHz
-bash .ci/run       # installs pytest, builds everything, runs the tests and the whole sign-off
+make receiver      # builds netlists and logic, runs the whole receiver at typical, LO 0.5 and 1 GHz
+make check         # builds everything, installs pytest if missing, runs the tests and the whole sign-off
 ```
 
-`.ci/run` calls `make check`, which is the project's test command: it builds the netlists from the xschem cells, compiles and synthesises the logic, runs the known-answer and script tests with pytest, runs `signoff run signoff/bukira.toml` whole and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make check` is the project's test command, and `.ci/run` calls it: it builds the netlists from the xschem cells, compiles and synthesises the logic, runs the known-answer and script tests with pytest, runs `signoff run signoff/bukira.toml` whole and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 Tools the project needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, Python 3 with pytest, GNU make, and `signoff`, the sign-off command of this workplace. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where this first cut stands.
 
