@@ -36,7 +36,6 @@ module bukira_cal (
 
   localparam int START_CLOCKS = 15;
   localparam int SETTLE_CLOCKS = 4;
-  localparam int FRAME_CLOCKS = 23;
   localparam int AZ_FIRST = 4;
   localparam int STEP_FIRST = 6;
   localparam int STEP_LAST = 21;
