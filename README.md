@@ -24,18 +24,18 @@ All figures come from the schematics (no layout is drawn yet), from the whole ru
 | s11, LO 1 GHz and 0.5 GHz | <= -10 dB | -16.4, -17.3 dB | -0.2, -0.2 dB | -10.0, -13.3 dB | no | `receiver` |
 | iip3 after calibration, 8 samples | >= +2 dBm | +1.6 to +7.8 dBm | -14.2 to -1.0 dBm | -6.9 to -6.7 dBm | no | `calibration` |
 | iip3 at tt, nominal sample (stretch) | >= +6 dBm | +4.5 dBm | | | no, printed only | `calibration` |
-| iip3 before calibration (printed only) | | -9.1 to -8.4 dBm | | | | `calibration` |
+| iip3 before calibration, 8 samples (printed only) | | -9.4 to -8.8 dBm | -10.4 to -8.9 dBm | -9.1 to -8.4 dBm | | `calibration` |
 | cal_code, 8 samples | <= 2 LSB | 0 to 1 LSB | 2 to 7 LSB | 1 LSB | no | `calibration` |
 | nf, estimate from .noise in the mixer's LTI equivalent | <= 7 dB | 5.35 dB | 4.75 dB | 5.83 dB | yes | `noise` |
 | nf stretch | <= 5.5 dB | 5.35 dB | 4.75 dB | 5.83 dB | no, printed only | `noise` |
 | wakeup, enable to done with the output common mode within 10 mV | <= 20 us | 16.94 us | 15.98 us | 16.87 us | yes | `receiver` |
 | power, receiving at LO 1 GHz | <= 12 mW | 7.57 mW | | | yes | `receiver` |
 | powerdown at ff_hot | <= 5 uA | | | 1.36 uA | yes | `powerdown` |
-| stability_integrator | >= 60 deg | 66.3 deg | | 63.0 deg (worst) | yes | `stability` |
-| stability_vbp_buffer | >= 60 deg | 72.7 deg | | 68.2 deg (worst) | yes | `stability` |
-| stability_vbn_buffer | >= 60 deg | 94.4 deg | | 92.4 deg (worst) | yes | `stability` |
+| stability_integrator | >= 60 deg | 66.3 deg | 63.8 deg | 63.0 deg | yes | `stability` |
+| stability_vbp_buffer | >= 60 deg | 72.7 deg | 79.8 deg | 68.2 deg | yes | `stability` |
+| stability_vbn_buffer | >= 60 deg | 95.8 deg | 127.4 deg | 92.4 deg | yes | `stability` |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
-| switch_resistance (own row) | <= 20 ohm | 14.2 ohm | 15.5 ohm | 12.5 ohm | yes | `rsw` |
+| switch_resistance (own row) | <= 20 ohm | 12.5 ohm | 15.5 ohm | 12.9 ohm | yes | `rsw` |
 | phase_gap (own row) | >= 0 ps | 18.8 ps | no figure | no figure | no | `clockgen` |
 | clock_power (own row) | <= 8 mW | 4.46 mW | | | yes | `clockgen` |
 

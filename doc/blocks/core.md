@@ -35,9 +35,9 @@ With `en` low the bias buffers pull vbp to vdd and vbn to vss, so the stack is o
 
 ## Mixer
 
-Eight nfet_01v8 switches (76/0.15, nf = 8) connect rfp and rfn to the four baseband nodes as listed in the plan. Each gate is driven from its phase through 0.62 pF and biased through 20 kohm from the return node `ret`. The bodies sit on `bbcm`, the mean of the four baseband nodes taken through 100 kohm each, because the gates reach 2.46 V.
+Eight nfet_01v8 switches (76/0.15, nf = 8) connect rfp and rfn to the four baseband nodes as listed in the plan. Each gate is driven from its phase through 0.62 pF and biased through 20 kohm from the return node `ret`. The bodies sit on `bbcm`, the mean of the four baseband nodes taken through 25 kohm each, because the gates reach about 2.7 V.
 
-While receiving, `ret` is `bbcm` plus 0.2 V from a 75 kohm and 183 kohm divider to vdd, which puts it 0.28 V above the baseband DC at rest and 0.25 V above it with the clocks running. That network draws 2.9 uA and returns it into the baseband nodes. While `mix_on` or `en` is low, the divider is opened and `ret` is pulled to vss, so the gates sit below the baseband DC and no current reaches the baseband nodes.
+While receiving, `ret` is `bbcm` plus about 0.4 V from a 33 kohm and 25 kohm divider to vdd, of which gate charge pumping takes back about 0.1 V once the clocks run. That network draws about 12 uA and returns it into the baseband nodes. The first cut used 75 and 183 kohm with 100 kohm to each baseband node, and in the whole receiver `ret` then took well over a microsecond to climb from vss after the mixer started, so the gain window saw underdriven switches (12 to 14 dB of conversion gain). The divider is now four times stiffer, `bbcm` is taken through 25 kohm from each node, and the pull-up switches are 4 um wide, so `ret` is within 0.1 V after about 0.3 us. While `mix_on` or `en` is low, the divider is opened and `ret` is pulled to vss, so the gates sit below the baseband DC and no current reaches the baseband nodes.
 
 The RF-pin hold is a divider from vdd to vss on each pin (3.7 kohm up, 4.6 kohm down, with switches), on only while `en` is high and `mix_on` is low. It costs about 200 uA a pin during calibration and nothing otherwise.
 
@@ -71,6 +71,8 @@ TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V). The mix
 | RF hold level, tau of the 1 nF blocks | 0.979 V, 2.15 us (1.7 mV short of final at 14 us) | benches/rsw.sp |
 
 g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive operating point, so it is an estimate. The gate of each switch presents about 0.12 pF, against the 0.1 pF in the clock budget. The attempts that led to this TIA are listed in `doc/iip3_attempts.rst`.
+
+In the whole sign-off run of 2026-12-21, with the stiffer return network, the `rsw` bench read 12.5, 15.5 and 12.9 ohm at tt, ss_cold and ff_hot. The largest terminal pair was 1.67 V (Vgs) at tt and 1.88 V at ff_hot, inside the 1.8 V and 1.98 V limits.
 
 ## Open items
 
