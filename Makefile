@@ -62,4 +62,4 @@ check: all
 	signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'

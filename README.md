@@ -87,6 +87,6 @@ Outside CI, `make tia-sweep` runs `benches/tia_sweep.sp` (g2 and IIP3 against co
 
 This is the first cut of every block, built and run at typical. The next stage closes the corners and mismatch, then draws the core in Magic Tcl and re-simulates it after extraction; the real-number model, the logic's own bench, reset test and OpenROAD flow, and the datasheet come last. Everything not met or not built is in `signoff/pending`, which CI prints.
 
-CI (`bash .ci/run` in a fresh clone with an empty HOME) took 32 minutes 53 seconds of wall time on eight cores, 230 CPU-minutes, in its run of 2026-12-21. It ends in `SIGNOFF OPEN`.
+A whole `bash .ci/run` in a fresh clone with an empty HOME took 32 minutes 53 seconds of wall time on eight cores (230 CPU-minutes) in its first run on 2026-12-21, and 42 minutes 28 seconds in a later run that shared the machine with another simulation. The sign-off ends in `SIGNOFF OPEN`.
 
 Design notes for each block are in `doc/blocks/`, the review table of the plan in `doc/design_review.rst`, the TIA's IIP3 attempts in `doc/iip3_attempts.rst` and `doc/tia_sweep.rst`, and the failures met while putting the receiver together in `doc/integration_failures.rst`.
