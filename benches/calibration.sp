@@ -14,19 +14,44 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 
 .param vdd=1.8
 .param vbn_pin=1.60
-.option reltol=1e-4
+* reltol is left at 1e-3: against 1e-4 it moved the IIP3 after calibration by
+* 0.01 dB and the direct shift by 7 uV at the nominal sample at tt.
 
 * Sequence: restore at code 32 and two-tone test, then calibrate and two-tone
-* test again, then test mode with code_in stepped once a frame. Frame 0 starts
+* test again, then external test mode (mode 3: the on-chip injector off) with a
+* balanced step from the bench and code_in set once a frame. Frame 0 starts
 * 1.7 us after the first clock edge that follows enable, frames take 2.3 us.
+* The sweep walks from the found code towards the sign change of the shift, one
+* code a frame, and ends as soon as the change is bracketed or after n_walk
+* frames (an error of more than 5 LSB is then printed as a flagged lower
+* bound); the control section stops the run at the end of each frame's step
+* cycles to set the next code.
+* Each two-tone window is 2 us long with a Hann weight. After calibration it
+* starts 2.5 us after done: the pMOS gate bias settles through Rc and Cc
+* (0.58 us) after the shorts open, and near the g2 zero the intermodulation
+* follows it. Before calibration, at code 32 far from the zero, it starts 1 us
+* after done (0.3 dB from settled). A plain 1 us window moved the IIP3 by up
+* to 3.5 dB when shifted by 0.1 us; the Hann window holds it to 0.1 dB (tones
+* and products fall on its bins, 0.5 MHz apart).
 .param t_restore=0.22u
-.param t_calibrate=5.52u
-.param t_test=25.02u
-.param t_frames={25.1u + 1.7u}
+.param t_window=2u
+.param t_window1=3.4u
+.param t_off1={t_window1 + t_window + 0.1u}
+.param t_calibrate={t_off1 + 0.52u}
+.param t_window2={t_calibrate + 18.5u}
+.param t_off2={t_window2 + t_window + 0.1u}
+.param t_test={t_off2 + 0.52u}
+* frames start 1.7 us after the first 10 MHz clock edge that follows enable
+.param t_cal_edge={ceil(t_calibrate/100n)*100n}
+.param t_frames={ceil(t_test/100n)*100n + 1.7u}
 .param t_frame=2.3u
-.param n_near=17
-.param n_coarse=8
-.param tstop={t_frames + (n_near + n_coarse)*t_frame}
+.param n_walk=6
+.param tstop={t_frames + n_walk*t_frame}
+
+* balanced step from the bench: the injector's design current at tt (about
+* 49 mV a node at the zero, 63 mV above Vdsat on the compressed nMOS), equal
+* and opposite into the two nodes of each pair, so it carries no common mode
+.param istep=200u
 
 * two tones at 3 and 4 MHz, -25 dBm each from the 100 ohm RF source
 .param ptone=-25
@@ -36,33 +61,38 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 vdd vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_s clk 50
-ven enable_s 0 pwl(0 0 {t_restore} 0 {t_restore + 1n} {vdd} 5u {vdd} {5u + 1n} 0
-+ {t_calibrate} 0 {t_calibrate + 1n} {vdd} 24.5u {vdd} {24.5u + 1n} 0 {t_test} 0 {t_test + 1n} {vdd})
+ven enable_s 0 pwl(0 0 {t_restore} 0 {t_restore + 1n} {vdd} {t_off1} {vdd} {t_off1 + 1n} 0
++ {t_calibrate} 0 {t_calibrate + 1n} {vdd} {t_off2} {vdd} {t_off2 + 1n} 0 {t_test} 0 {t_test + 1n} {vdd})
 ren enable_s enable 50
-vm1 mode1 0 pwl(0 0 24.6u 0 {24.6u + 1n} {vdd})
-vm0 mode0 0 pwl(0 {vdd} 5.1u {vdd} {5.1u + 1n} 0)
+vm1 mode1 0 pwl(0 0 {t_off2 + 0.1u} 0 {t_off2 + 0.1u + 1n} {vdd})
+vm0 mode0 0 pwl(0 {vdd} {t_off1 + 0.1u} {vdd} {t_off1 + 0.1u + 1n} 0 {t_off2 + 0.1u} 0 {t_off2 + 0.1u + 1n} {vdd})
 vvbn vbn_s 0 {vbn_pin}
 rvbn vbn_s vbn 10k
 
-* the code found by the search, held for the sweep
-bcode code_now 0 v=(v(code5) > 0.9 ? 32 : 0) + (v(code4) > 0.9 ? 16 : 0) + (v(code3) > 0.9 ? 8 : 0)
-+ + (v(code2) > 0.9 ? 4 : 0) + (v(code1) > 0.9 ? 2 : 0) + (v(code0) > 0.9 ? 1 : 0)
-vhold hold 0 pwl(0 0 23u 0 {23u + 1n} 1 24.4u 1 {24.4u + 1n} 0)
-shold code_now found_v hold 0 bench_switch
-cfound found_v 0 1n
-.model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-bfound found 0 v=floor(v(found_v) + 0.5)
-
-* code_in: 32 for restore; in test mode every code within 8 of the found one,
-* then every eighth code, each presented half a frame ahead of its frame
-bframe frame 0 v=max(0, floor((time - t_frames + 0.5*t_frame)/t_frame))
-bsweep sweep 0 v=(time < t_test) ? 32 : ((v(frame) < n_near) ? max(0, min(63, v(found) - 8 + v(frame))) : 8*(v(frame) - n_near))
+* code_in: 32 for restore, then set by the control section for each frame
+vsweep sweep 0 dc 32
 bci5 ci5 0 v={vdd}*(floor(v(sweep)/32) - 2*floor(v(sweep)/64))
 bci4 ci4 0 v={vdd}*(floor(v(sweep)/16) - 2*floor(v(sweep)/32))
 bci3 ci3 0 v={vdd}*(floor(v(sweep)/8) - 2*floor(v(sweep)/16))
 bci2 ci2 0 v={vdd}*(floor(v(sweep)/4) - 2*floor(v(sweep)/8))
 bci1 ci1 0 v={vdd}*(floor(v(sweep)/2) - 2*floor(v(sweep)/4))
 bci0 ci0 0 v={vdd}*(v(sweep) - 2*floor(v(sweep)/2))
+
+* The bench's step follows the chip's steering, which still runs in mode 3:
+* +istep into the p node and out of the n node with src_p and snk_n high,
+* the opposite with both low, none in between; only in mode 3 with det_en high.
+bstepon step_on 0 v=(v(mode1)/{vdd})*(v(mode0)/{vdd})*(v(xdut.det_en)/{vdd})
+bsteer steer 0 v=v(step_on)*(v(xdut.src_p) + v(xdut.snk_n) - {vdd})/{vdd}
+bsip 0 bbip i={istep}*v(steer)
+bsin bbin 0 i={istep}*v(steer)
+bsqp 0 bbqp i={istep}*v(steer)
+bsqn bbqn 0 i={istep}*v(steer)
+
+* The bench holds the mixer off: the two-tone test drives the TIAs through
+* the mixer's LTI equivalent alone, and with no LO the switch gates would rest
+* at the return level (about 1.5 V once mix_on is high) and partly conduct.
+* The logic's buffer drives mix_on high only after done.
+rmixoff xdut.mix_on 0 1
 
 * quiet 2fLO and RF port
 rlop lo2p 0 50
@@ -86,11 +116,14 @@ cloqn outqn 0 2p
 btone tone 0 v=vtone*(sin(2*pi*3e6*time) + sin(2*pi*4e6*time))
 xeqi tone bbip bbin twotone_on mixer_equivalent
 xeqq tone bbqp bbqn twotone_on mixer_equivalent
-vtwotone twotone_on 0 pwl(0 0 2.5u 0 {2.5u + 1n} 1 5u 1 {5u + 1n} 0 21.8u 0 {21.8u + 1n} 1 24.5u 1 {24.5u + 1n} 0)
+vtwotone twotone_on 0 pwl(0 0 2.5u 0 {2.5u + 1n} 1 {t_off1} 1 {t_off1 + 1n} 0
++ {t_calibrate + 16.3u} 0 {t_calibrate + 16.3u + 1n} 1 {t_off2} 1 {t_off2 + 1n} 0)
 
-* phasors at 2, 3, 4 and 5 MHz of the I and Q outputs
-bdi di 0 v=v(outip)-v(outin)
-bdq dq 0 v=v(outqp)-v(outqn)
+* Hann-weighted phasors at 2, 3, 4 and 5 MHz of the I and Q outputs
+bhann hann 0 v=((time > {t_window1}) && (time < {t_window1 + t_window})) ? (1 - cos(2*pi*(time - {t_window1})/{t_window})) :
++ (((time > {t_window2}) && (time < {t_window2 + t_window})) ? (1 - cos(2*pi*(time - {t_window2})/{t_window})) : 0)
+bdi di 0 v=(v(outip)-v(outin))*v(hann)
+bdq dq 0 v=(v(outqp)-v(outqn))*v(hann)
 bi2c c2i 0 v=v(di)*cos(2*pi*2e6*time)
 bi2s s2i 0 v=v(di)*sin(2*pi*2e6*time)
 bi3c c3i 0 v=v(di)*cos(2*pi*3e6*time)
@@ -117,29 +150,55 @@ bgate gate_above 0 v=max(max(max(v(xdut.xcore.xmixer.g1p), v(xdut.xcore.xmixer.g
 
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
-+ v(cm) v(gate_above) v(sweep) v(found) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
++ v(cm) v(gate_above) v(sweep) v(steer) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .csparam ptone={ptone}
 .csparam t_frames={t_frames}
 .csparam t_frame={t_frame}
 .csparam t_calibrate={t_calibrate}
-.csparam n_frames={n_near + n_coarse}
+.csparam t_cal_edge={t_cal_edge}
+.csparam t_window={t_window}
+.csparam t_window1={t_window1}
+.csparam t_window2={t_window2}
+.csparam t_off2={t_off2}
+.csparam n_walk={n_walk}
+* Steps of at most 2 ns. KLU is the faster solver at this size (no .noise
+* here). ngspice tightens trtol from 7 to 1 for the whole circuit when XSPICE
+* devices are present; xtrtol in the control section keeps the usual 7, which
+* at the nominal sample at tt took 14% less CPU and moved the IIP3 after
+* calibration by 0.08 dB and the direct shift by 7 uV.
+.options klu
 .tran 2n {tstop} 0 2n
 
 .control
 set num_threads=1
+set xtrtol=7
+* run to the end of the search, read the found code and set it for frame 0
+let t_found = t_off2 - 0.05u
+stop when time > $&t_found
 run
+delete all
+let found_code = 0
+let bit = 0
+foreach node code0 code1 code2 code3 code4 code5
+  meas tran level find v($node) at=$&t_found
+  if level gt 0.9
+    let found_code = found_code + 2^bit
+  end
+  let bit = bit + 1
+end
+alter vsweep dc = $&found_code
 
 * IIP3 from the two-tone windows, I and Q, referred to the RF port
 let window_start = vector(2)
-let window_start[0] = 4u
-let window_start[1] = 23.4u
+let window_start[0] = t_window1
+let window_start[1] = t_window2
 let iip3 = vector(2)
 let w = 0
 while w lt 2
   let ta = window_start[w]
-  let tb = ta + 1u
+  let tb = ta + t_window
   let worst = 1000
   foreach channel i q
     meas tran c2 integ v(c2$channel) from=$&ta to=$&tb
@@ -164,7 +223,7 @@ let iip3_before_dbm = iip3[0]
 let iip3_dbm = iip3[1]
 
 * bias error at the start of each bit's step window
-let t_bit = t_calibrate + 0.08u + 1.7u
+let t_bit = t_cal_edge + 1.7u
 let bit = 5
 while bit ge 0
   let ts = t_bit + 0.6u
@@ -189,61 +248,90 @@ meas tran gate_above_max max v(gate_above) from=$&tg1 to=$&tg2
 let switch_gate_above_baseband_mv = 1000*gate_above_max
 print switch_gate_above_baseband_mv
 
-* open sweep: direct common-mode shift on the four nodes beside the detector
-let found_code = 0
-meas tran found_code find v(found) at=24u
-let codes = vector(n_frames)
-let shifts = vector(n_frames)
+* open sweep: walk from the found code, one frame a code, reading the direct
+* common-mode shift on the four nodes beside the detector's decision
+let codes = vector(n_walk)
+let shifts = vector(n_walk)
+let visited = 0
+let direction = 0
+let code_now = found_code
+let best = -1
+let bracketed = 0
 let frame = 0
-while frame lt n_frames
+while frame lt n_walk
   let tf = t_frames + frame*t_frame
-  let tc = tf + 1u
-  meas tran code_f find v(sweep) at=$&tc
+  let t_pause = tf + 2.2u
+  stop when time > $&t_pause
+  resume
+  delete all
   let total = 0
   let k = 0
   while k lt 8
-    let ts = tf + (6 + 2*k)*100n + 50n
-    let tn = ts + 100n
-    meas tran cm_step find v(cm) at=$&ts
-    meas tran cm_nostep find v(cm) at=$&tn
+    * mean over 20 to 45 ns of each clock: settled after the steering edge and
+    * before the detector's sampling edge at 50 ns kicks the nodes
+    let ts1 = tf + (6 + 2*k)*100n + 20n
+    let ts2 = ts1 + 25n
+    let tn1 = ts1 + 100n
+    let tn2 = ts2 + 100n
+    meas tran cm_step avg v(cm) from=$&ts1 to=$&ts2
+    meas tran cm_nostep avg v(cm) from=$&tn1 to=$&tn2
     let total = total + cm_nostep - cm_step
     let k = k + 1
   end
-  let td = tf + 22*100n + 90n
-  meas tran decision find v(xdut.cmp) at=$&td
   let shift_uv = 1e6*total/8
-  let decided = decision gt 0.9
-  echo "sweep: code $&code_f direct shift $&shift_uv uV, detector $&decided"
-  let codes[frame] = code_f
+  let codes[frame] = code_now
   let shifts[frame] = shift_uv
-  let frame = frame + 1
-end
-
-* best code of the sweep: the nearer side of the sign change of the shift
-let best = -1
-let best_size = 1e9
-let frame = 0
-while frame lt n_frames - 1
-  let next = frame + 1
-  if codes[next] = codes[frame] + 1
-    if shifts[frame]*shifts[next] le 0
-      if abs(shifts[frame]) lt abs(shifts[next])
-        let candidate = codes[frame]
-        let size = abs(shifts[frame])
+  let visited = frame + 1
+  * a positive shift (lower common mode with the step) lies below the zero
+  if frame = 0
+    if shift_uv gt 0
+      let direction = 1
+    else
+      let direction = -1
+    end
+  else
+    let before = frame - 1
+    if shifts[before]*shifts[frame] le 0
+      if abs(shifts[before]) lt abs(shifts[frame])
+        let best = codes[before]
       else
-        let candidate = codes[next]
-        let size = abs(shifts[next])
+        let best = codes[frame]
       end
-      if size lt best_size
-        let best = candidate
-        let best_size = size
-      end
+      let bracketed = 1
     end
   end
+  if bracketed = 1
+    break
+  end
+  let code_now = code_now + direction
+  if code_now lt 0
+    break
+  end
+  if code_now gt 63
+    break
+  end
+  alter vsweep dc = $&code_now
   let frame = frame + 1
 end
-if best lt 0
-  echo "sweep: no sign change of the shift between neighbouring codes"
+* the detector decides in the compare clock, after the pause of its frame
+let t_last = t_frames + visited*t_frame + 50n
+stop when time > $&t_last
+resume
+delete all
+let frame = 0
+while frame lt visited
+  let td = t_frames + frame*t_frame + 22*100n + 90n
+  meas tran decision find v(xdut.cmp) at=$&td
+  let decided = decision gt 0.9
+  let code_f = codes[frame]
+  let shift_uv = shifts[frame]
+  echo "sweep: code $&code_f direct shift $&shift_uv uV, detector $&decided"
+  let frame = frame + 1
+end
+if bracketed = 0
+  * no sign change within the walk: the error is at least the codes walked
+  let best = codes[visited - 1] + direction
+  echo "flag: no sign change of the shift within $&visited codes of the found code; code_error_lsb is a lower bound"
 end
 let code_error_lsb = abs(found_code - best)
 if found_code = 0

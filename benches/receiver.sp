@@ -89,10 +89,18 @@ bjs js 0 v=((v(rfp_s)-v(rfp_a))-(v(rfn_s)-v(rfn_a)))/100*sin(2*pi*frf*time)
 .csparam tdone={tdone}
 .csparam tstop={tstop}
 .csparam twin={twin}
-.tran 0.5n {tstop}
+* Steps of at most 2 ns while calibrating; once the LO runs the clock edges
+* set the steps. KLU is the faster solver for this size of circuit (there is
+* no .noise here). ngspice tightens trtol from 7 to 1 for the whole circuit
+* when XSPICE devices are present; xtrtol keeps the usual 7. In a 0.35 us
+* receive run from restore mode that took 2.6 times less CPU and moved the
+* gain by 0.01 dB and S11 by 0.11 dB.
+.options klu
+.tran 0.5n {tstop} 0 2n
 
 .control
 set num_threads=1
+set xtrtol=7
 run
 let t2 = tstop
 let t1 = tstop - twin

@@ -60,17 +60,22 @@ them); the receiver works at tt only so far, and the corner misses are listed in
        search moves with their offsets, so the code row could never fail.
      - serious
      - The sweep reads the common-mode shift on the four baseband nodes
-       directly, every code within 8 of the found one and every eighth code
-       elsewhere.
-     - ``calibration`` bench (open sweep in test mode). The planted 1 LSB
+       directly, with the injector off and a balanced step from the bench
+       (see S4). It walks one code a frame from the found code towards the
+       sign change of the shift and stops once the change is bracketed, or
+       after six frames, when the figure is printed as a lower bound and
+       flagged. The shift over the whole DAC range is the TIA sweep's record.
+     - ``calibration`` bench (open sweep in external test mode). The planted 1 LSB
        comparator offset run is not built yet and is listed as pending.
    * - R6
      - A manual mode that never raised done could not restart from a stored
        code.
      - serious
-     - Two-bit mode: calibrate, restore and test.
-     - ``calibration`` bench runs restore (IIP3 before calibration) and test
-       (the open sweep). The logic's own bench is not built yet.
+     - Two-bit mode: calibrate, restore, test (the injector on) and external
+       test (the injector off, for a step applied at the baseband pins).
+     - ``calibration`` bench runs restore (IIP3 before calibration) and
+       external test (the open sweep). Test mode with the injector is not
+       run by any bench now; the logic's own bench is not built yet.
    * - R7
      - The single-ended four-path numbers of the reference paper do not
        describe an eight-switch mixer, so noise and linearity in the paper's
@@ -172,15 +177,34 @@ four more cases. Each was checked against the first cut at tt.
        kept the devices saturated but calibrated at drain voltages the
        receiver never sees (IIP3 of -5.4 dBm at the found code). The drains
        now stay on their loads, the step is about 50 mV, and at tt the nMOS
-       keeps 63 mV over its saturation voltage with the step on. Still open
-       at ss_cold, which has not been run, and listed.
-     - ``benches/tia_op.sp`` (margin at tt); ss_cold not run yet
+       keeps 63 mV over its saturation voltage with the step on. A block run
+       at ss_cold (``benches/tia_op.sp`` by hand with the sign-off tool's
+       ss_cold model header and start-up settings, ideal biases, vbn 1.60 V)
+       leaves the nMOS 68 mV over its saturation voltage with the step on at
+       the upper zero, so the step alone does not push it into triode. The
+       bias does: the branch current at code 40 falls to 16 uA and the shift
+       has two zeros in the DAC range (near codes 6 and 21). Still open and
+       listed;
+       the bias plan at ss_cold belongs to the corner work.
+     - ``benches/tia_op.sp`` (margin at tt; ss_cold by hand);
+       ``calibration`` cal_code at ss_cold
    * - S4
      - The open sweep uses the same on-chip injector as the search, so an
        output-conductance mismatch between its source and sink moves both
        codes together and the code row cannot see it.
      - serious
-     - Not fixed in this cut; the injector's source and sink currents differ
-       by about 10% at tt. A bench-driven balanced step for the open sweep is
-       listed as open.
-     - not built yet
+     - Fixed. The logic has a fourth mode, external test (mode 3), which runs
+       the test frames with the injector off. In that mode the calibration
+       bench drives a balanced step of 200 uA, the injector's design current,
+       equal and opposite into the two baseband nodes of each pair, timed by
+       the chip's own steering, and walks the open sweep from the found code
+       to the sign change of the direct shift. Because the shift is not
+       purely quadratic, the size of the step moves the zero: a block run at
+       tt puts it at code 44.4 with the injector and with a balanced 204 uA
+       step, and at 42.2, 40.8 and 40.0 with 150, 100 and 60 uA. The sweep
+       therefore keeps the injector's size, so that the row sees the
+       injector's imbalance, the detector and the search against the same
+       observable; the lower small-signal zero is a property of the TIA's
+       sizing, recorded in ``doc/iip3_attempts.rst``.
+     - ``calibration`` bench (cal_code on every sample at three corners);
+       ``benches/step_balance.sp`` (block run, by hand)

@@ -163,3 +163,47 @@ sits about 6 to 8 mV below its pin, and the vbp buffer a few mV above the DAC.
 
 The vbn pin is therefore set to 1.60 V in every bench. At 1.57 V the attempt is
 too close to the bump, so a few mV of buffer offset remove the wanted zero.
+
+The IIP3 figures in this section were read 1.7 to 1.9 us after done, while the
+pMOS gate bias still settled through Rc and Cc; see "IIP3 read while the bias
+still settled" in ``doc/integration_failures.rst``. The calibration bench now
+reads them through a 2 us Hann window that starts 2.5 us after done.
+
+Step size and the place of the zero
+-----------------------------------
+
+``benches/step_balance.sp`` (one TIA at tt with ideal biases and vbn at
+1.60 V, run by hand from ``benches/`` with its ``.spiceinit``, so with the
+sign-off tool's ``ngbehavior=hsa``, on 2026-12-22) reads the zero of the summed
+step shift with the on-chip injector and, with the injector off, with ideal
+balanced steps from the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Step at a node near the zero
+     - Zero of the shift
+   * - on-chip injector
+     - 49 mV
+     - code 44.4
+   * - balanced, 204 uA
+     - 49 mV
+     - code 44.4
+   * - balanced, 150 uA
+     - 33 mV
+     - code 42.2
+   * - balanced, 100 uA
+     - 21 mV
+     - code 40.8
+   * - balanced, 60 uA
+     - 12 mV
+     - code 40.0
+
+The injector and a balanced step of the same size agree to within 0.05 codes at
+the nominal sample, so the injector's own imbalance is small there. The size of
+the step moves the zero by more than 4 codes, because the shift is not purely
+quadratic; the small-signal zero of g2 in the calibration state is near code
+40. The step of attempt 3 was chosen to put the search's zero on the IIP3 peak
+of the plain-ngspice runs, so the open sweep of the calibration bench uses a
+balanced step of the injector's size, and the row compares like with like.

@@ -51,3 +51,73 @@ Co-simulation silently idle
   benches take the path from the sign-off tool's ``$ROOT`` and the receiver
   bench prints the code in use, so a logic that never ran shows as code 0 and
   a gain far below the row, never as a pass.
+
+Sign-off run longer than CI allows
+  The whole ``signoff run`` took 33 to 39 minutes on eight cores, and CI,
+  which has fewer cores, stopped it at its two-hour limit. Nearly all of the
+  time was in 24 calibration runs (eight mismatch samples at three corners) of
+  84 us each with 2 ns steps, most of it in an open sweep of 25 codes, and in
+  six receiver runs whose 16 us of calibration used 0.5 ns steps because the
+  transient's step was also its largest step. Fixed in the benches, without
+  touching a limit: the open sweep now walks from the found code towards the
+  sign change of the shift, one frame a code, and stops once the change is
+  bracketed (two to three frames at tt), the receiver calibrates with 2 ns
+  steps and tightens only once the LO runs, and both use the KLU solver. The
+  CPU times are in the README's bench table.
+
+Benches run by hand without the sign-off tool's start-up settings
+  The sign-off tool starts every sky130 run with ``set ngbehavior=hsa``, which
+  SKY130's models need, but the block benches run by hand (``make
+  tia-sweep``, ``benches/tia_op.sp`` and the others outside CI) ran plain
+  ngspice. The two disagree: at code 43 in restore mode the calibration deck
+  read +10.3 dBm of IIP3 in plain ngspice and +4.5 dBm with hsa, and the
+  fundamental differed by 3%. The TIA attempts and the TIA sweep
+  in ``doc/`` were sized and recorded in plain ngspice, which is one reason
+  why the whole receiver lands below their IIP3 figures. ``benches/.spiceinit``
+  now gives runs from that folder the same settings; the recorded block
+  figures have not been rerun, except where a figure below says so.
+
+IIP3 read while the bias still settled, through a window that leaked
+  Seen while checking the calibration bench's numerics at tt, in runs of the
+  bench's deck by hand. In restore mode at code 43 (with hsa, the mixer not
+  yet held off), the IIP3 read
+  in a plain 1 us window 1.6 us after done was -0.1 dBm, 2.6 us after done
+  +3.4 dBm and from 4.6 us after done on +4.4 to +4.5 dBm: after the shorts
+  open, the gate bias settles through Rc and Cc, and near the g2 zero the
+  intermodulation follows it. At code 32, far from the zero, the windows
+  differed by 0.3 dB at most. A run after calibration at code 43 (hsa, the mixer not yet
+  held off) also showed that the plain window itself leaks: moved by 0.1 us it
+  read +1.0 or +5.0 dBm where it had read +4.5 dBm, because the products lie
+  about 60 dB below the tones and small disturbances reach them through the
+  window's edges. A 2 us Hann window (tones and products on its bins, 0.5 MHz
+  apart) read +4.4 to +4.55 dBm wherever it was placed from 2 us after done
+  on, and +4.25 dBm 1 us after done.
+  Both windows of the calibration bench are now 2 us Hann windows; the one
+  after calibration starts 2.5 us after done, the one before it, at code 32,
+  1 us after done. In restore mode at code 43 with hsa, that window read
+  +4.46 to +4.52 dBm with 2 or 0.5 ns steps, trtol 1 or 7 and reltol 1e-4.
+  The earlier figures, taken 1.7 to 1.9 us after done with the plain window,
+  were not reliable near the zero. The TIA sweep (``benches/tia_sweep.sp``,
+  no clocks in its bench) still reads its IIP3 through a plain window and has
+  not been rerun.
+
+Mixer switches half on during the two-tone test
+  Once ``mix_on`` rises after done, the switch gates rest at the return level,
+  about 1.5 V, while the calibration bench keeps the LO quiet, so all eight
+  switches conduct weakly and tie the RF pins and the four baseband nodes
+  together. The two-tone test is meant to drive the TIAs through the mixer's
+  LTI equivalent alone, so the bench now holds ``mix_on`` low (1 ohm to ground
+  on that net), which keeps the real switches off as in calibration. At the
+  nominal sample at tt the change moved the IIP3 after calibration only from
+  +4.49 to +4.42 dBm; it matters where the switches conduct more. In the
+  receiver the LO runs from done on, and the gates sit at the return level
+  only between clock pulses.
+
+Direct shift read at the detector's sampling edge
+  The open sweep read the common mode of the baseband nodes at the middle of
+  each clock, which is where the falling edge moves the detector's sampling
+  switches and kicks the nodes. With the frame start computed 20 ns late the
+  reading landed inside the kick and the shift at one code moved from -3 uV to
+  -443 uV. The sweep now averages the common mode from 20 to 45 ns into each
+  clock, after the steering edge has settled and before the sampling edge, and
+  the frame start is computed from the clock edge that follows enable.

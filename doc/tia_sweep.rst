@@ -1,6 +1,11 @@
 TIA sweep at tt
 ===============
 
+The sweep below was run with plain ngspice, before ``benches/.spiceinit`` gave
+the block benches the sign-off tool's ``ngbehavior=hsa``; it has not been
+rerun with it, and its IIP3 figures come from a plain 1 us window (see
+``doc/integration_failures.rst``).
+
 These figures come from the schematic of the TIA at tt (1.8 V, 27 C), in one run
 of ``benches/tia_sweep.sp`` (plain ngspice 45, about 25 s) with vbn = 1.57 V,
 ideal bias sources and the mixer equivalent's tt defaults (Rsw = 14.2 ohm). The

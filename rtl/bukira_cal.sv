@@ -3,7 +3,9 @@
 // successive-approximation search trims the pMOS gate bias code, MSB first, in
 // frames of 23 clocks (4 settle, 2 auto-zero, 8 step cycles of 2 clocks, 1
 // compare). Restore mode applies code_in and finishes without a search; test
-// mode runs frames without end and takes code_in at the start of each.
+// mode runs frames without end and takes code_in at the start of each. External
+// test mode does the same with the step injector off (step_en low), so that a
+// step applied from outside at the baseband pins is the only one.
 // A comparator result of 1 means the summed baseband common mode is higher
 // without the step than with it, which is a positive g2. A positive g2 raises
 // the code, because a higher code (higher vbp) lowers both overdrives and with
@@ -33,6 +35,7 @@ module bukira_cal (
   localparam logic [1:0] MODE_CALIBRATE = 2'd0;
   localparam logic [1:0] MODE_RESTORE   = 2'd1;
   localparam logic [1:0] MODE_TEST      = 2'd2;
+  localparam logic [1:0] MODE_EXTERNAL  = 2'd3;
 
   localparam int START_CLOCKS = 15;
   localparam int SETTLE_CLOCKS = 4;
@@ -113,7 +116,7 @@ module bukira_cal (
         FRAME: begin
           if (count == COMPARE) begin
             count <= '0;
-            if (mode_q == MODE_TEST) code_q <= code_in;
+            if (mode_q == MODE_TEST || mode_q == MODE_EXTERNAL) code_q <= code_in;
             if (mode_q == MODE_CALIBRATE) begin
               if (cmp) result[bit_index] <= 1'b1;
               if (bit_index == 3'd0) begin
@@ -140,11 +143,12 @@ module bukira_cal (
 
   // analog controls
   // Registered from the state so that the kit buffers see no decode glitches.
-  logic in_frame, finishing, searching;
+  logic in_frame, finishing, searching, injecting;
   assign in_frame   = (state == FRAME);
   assign finishing  = (state == FINAL) && (count == SETTLE_CLOCKS - 1);
   assign searching  = (state == IDLE) ? (mode != MODE_RESTORE)
                                       : ((state == START || state == FRAME) && mode_q != MODE_RESTORE);
+  assign injecting  = searching && ((state == IDLE) ? (mode != MODE_EXTERNAL) : (mode_q != MODE_EXTERNAL));
   assign step_clock = in_frame && (count >= STEP_FIRST) && (count <= STEP_LAST) && !count[0];
 
   always_ff @(posedge gclk or negedge enable_sync) begin
@@ -161,7 +165,7 @@ module bukira_cal (
       mix_on   <= 1'b0;
     end else begin
       rc_short <= !(finishing || state == READY);
-      step_en  <= searching && !(in_frame && count == COMPARE && mode_q == MODE_CALIBRATE && bit_index == 3'd0);
+      step_en  <= injecting && !(in_frame && count == COMPARE && mode_q == MODE_CALIBRATE && bit_index == 3'd0);
       det_en   <= searching && !(in_frame && count == COMPARE && mode_q == MODE_CALIBRATE && bit_index == 3'd0);
       az       <= in_frame && (count == AZ_FIRST - 1 || count == AZ_FIRST);
       cmp_rise <= in_frame && (count == COMPARE - 1);
