@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work, and the findings were folded into it.
 This table keeps each failing case, how serious it was, what was done about it
 and the test or run that now covers it. Runs named here are benches of
-``signoff/bukira.toml`` on schematics. The sign-off run of 2026-12-21 ran them
-at tt, ss_cold and ff_hot (with eight mismatch samples where the lock asks for
-them); the receiver works at tt only so far, and the corner misses are listed in
-``signoff/pending``. The crossings outside CI have not been run.
+``signoff/bukira.toml`` on schematics. The sign-off run inside the clean-clone
+CI run of 2026-12-22 ran them at tt, ss_cold and ff_hot (with eight mismatch
+samples where the lock asks for them); the receiver works at tt only so far,
+and the corner misses are listed in ``signoff/pending``. The crossings outside
+CI have not been run.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,10 @@ The calibration must land on a code where the in-band IIP3 is at least +2 dBm
 schematic at tt (1.8 V, 27 C) with vbn = 1.65 V. The calibrated code is the
 nearer code to the sign change of the calibration's common-mode shift, and the
 IIP3 figures are referred to the power available from the 100 ohm source with
-two tones of -25 dBm at 3 and 4 MHz.
+two tones of -25 dBm at 3 and 4 MHz. These runs, like every block bench run by
+hand before 2026-12-22, used plain ngspice without the ``ngbehavior=hsa``
+setting of the sign-off tool (now in ``benches/.spiceinit``) and a plain 1 us
+window; see ``doc/integration_failures.rst``. They have not been rerun.
 
 .. list-table::
    :header-rows: 1

@@ -58,6 +58,8 @@ The level above the leaf cells is `spice/detector.spice`.
 
 All figures are from the schematic at tt, 1.8 V, 27 C. The testbench model of the TIA gate load (four gates, each with Cc = 20 pF to a 220 ohm node, through a 100 or 300 ohm short or 20 kohm) and of the baseband nodes (220 ohm and 9 pF) is built from ideal R and C.
 
+The `benches/` rows below were run by hand with plain ngspice, before `benches/.spiceinit` gave those benches the sign-off tool's `ngbehavior=hsa`; they have not been rerun with it.
+
 | Figure | Value | Testbench |
 |---|---|---|
 | DAC out at codes 0, 32, 63 | 0.1013, 0.4211, 0.7308 V | benches/dac.sp |
