@@ -8,7 +8,6 @@ TIA zero of the step shift: on-chip injector against balanced steps from the ben
 .include ../build/netlist/tia.spice
 .param vdd=1.8
 .param vbn_pin=1.60
-.param ib=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 vbpsrc vbp_ideal 0 0.5
@@ -48,81 +47,31 @@ while k lt 56
   echo "inj code $&k shift_uv $&s step_mv $&st"
   let k = k + 1
 end
-* injector off, ideal balanced steps
+* injector off, ideal balanced steps of each size against the same neutral run
 alter vstep dc = 0
 alter vsrc dc = 1.8
 alter vsnk dc = 0
 alter ibp dc = 0
 alter ibn dc = 0
 dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = 204u
-alter ibn dc = 204u
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = -204u
-alter ibn dc = -204u
-dc vbpsrc 0.10 0.73 0.01
-let sh = (dc5.v(inp) + dc5.v(inn) + dc6.v(inp) + dc6.v(inn))/4 - (dc4.v(inp) + dc4.v(inn))/2
-let sa = 1e3*(dc5.v(inp) - dc5.v(inn))/2
-let k = 30
-while k lt 56
-  let s = 1e6*sh[k]
-  let st = sa[k]
-  echo "bal 204u code $&k shift_uv $&s step_mv $&st"
-  let k = k + 1
-end
-alter ibp dc = 0
-alter ibn dc = 0
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = 150u
-alter ibn dc = 150u
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = -150u
-alter ibn dc = -150u
-dc vbpsrc 0.10 0.73 0.01
-let sh = (dc8.v(inp) + dc8.v(inn) + dc9.v(inp) + dc9.v(inn))/4 - (dc7.v(inp) + dc7.v(inn))/2
-let sa = 1e3*(dc8.v(inp) - dc8.v(inn))/2
-let k = 30
-while k lt 56
-  let s = 1e6*sh[k]
-  let st = sa[k]
-  echo "bal 150u code $&k shift_uv $&s step_mv $&st"
-  let k = k + 1
-end
-alter ibp dc = 0
-alter ibn dc = 0
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = 100u
-alter ibn dc = 100u
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = -100u
-alter ibn dc = -100u
-dc vbpsrc 0.10 0.73 0.01
-let sh = (dc11.v(inp) + dc11.v(inn) + dc12.v(inp) + dc12.v(inn))/4 - (dc10.v(inp) + dc10.v(inn))/2
-let sa = 1e3*(dc11.v(inp) - dc11.v(inn))/2
-let k = 30
-while k lt 56
-  let s = 1e6*sh[k]
-  let st = sa[k]
-  echo "bal 100u code $&k shift_uv $&s step_mv $&st"
-  let k = k + 1
-end
-alter ibp dc = 0
-alter ibn dc = 0
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = 60u
-alter ibn dc = 60u
-dc vbpsrc 0.10 0.73 0.01
-alter ibp dc = -60u
-alter ibn dc = -60u
-dc vbpsrc 0.10 0.73 0.01
-let sh = (dc14.v(inp) + dc14.v(inn) + dc15.v(inp) + dc15.v(inn))/4 - (dc13.v(inp) + dc13.v(inn))/2
-let sa = 1e3*(dc14.v(inp) - dc14.v(inn))/2
-let k = 30
-while k lt 56
-  let s = 1e6*sh[k]
-  let st = sa[k]
-  echo "bal 60u code $&k shift_uv $&s step_mv $&st"
-  let k = k + 1
+set neutral = $curplot
+foreach cur 204u 150u 100u 60u
+  alter ibp dc = $cur
+  alter ibn dc = $cur
+  dc vbpsrc 0.10 0.73 0.01
+  set plus = $curplot
+  alter ibp dc = -$cur
+  alter ibn dc = -$cur
+  dc vbpsrc 0.10 0.73 0.01
+  let sh = ({$plus}.v(inp) + {$plus}.v(inn) + v(inp) + v(inn))/4 - ({$neutral}.v(inp) + {$neutral}.v(inn))/2
+  let sa = 1e3*({$plus}.v(inp) - {$plus}.v(inn))/2
+  let k = 30
+  while k lt 56
+    let s = 1e6*sh[k]
+    let st = sa[k]
+    echo "bal $cur code $&k shift_uv $&s step_mv $&st"
+    let k = k + 1
+  end
 end
 .endc
 .end
