@@ -143,12 +143,14 @@ module bukira_cal (
 
   // analog controls
   // Registered from the state so that the kit buffers see no decode glitches.
+  // In IDLE the mode pins apply; from START on, the mode latched at wake-up.
+  logic [1:0] mode_now;
   logic in_frame, finishing, searching, injecting;
+  assign mode_now   = (state == IDLE) ? mode : mode_q;
   assign in_frame   = (state == FRAME);
   assign finishing  = (state == FINAL) && (count == SETTLE_CLOCKS - 1);
-  assign searching  = (state == IDLE) ? (mode != MODE_RESTORE)
-                                      : ((state == START || state == FRAME) && mode_q != MODE_RESTORE);
-  assign injecting  = searching && ((state == IDLE) ? (mode != MODE_EXTERNAL) : (mode_q != MODE_EXTERNAL));
+  assign searching  = (state == IDLE || state == START || state == FRAME) && mode_now != MODE_RESTORE;
+  assign injecting  = searching && mode_now != MODE_EXTERNAL;
   assign step_clock = in_frame && (count >= STEP_FIRST) && (count <= STEP_LAST) && !count[0];
 
   always_ff @(posedge gclk or negedge enable_sync) begin
