@@ -131,11 +131,47 @@ meas tran ivbn avg i(vvbn) from=$&t1 to=$&t2
 let power_mw = -1000*(vdd_level*idd + vbn_level*ivbn)
 
 * wake-up: done, and the output common mode within 10 mV of its final value
-meas tran cm_final avg v(cm) from=$&t1 to=$&t2
+* The common mode still drifts at the end of the run, so its final value is
+* extrapolated from three consecutive windows as a single exponential, and a
+* settling point beyond the run is extrapolated along the same exponential.
+let ta = t1 - 2*twin
+let tb = t1 - twin
+meas tran cm_a avg v(cm) from=$&ta to=$&tb
+meas tran cm_b avg v(cm) from=$&tb to=$&t1
+meas tran cm_c avg v(cm) from=$&t1 to=$&t2
+let step_ab = cm_b - cm_a
+let step_bc = cm_c - cm_b
+let ratio = 0
+if abs(step_ab) gt 1e-6
+  let ratio = step_bc/step_ab
+end
+let cm_tau_ns = 0
+let cm_final = cm_c
+if ratio gt 0
+  if ratio lt 0.95
+    let cm_final = cm_c + step_bc*ratio/(1 - ratio)
+    let cm_tau_ns = -1e9*twin/ln(ratio)
+  end
+end
+let drifting = 0
+if abs(step_bc) gt 1m
+  if cm_tau_ns eq 0
+    let drifting = 1
+  end
+end
 let cm_error = abs(v(cm) - cm_final)
-meas tran t_settled when cm_error=0.01 fall=last
+let end_error = abs(cm_c - cm_final)
 meas tran t_done when v(done)=0.9 rise=1
+if end_error lt 0.01
+  meas tran t_settled when cm_error=0.01 fall=last
+else
+  let t_settled = t2 - twin/2 + 1e-9*cm_tau_ns*ln(end_error/0.01)
+end
 let wakeup_us = 1e6*((t_done + t_settled + abs(t_done - t_settled))/2 - ten)
+if drifting
+  echo "common mode moved by more than 1 mV in the last window with no exponential settling; wake-up not reached"
+  let wakeup_us = 1e3
+end
 
 let code = 0
 let bit = 0
@@ -152,6 +188,7 @@ print code
 print gain_db
 print s11_db
 print power_mw
+print cm_final cm_tau_ns end_error
 print wakeup_us
 .endc
 .end
