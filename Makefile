@@ -8,7 +8,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl logic test check receiver signoff tia-sweep clean
+.PHONY: all netlists rtl logic test check receiver signoff tia-sweep crossings clean
 
 all: netlists rtl logic
 
@@ -48,6 +48,18 @@ tia-sweep: netlists
 	@mkdir -p build/tia_sweep
 	cd benches && ngspice -b tia_sweep.sp > ../build/tia_sweep/run.log 2>&1
 	@grep -E '^(zero|iip3|code)' build/tia_sweep/run.log || true
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# outside CI, recorded in doc/crossings.rst
+CROSSINGS := ss_hv_cold ff_lv_hot ff_hv_cold ss_low_rc ff_high_rc
+CROSSING_BENCHES := clockgen rsw stability noise powerdown dac detector
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || { echo "$$bench at $$corner: run failed"; status=1; }; \
+	  grep -E "^($$bench $$corner:|row )" build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

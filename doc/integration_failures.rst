@@ -53,9 +53,15 @@ Co-simulation silently idle
   a gain far below the row, never as a pass.
 
 Sign-off run longer than CI allows
-  The whole ``signoff run`` took 33 to 39 minutes on eight cores, and CI,
-  which has fewer cores, stopped it at its two-hour limit. Nearly all of the
-  time was in 24 calibration runs (eight mismatch samples at three corners) of
+  A CI try of the first version was stopped at CI's two-hour limit before
+  the sign-off finished. That is all that was seen of it: its output and the
+  number of cores it ran on were not available. On the eight cores of the
+  development machine the same whole ``signoff run`` took 33 to 39 minutes and
+  about 230 CPU-minutes, which on two cores would need at least 115 minutes of
+  wall time before the build and the tests. CI runs on the submitting
+  machine, which may have only two cores, so the whole ``.ci/run`` is now
+  planned to at most 200 CPU-minutes and prints its CPU total at the end.
+  Nearly all of the time on the development machine was in 24 calibration runs (eight mismatch samples at three corners) of
   84 us each with 2 ns steps, most of it in an open sweep of 25 codes, and in
   six receiver runs whose 16 us of calibration used 0.5 ns steps because the
   transient's step was also its largest step. Fixed in the benches, without
