@@ -3,6 +3,7 @@ Mixer LTI equivalent: ideal-switch extraction of the eight-switch mixer
 * Rsw is the tt value of the rsw bench. Rerun with another corner's Rsw to move
 * the equivalent to that corner. g1 and zb_node are the core's tt values.
 .param rsw=14.2
+.param duty=0.25
 .param drsw=4
 .param g1=4.4m
 .param zb_node=137
@@ -18,12 +19,13 @@ Mixer LTI equivalent: ideal-switch extraction of the eight-switch mixer
 
 .model ideal_switch sw vt=0.5 vh=0 ron={rsw} roff=1e9
 
-* 25% phases at fLO. Each on-interval lasts exactly T/4 between 0.5 V crossings,
-* and p1 is centred on t = 0 so that the I output is in phase with the source.
-vp1 p1 0 pulse(0 1 {0.875/flo - 1p} 2p 2p {0.25/flo - 2p} {1/flo})
-vp2 p2 0 pulse(0 1 {0.125/flo - 1p} 2p 2p {0.25/flo - 2p} {1/flo})
-vp3 p3 0 pulse(0 1 {0.375/flo - 1p} 2p 2p {0.25/flo - 2p} {1/flo})
-vp4 p4 0 pulse(0 1 {0.625/flo - 1p} 2p 2p {0.25/flo - 2p} {1/flo})
+* Phases at fLO, each on for duty x T between 0.5 V crossings, p1 centred on
+* t = 0 so that the I output is in phase with the source. duty is 0.25 unless
+* the clock generator's measured duty is given.
+vp1 p1 0 pulse(0 1 {(1 - duty/2)/flo - 1p} 2p 2p {duty/flo - 2p} {1/flo})
+vp2 p2 0 pulse(0 1 {(0.25 - duty/2)/flo - 1p} 2p 2p {duty/flo - 2p} {1/flo})
+vp3 p3 0 pulse(0 1 {(0.5 - duty/2)/flo - 1p} 2p 2p {duty/flo - 2p} {1/flo})
+vp4 p4 0 pulse(0 1 {(0.75 - duty/2)/flo - 1p} 2p 2p {duty/flo - 2p} {1/flo})
 
 * differential RF source, EMF vsrc at fLO + fIF
 bsp srcp 0 v=vsrc/2*cos(2*pi*frf*time)
@@ -70,6 +72,7 @@ bihs ihs 0 v=(v(srcp)-v(rfp_high)-v(srcn)+v(rfn_high))/100*sin(2*pi*frf*time)
 
 .save v(blc) v(bls) v(bhc) v(bhs) v(vlc) v(vls) v(ilc) v(ils) v(vhc) v(vhs) v(ihc) v(ihs)
 .csparam rsw={rsw}
+.csparam duty={duty}
 .csparam drsw={drsw}
 .csparam g1={g1}
 .csparam zb_node={zb_node}
@@ -173,6 +176,7 @@ let dheq_drsw = (heq_run[0] - heq_run[1])/drsw
 let dreq_drsw = (req_run[0] - req_run[1])/drsw
 
 print rsw
+print duty
 print g1
 print heq
 print heq_deg
