@@ -40,7 +40,7 @@ xdac code0 code1 code2 code3 code4 code5 vbp_dac en vdd vss dac
 xbuffers vbp_dac vbp vbn vbn_buf en vdd vss bias_buffer
 
 * clock generator
-xclock lo2p lo2n p1_drv p2_drv p3_drv p4_drv lo_en vdd vss clockgen
+xclock lo2p lo2n p1 p2 p3 p4 lo_en vdd vss clockgen
 
 * mixer and TIAs
 xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 vbp vbn_buf
@@ -51,10 +51,12 @@ xdetector bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd vss detector
 
 * estimated wire loads, lengths from the floorplan in doc/blocks/floorplan.md
 * phase lines, driver to core edge
-xwire_p1 p1_drv p1 vss wire r=3.5 c=21f
-xwire_p2 p2_drv p2 vss wire r=3.5 c=21f
-xwire_p3 p3_drv p3 vss wire r=3.5 c=21f
-xwire_p4 p4_drv p4 vss wire r=3.5 c=21f
+* Their 4 ohm of met3 against the 0.1 pF of two coupled switch gates is a
+* time constant under 1 ps, so only their capacitance is kept.
+cwire_p1 p1 vss 21f
+cwire_p2 p2 vss 21f
+cwire_p3 p3 vss 21f
+cwire_p4 p4 vss 21f
 
 * pins, baseband nodes to the detector and bias lines
 cwire_rfp rfp vss 24f
@@ -81,9 +83,3 @@ cwire_core_vbp vbp vss 44f
 cwire_core_vbn vbn_buf vss 44f
 .ends bukira
 
-* one wire as a pi section
-.subckt wire a b gnd r=1 c=1f
-rwire a b {r}
-cwire_a a gnd {c/2}
-cwire_b b gnd {c/2}
-.ends wire
