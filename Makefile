@@ -8,9 +8,9 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl logic test check receiver signoff tia-sweep clean
+.PHONY: all netlists rtl logic layout test check receiver signoff tia-sweep clean
 
-all: netlists rtl logic
+all: netlists rtl logic layout
 
 netlists: $(NETLISTS)
 
@@ -48,6 +48,16 @@ tia-sweep: netlists
 	@mkdir -p build/tia_sweep
 	cd benches && ngspice -b tia_sweep.sp > ../build/tia_sweep/run.log 2>&1
 	@grep -E '^(zero|iip3|code)' build/tia_sweep/run.log || true
+
+# core layout in Magic, then its finger-merged extraction for the benches
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
+	@test -s $@
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ Bukira power-down current with the clock running
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/netlist/tia.spice
 .include ../build/netlist/mixer.spice
+.include ../build/netlist/mixer_bias.spice
 .include ../spice/core.spice
 .include ../spice/clockgen.spice
 .include ../build/netlist/dac.spice

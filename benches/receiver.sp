@@ -2,6 +2,7 @@ Bukira receiver: wake-up, calibration and reception
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/tia.spice
 .include ../build/netlist/mixer.spice
+.include ../build/netlist/mixer_bias.spice
 .include ../spice/core.spice
 .include ../spice/clockgen.spice
 .include ../build/netlist/dac.spice

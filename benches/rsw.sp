@@ -1,6 +1,7 @@
 Mixer switch on-resistance with inverter gate drive, and RF-pin hold charging
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/mixer.spice
+.include ../build/netlist/mixer_bias.spice
 
 .param vdd=1.8
 .param bbdc=0.99
@@ -35,7 +36,8 @@ vrfn rfsrcn 0 {bbdc}
 rrfp rfsrcp rfp 20
 rrfn rfsrcn rfn 20
 
-xmix rfp rfn bbip bbin bbqp bbqn p1 p2 p3 p4 mix_on en vdd vss mixer
+xmix rfp rfn bbip bbin bbqp bbqn p1 p2 p3 p4 ret bbcm vss mixer
+xmix_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
 
 * second copy in calibration: mixer off, RF pins held, 1 nF blocks start discharged
 vmixoff mix_off 0 0
@@ -48,7 +50,8 @@ rsp2 rsrc rs2p 50
 rsn2 rsrc rs2n 50
 cblkp rs2p rfhp 1n
 cblkn rs2n rfhn 1n
-xhold rfhp rfhn bbh1 bbh2 bbh3 bbh4 0 0 0 0 mix_off en vdd vss mixer
+xhold rfhp rfhn bbh1 bbh2 bbh3 bbh4 0 0 0 0 ret_h bbcm_h vss mixer
+xhold_bias rfhp rfhn bbh1 bbh2 bbh3 bbh4 ret_h bbcm_h mix_off en vdd vss mixer_bias
 .ic v(rfhp)=0 v(rfhn)=0
 
 * phases start at their mean, so the gates start at their steady bias
@@ -75,15 +78,15 @@ let i_path = (v(rfsrcp) - v(rfp)) / 20
 let v_path = v(rfp) - v(bbip)
 let vgs_wave = v(xmix.g1p) - v(bbip)
 let vgd_wave = v(xmix.g1p) - v(rfp)
-let vgb_wave = v(xmix.g1p) - v(xmix.bbcm)
-let vdb_wave = v(rfp) - v(xmix.bbcm)
+let vgb_wave = v(xmix.g1p) - v(bbcm)
+let vdb_wave = v(rfp) - v(bbcm)
 meas tran i_pos avg i_path from=50.38n to=50.44n
 meas tran v_pos avg v_path from=50.38n to=50.44n
 meas tran vgs_on avg vgs_wave from=50.38n to=50.44n
 meas tran gate_high max v(xmix.g1p) from=49n to=51n
 meas tran gate_low min v(xmix.g1p) from=49n to=51n
-meas tran ret_v avg v(xmix.ret) from=49n to=51n
-meas tran body_v avg v(xmix.bbcm) from=49n to=51n
+meas tran ret_v avg v(ret) from=49n to=51n
+meas tran body_v avg v(bbcm) from=49n to=51n
 meas tran vgs_max max vgs_wave from=49n to=51n
 meas tran vgs_min min vgs_wave from=49n to=51n
 meas tran vgd_max max vgd_wave from=49n to=51n

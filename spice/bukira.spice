@@ -43,8 +43,9 @@ xbuffers vbp_dac vbp vbn vbn_buf en vdd vss bias_buffer
 xclock lo2p lo2n p1 p2 p3 p4 lo_en vdd vss clockgen
 
 * mixer and TIAs
-xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 vbp vbn_buf
-+ rc_short src_p snk_n step_en mix_on en vdd vss core
+xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 ret bbcm
++ vbp vbn_buf rc_short src_p snk_n step_en en vdd vss core
+xmixer_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
 
 * g2 detector
 xdetector bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd vss detector
