@@ -8,9 +8,9 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl logic layout test check receiver signoff tia-sweep clean
+.PHONY: all netlists rtl logic layout extract test check receiver signoff tia-sweep clean
 
-all: netlists rtl logic layout
+all: netlists rtl logic layout extract
 
 netlists: $(NETLISTS)
 
@@ -58,6 +58,14 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
 	@test -s $@
+
+# Magic's own parallel-device merging: one device per finger would more than
+# double the sign-off's CPU time
+extract: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds layout/extract.tcl
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; false)
+	@grep -q '^.ends' $@
 
 clean:
 	rm -rf build

@@ -135,10 +135,24 @@ proc clear {xs} {
     return 1
 }
 
+set wire_length [dict create]
+proc tally {net layer length} {
+    global wire_length
+    set sofar 0
+    if {[dict exists $wire_length $net $layer]} { set sofar [dict get $wire_length $net $layer] }
+    dict set wire_length $net $layer [expr {$sofar + abs($length)}]
+}
+proc length_of {net layer} {
+    global wire_length
+    if {[dict exists $wire_length $net $layer]} { return [dict get $wire_length $net $layer] }
+    return 0
+}
+
 proc stub {net x y0} {
     global logging row_a_stubs
     if {$logging} { lappend row_a_stubs $x }
     set yt [track $net]
+    tally $net m1 [expr {$yt - $y0}]
     if {$y0 > $yt} {
         rect m1 [expr {$x - 0.17}] [expr {$yt - 0.16}] [expr {$x + 0.17}] $y0
     } else {
@@ -327,7 +341,8 @@ lappend row_a [list mos mp_dummy_l pfet_01v8_lvt [expr {4 * $mp_finger}] $mp_l 4
 set count [dict create]
 foreach dev [centroid {i_mp1 q_mp1 i_mp2 q_mp2} $mp_pieces] {
     lassign [split $dev _] side name
-    set k [dict incr count $dev]
+    dict incr count $dev
+    set k [dict get $count $dev]
     set src [tn $side [expr {$name eq "mp1" ? "inp" : "inn"}]]
     set drn [tn $side [expr {$name eq "mp1" ? "dpp" : "dpn"}]]
     set gat [tn $side [expr {$name eq "mp1" ? "gpp" : "gpn"}]]
@@ -348,7 +363,8 @@ set last [expr {[llength $order] - 1}]
 set idx 0
 foreach dev $order {
     lassign [split $dev _] side name
-    set k [dict incr count $dev]
+    dict incr count $dev
+    set k [dict get $count $dev]
     set src [tn $side [expr {$name eq "mn1" ? "inp" : "inn"}]]
     set drn [tn $side [expr {$name eq "mn1" ? "dnp" : "dnn"}]]
     set gat [tn $side [expr {$name eq "mn1" ? "gnp" : "gnn"}]]
@@ -373,7 +389,8 @@ lappend pocket [list mos sw_dummy_l nfet_01v8 $sw_piece_w $sw_l $sw_piece_nf bbc
 set count [dict create]
 foreach name [centroid {ms1 ms3 ms2 ms4 ms5 ms7 ms6 ms8} $sw_pieces] {
     lassign [dict get $switches $name] d g s
-    set k [dict incr count $name]
+    dict incr count $name
+    set k [dict get $count $name]
     lappend pocket [list mos ${name}_$k nfet_01v8 $sw_piece_w $sw_l $sw_piece_nf $d $g $s bbcm]
 }
 lappend pocket [list mos sw_dummy_r nfet_01v8 $sw_piece_w $sw_l $sw_piece_nf bbcm bbcm bbcm bbcm]
@@ -520,15 +537,17 @@ proc draw_dnwell {pockets x yedge dir} {
     rect nwell $ox0 $py1 $ox1 $oy1
     foreach wx $walls { rect nwell $wx $py0 [expr {$wx + 2.0}] $py1 }
 
-    # n-well tie, top left corner of the ring
-    set tx [expr {$dn_x0 + 0.5}]
+    # n-well ties on the top of the ring, at both corners and over every wall
     set ty [expr {$py1 + 1.1}]
-    rect nsubdiff [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
-    rect li [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.9}]
-    rect m1 [expr {$tx - 0.17}] [expr {$ty + 0.4}] [expr {$tx + 0.17}] [expr {$ty + 0.8}]
-    cut nsc [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
-    cut viali [expr {$tx - 0.085}] [expr {$ty + 0.515}] [expr {$tx + 0.085}] [expr {$ty + 0.685}]
-    stub vdd $tx [expr {$ty + 0.6}]
+    foreach tx [concat [expr {$dn_x0 + 0.5}] [lmap wx $walls {expr {$wx + 1.0}}] [expr {$dn_x1 - 0.5}]] {
+        if {![clear [list $tx]]} { continue }
+        rect nsubdiff [expr {$tx - 0.3}] [expr {$ty - 0.3}] [expr {$tx + 0.3}] [expr {$ty + 0.3}]
+        rect li [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.9}]
+        rect m1 [expr {$tx - 0.17}] [expr {$ty + 0.4}] [expr {$tx + 0.17}] [expr {$ty + 0.8}]
+        cut nsc [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+        cut viali [expr {$tx - 0.085}] [expr {$ty + 0.515}] [expr {$tx + 0.085}] [expr {$ty + 0.685}]
+        stub vdd $tx [expr {$ty + 0.6}]
+    }
     return [expr {$ox1 + 6.0}]
 }
 
@@ -539,7 +558,8 @@ set x_end_b [draw_items $row_b 2.0 $y_edge_b 1]
 
 # Capacitor field: columns of unit stacks, each stack one generator
 # instance. A stack's plates leave on its left through third-metal (bottom)
-# and fourth-metal (top) tabs, and straps in the gap run to the tracks.
+# and fourth-metal (top) tabs, and straps in the gap run to the tracks. The
+# nearest strap keeps 1.34 um from the stack's MIM layer (capm.11).
 
 proc fill_columns {caplist rows} {
     global block_gap
@@ -588,7 +608,7 @@ set x [expr {2.0}]
 set cap_count 0
 foreach col $columns {
     set nblocks [llength $col]
-    set gap [expr {2 * $nblocks * 1.0 + 1.5}]
+    set gap [expr {2 * $nblocks * 1.0 + 2.5}]
     set xl [expr {$x + $gap}]
     set size [lindex $col 0 1]
     set half [expr {$size / 2.0 + 0.93}]
@@ -635,7 +655,7 @@ foreach col $columns {
     set slot 0
     foreach a $order {
         lassign [lindex $terms $a] layer ytab ytrack net
-        set xs [expr {$xl - 0.75 - $slot * 1.0}]
+        set xs [expr {$xl - 1.75 - $slot * 1.0}]
         incr slot
         if {$layer eq "m3"} {
             rect m3 [expr {$xs - 0.25}] [expr {$ytab - 0.25}] [expr {$xl + 1.0}] [expr {$ytab + 0.25}]
@@ -647,6 +667,7 @@ foreach col $columns {
         }
         via2 $xs $ytrack
         track_use $net $xs
+        tally $net $layer [expr {$ytrack - $ytab}]
     }
     set x [expr {$xl + 2 * $half}]
 }
@@ -655,7 +676,9 @@ set x_end_c $x
 set core_w [expr {ceil(max($x_end_a, $x_end_b, $x_end_c) + 2.0)}]
 set core_h [expr {ceil($field_h)}]
 
-# Tracks and port labels
+# Tracks and port labels. Port indices follow the schematic's order.
+set port_order {rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4
+                ret bbcm vbp vbn short src_p snk_n step_en en vdd vss}
 foreach net $nets {
     if {![dict exists $track_x $net]} { continue }
     set xs [dict get $track_x $net]
@@ -665,18 +688,26 @@ foreach net $nets {
     if {$net in $east} { set x1 $core_w }
     set y [track $net]
     rect m2 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
+    tally $net m2 [expr {$x1 - $x0}]
     if {$net in $west || $net in $east || $net in $probed} {
         if {$net in $east} { set lx [expr {$core_w - 0.5}] } else { set lx [expr {$x0 + 0.5}] }
         box values [iu [expr {$lx - 0.2}]] [iu [expr {$y - 0.2}]] [iu [expr {$lx + 0.2}]] [iu [expr {$y + 0.2}]]
-        label $net c metal2
-        if {$net ni $probed} { port make }
+        # probed inner nets carry the flat name of the schematic's node
+        label [expr {$net in $probed ? "xmixer_$net" : $net}] c metal2
+        if {$net ni $probed} { port make [expr {[lsearch $port_order $net] + 1}] }
     }
 }
 
 foreach c $cuts { rect {*}$c }
 
 puts "core outline $core_w x $core_h um, channel $y_chan to [expr {$y_chan + $chan_h}] um"
-foreach net $nets { puts [format "track %-10s y %.2f" $net [track $net]] }
+foreach net $nets {
+    set xs [dict get $track_x $net]
+    puts [format "track %-16s y %7.2f  x %7.2f to %7.2f  m1 %7.1f m2 %7.1f m3 %6.1f m4 %6.1f" $net [track $net] \
+        [expr {$net in $west ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}] \
+        [expr {$net in $east ? $core_w : [tcl::mathfunc::max {*}$xs] + 0.3}] \
+        [length_of $net m1] [length_of $net m2] [length_of $net m3] [length_of $net m4]]
+}
 
 select top cell
 file mkdir [file dirname $out_gds]
