@@ -56,36 +56,36 @@ C {devices/lab_pin.sym} 2120 0 0 0 {name=l32 lab=bbcm}
 T {W: as MS1} 2140 40 0 0 0.2 0.2 {}
 T {Gate coupling} 0 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CG1P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l33 lab=p1}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l34 lab=g1p}
-T {W: 0.62 pF, 0.88 of the phase swing on the gate} 20 230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 230 0 0 {name=l33 lab=p1}
+C {devices/lab_pin.sym} 0 170 0 0 {name=l34 lab=g1p}
+T {W: 0.62 pF, 0.88 of the phase swing on the gate; bottom plate on the phase, which the driver holds} 20 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CG1N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 170 0 0 {name=l35 lab=p1}
-C {devices/lab_pin.sym} 300 230 0 0 {name=l36 lab=g1n}
+C {devices/lab_pin.sym} 300 230 0 0 {name=l35 lab=p1}
+C {devices/lab_pin.sym} 300 170 0 0 {name=l36 lab=g1n}
 T {W: as CG1P} 320 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CG2P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l37 lab=p2}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l38 lab=g2p}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l37 lab=p2}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l38 lab=g2p}
 T {W: as CG1P} 620 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CG2N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l39 lab=p2}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l40 lab=g2n}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l39 lab=p2}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l40 lab=g2n}
 T {W: as CG1P} 920 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CG3P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 170 0 0 {name=l41 lab=p3}
-C {devices/lab_pin.sym} 1200 230 0 0 {name=l42 lab=g3p}
+C {devices/lab_pin.sym} 1200 230 0 0 {name=l41 lab=p3}
+C {devices/lab_pin.sym} 1200 170 0 0 {name=l42 lab=g3p}
 T {W: as CG1P} 1220 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CG3N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l43 lab=p3}
-C {devices/lab_pin.sym} 1500 230 0 0 {name=l44 lab=g3n}
+C {devices/lab_pin.sym} 1500 230 0 0 {name=l43 lab=p3}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l44 lab=g3n}
 T {W: as CG1P} 1520 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=CG4P model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l45 lab=p4}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l46 lab=g4p}
+C {devices/lab_pin.sym} 1800 230 0 0 {name=l45 lab=p4}
+C {devices/lab_pin.sym} 1800 170 0 0 {name=l46 lab=g4p}
 T {W: as CG1P} 1820 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CG4N model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 170 0 0 {name=l47 lab=p4}
-C {devices/lab_pin.sym} 2100 230 0 0 {name=l48 lab=g4n}
+C {devices/lab_pin.sym} 2100 230 0 0 {name=l47 lab=p4}
+C {devices/lab_pin.sym} 2100 170 0 0 {name=l48 lab=g4n}
 T {W: as CG1P} 2120 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=RG1P L=17.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l49 lab=g1p}

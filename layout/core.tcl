@@ -105,8 +105,14 @@ proc place {def inst x y {orient ""}} {
 
 # Channel tracks: one horizontal second-metal track a net
 
-set track_pitch 1.1
-set track_half 0.3
+set track_space 0.5
+set track_wide [dict create rfp 4.0 rfn 4.0 bbip 4.0 bbin 4.0 bbqp 4.0 bbqn 4.0 \
+    p1 2.0 p2 2.0 p3 2.0 p4 2.0 vdd 3.0 vss 3.0]
+proc track_width {net} {
+    global track_wide
+    if {[dict exists $track_wide $net]} { return [dict get $track_wide $net] }
+    return 0.6
+}
 set track_y [dict create]
 set track_x [dict create]
 
@@ -401,8 +407,9 @@ foreach g {g1p g1n g2p g2n g3p g3n g4p g4n} {
     lappend rg_list [list res rg_$g res_high_po_0p35 $mix_rg $g ret]
 }
 
-set row_b [concat [tia_small i] [list [list dnwell $mn_group]] [list [list dnwell $sw_group]] \
-    $rg_list [lreverse [tia_small q]]]
+# switches at the west end, next to the RF and phase ports
+set row_b [concat [list [list dnwell $sw_group]] $rg_list [tia_small i] \
+    [list [list dnwell $mn_group]] [lreverse [tia_small q]]]
 
 # Capacitors: name, unit side, units, top plate, bottom plate
 set caps {}
@@ -419,8 +426,8 @@ foreach {name top} {csh1 bbip csh2 bbin csh3 bbqp csh4 bbqn} {
     lappend caps [list $name {*}$mix_csh $top vss]
 }
 set cg_caps {}
-foreach {name top bot} {cg1p p1 g1p cg1n p1 g1n cg2p p2 g2p cg2n p2 g2n
-                        cg3p p3 g3p cg3n p3 g3n cg4p p4 g4p cg4n p4 g4n} {
+foreach {name top bot} {cg1p g1p p1 cg1n g1n p1 cg2p g2p p2 cg2n g2n p2
+                        cg3p g3p p3 cg3n g3n p3 cg4p g4p p4 cg4n g4n p4} {
     lappend cg_caps [list $name {*}$mix_cg $top $bot]
 }
 
@@ -458,16 +465,18 @@ set field_rows 12
 set block_gap 2.0
 set field_h [expr {$field_rows * $unit30 + 4 * $block_gap}]
 set row_b_h 34.0
-set chan_h [expr {[llength $nets] * $track_pitch + 1.0}]
+set chan_h 1.0
+foreach net $nets { set chan_h [expr {$chan_h + [track_width $net] + $track_space}] }
 set row_a_h 8.0
 set band_h [expr {$row_b_h + $chan_h + $row_a_h}]
 set y_band [expr {round(($field_h - $band_h) / 2.0)}]
 set y_edge_b [expr {$y_band + $row_b_h}]
 set y_chan [expr {$y_edge_b + 1.0}]
-set i 0
+set y [expr {$y_chan + 0.5}]
 foreach net $nets {
-    dict set track_y $net [expr {$y_chan + 0.5 + $i * $track_pitch}]
-    incr i
+    set w [track_width $net]
+    dict set track_y $net [expr {$y + $w / 2.0}]
+    set y [expr {$y + $w + $track_space}]
 }
 set y_edge_a [expr {$y_chan + $chan_h + 1.0}]
 set y_chan_mid [expr {$y_chan + $chan_h / 2.0}]
@@ -591,9 +600,33 @@ proc fill_columns {caplist rows} {
 set half_i [lrange $caps 0 7]
 set half_q [lrange $caps 8 15]
 set csh [lrange $caps 16 end]
-set columns [concat [fill_columns $half_i $field_rows] [fill_columns $csh $field_rows] \
-    [list [lmap c $cg_caps {list {*}[lrange $c 0 1] 1 {*}[lrange $c 3 4]}]] \
-    [fill_columns $half_q $field_rows]]
+set columns [concat [list [lmap c $cg_caps {list {*}[lrange $c 0 1] 1 {*}[lrange $c 3 4]}]] \
+    [fill_columns $csh $field_rows] [fill_columns $half_i $field_rows] [fill_columns $half_q $field_rows]]
+
+# Slot order of a column's terminals {layer tab_y track_y net}, nearest the
+# column first, or "" if the straps would cross
+proc strap_order {terms} {
+    set count [llength $terms]
+    set order {}
+    while {[llength $order] < $count} {
+        set found -1
+        for {set a 0} {$a < $count} {incr a} {
+            if {$a in $order} { continue }
+            lassign [lindex $terms $a] la ya ta
+            set free 1
+            for {set b 0} {$b < $count} {incr b} {
+                if {$b == $a || $b in $order} { continue }
+                lassign [lindex $terms $b] lb yb
+                if {$la eq $lb && $yb > min($ya, $ta) - 0.8 && $yb < max($ya, $ta) + 0.8} { set free 0 }
+                if {$la eq "m4" && $lb eq "m3" && abs($yb - $ta) < 0.8} { set free 0 }
+            }
+            if {$free} { set found $a; break }
+        }
+        if {$found < 0} { return "" }
+        lappend order $found
+    }
+    return $order
+}
 
 # point inside one unit of a stack, as near to y as the plates allow
 proc unit_point {y yc n pitch} {
@@ -615,41 +648,38 @@ foreach col $columns {
     set xc [expr {$xl + $half}]
     set pitch [expr {$size + 1.6}]
 
-    # stack from the top of the field
-    set ytop $field_h
-    set terms {}
-    foreach blk $col {
-        lassign $blk name size n top bot
-        set h [expr {$n * $pitch}]
-        set yc [expr {$ytop - $h / 2.0}]
+    # Stack from the top of the field; the gate capacitors sit across the
+    # channel, which keeps the switch gates short. A tab crosses the slots
+    # nearer the column, so a terminal whose tab lies along another's strap
+    # takes the nearer slot. Where two stacks block each other that way,
+    # the stacking order of the column is reversed.
+    set ytop0 $field_h
+    if {$size != 30} {
+        set stack [expr {[llength $col] * ($pitch + $block_gap) - $block_gap}]
+        set ytop0 [expr {$y_chan_mid + $stack / 2.0}]
+    }
+    set order {}
+    foreach trial [list $col [lreverse $col]] {
+        set ytop $ytop0
+        set stacks {}
+        set terms {}
+        foreach blk $trial {
+            lassign $blk name size n top bot
+            set h [expr {$n * $pitch}]
+            set yc [expr {$ytop - $h / 2.0}]
+            lappend stacks [list $name $n $yc]
+            lappend terms [list m3 [unit_point [track $bot] $yc $n $pitch] [track $bot] $bot]
+            lappend terms [list m4 [unit_point [track $top] $yc $n $pitch] [track $top] $top]
+            set ytop [expr {$ytop - $h - $block_gap}]
+        }
+        set order [strap_order $terms]
+        if {$order ne ""} { break }
+    }
+    if {$order eq ""} { error "no strap order for column at x $xl: $terms" }
+    foreach stack $stacks {
+        lassign $stack name n yc
         set def [device cap_mim_m3_1 [list w $size l $size nx 1 ny $n]]
         place $def cap_[incr cap_count]_$name $xc $yc
-        lappend terms [list m3 [unit_point [track $bot] $yc $n $pitch] [track $bot] $bot]
-        lappend terms [list m4 [unit_point [track $top] $yc $n $pitch] [track $top] $top]
-        set ytop [expr {$ytop - $h - $block_gap}]
-    }
-
-    # A tab crosses the slots nearer the column, so a terminal whose tab lies
-    # along another's strap takes the nearer slot.
-    set count [llength $terms]
-    set order {}
-    set placed {}
-    while {[llength $order] < $count} {
-        set found -1
-        for {set a 0} {$a < $count} {incr a} {
-            if {$a in $order} { continue }
-            lassign [lindex $terms $a] la ya ta
-            set free 1
-            for {set b 0} {$b < $count} {incr b} {
-                if {$b == $a || $b in $order} { continue }
-                lassign [lindex $terms $b] lb yb
-                if {$la eq $lb && $yb > min($ya, $ta) - 0.8 && $yb < max($ya, $ta) + 0.8} { set free 0 }
-                if {$la eq "m4" && $lb eq "m3" && abs($yb - $ta) < 0.8} { set free 0 }
-            }
-            if {$free} { set found $a; break }
-        }
-        if {$found < 0} { error "no strap order for column at x $xl" }
-        lappend order $found
     }
 
     set slot 0
@@ -687,7 +717,8 @@ foreach net $nets {
     if {$net in $west} { set x0 0 }
     if {$net in $east} { set x1 $core_w }
     set y [track $net]
-    rect m2 $x0 [expr {$y - $track_half}] $x1 [expr {$y + $track_half}]
+    set half [expr {[track_width $net] / 2.0}]
+    rect m2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
     tally $net m2 [expr {$x1 - $x0}]
     if {$net in $west || $net in $east || $net in $probed} {
         if {$net in $east} { set lx [expr {$core_w - 0.5}] } else { set lx [expr {$x0 + 0.5}] }

@@ -1,6 +1,6 @@
 # Core: CCC-CG TIA and eight-switch mixer
 
-The core holds the eight-switch passive mixer (`cells/mixer.sch`) and two CCC-CG TIAs (`cells/tia.sch`), one for I and one for Q, tied together in `spice/core.spice`. Everything below is a first cut at tt, 1.8 V, 27 C, simulated from the schematics. No other corner has been run.
+The core holds the eight mixer switches with their gate networks and Csh (`cells/mixer.sch`) and two CCC-CG TIAs (`cells/tia.sch`), one for I and one for Q, tied together in `spice/core.spice`. The rest of the mixer (`cells/mixer_bias.sch`) sits beside the core in `spice/bukira.spice`. The core is drawn in Magic (see Layout below). Unless a figure says otherwise, everything below is a first cut at tt, 1.8 V, 27 C, simulated from the schematics.
 
 ## TIA
 
@@ -42,6 +42,19 @@ While receiving, `ret` is `bbcm` plus about 0.4 V from a 33 kohm and 25 kohm div
 The RF-pin hold is a divider from vdd to vss on each pin (3.7 kohm up, 4.6 kohm down, with switches), on only while `en` is high and `mix_on` is low. It costs about 200 uA a pin during calibration and nothing otherwise.
 
 Note that when the clocks start, the gate coupling capacitors dump charge into `ret`, which is then held only by 65 kohm. In an early bench run this lifted `ret` by 0.3 V for several hundred ns. The wake-up bench must show that this settles inside the time allowed for the mixer start.
+
+### Split between the core and `mixer_bias`
+
+The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the four Csh stay in `mixer` inside the core, because they are drawn with the TIAs. The bias-return generator, the body network that makes `bbcm`, the RF-pin hold and the local logic form `mixer_bias`, a leaf cell placed beside `xcore`. Only `ret` and `bbcm` cross the core's edge in addition to the pins, phases, biases, controls and supplies, and `mix_on` no longer enters the core. The devices and nets are the same as before the split. The `rsw` bench (`signoff sim signoff/bukira.toml rsw --corner tt`, schematic) printed the same figures before and after it, for example 12.455 ohm, a gate high of 2.6655 V, `ret` at 1.4523 V and a hold tau of 2.1194 us.
+
+| `mixer_bias` port | Direction | Use |
+|---|---|---|
+| rfp, rfn | inout | RF-pin hold |
+| bbip, bbin, bbqp, bbqn | inout | body network taps (25 kohm each) |
+| ret | inout | gate-bias return to the core |
+| bbcm | inout | switch body node in the core |
+| mix_on, en | in | local logic |
+| vdd, vss | supply | |
 
 ## Results at tt
 
