@@ -1,5 +1,4 @@
-# Bukira core layout: both TIAs, the eight mixer switches and their capacitors.
-# Run by `make layout`; writes build/layout/core.gds.
+# Bukira core layout (both TIAs, the eight mixer switches, their capacitors), run by `make layout`
 
 # Sizes from cells/tia.sch and cells/mixer.sch. Each entry is W L nf; resistors
 # are the poly length, capacitors the unit side and the unit count.
@@ -54,8 +53,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contact cuts are painted last, because metal painted over a contact in
-# Magic replaces the contact's image on that plane and opens the connection.
+# contact cuts, painted after all metal
 set cuts {}
 proc cut {layer x1 y1 x2 y2} {
     global cuts
@@ -96,7 +94,7 @@ proc device {gen params} {
     return [dict get $devcache $key]
 }
 
-proc place {def inst x y {orient ""}} {
+proc place {def inst x y} {
     load core
     box values [iu $x] [iu $y] [iu $x] [iu $y]
     getcell $def child 0 0
@@ -127,7 +125,6 @@ proc track {net} {
     return [dict get $track_y $net]
 }
 
-# vertical first-metal stub from y0 down or up to the net's track
 set row_a_stubs {}
 set logging 0
 
@@ -154,6 +151,7 @@ proc length_of {net layer} {
     return 0
 }
 
+# vertical first-metal stub from y0 down or up to the net's track
 proc stub {net x y0} {
     global logging row_a_stubs
     if {$logging} { lappend row_a_stubs $x }
@@ -435,6 +433,7 @@ foreach {name top bot} {cg1p g1p p1 cg1n g1n p1 cg2p g2p p2 cg2n g2n p2
 
 set nets {vss vdd rfp rfn p1 p2 p3 p4 g1p g1n g2p g2n g3p g3n g4p g4n ret bbcm
           bbip bbin bbqp bbqn outip outin outqp outqn vbp vbn short src_p snk_n step_en en}
+set fixed_count [llength $nets]
 proc collect {items} {
     global nets
     foreach item $items {
@@ -451,8 +450,7 @@ collect $row_b
 foreach cap [concat $caps $cg_caps] {
     foreach net [lrange $cap 3 4] { if {$net ni $nets} { lappend nets $net } }
 }
-set inner [lsort [lrange $nets 33 end]]
-set nets [concat [lrange $nets 0 32] $inner]
+set nets [concat [lrange $nets 0 $fixed_count-1] [lsort [lrange $nets $fixed_count end]]]
 
 set west {vss vdd rfp rfn p1 p2 p3 p4 ret bbcm bbip bbin bbqp bbqn}
 set east {outip outin outqp outqn vbp vbn short src_p snk_n step_en en}
@@ -507,7 +505,6 @@ proc draw_items {items x yedge dir} {
 # overlaps the deep n-well 0.5 um outside and 1.5 um inside, and walls
 # of n-well part the pockets.
 proc draw_dnwell {pockets x yedge dir} {
-    global track_y
     set x [expr {$x + 6.0}]
     while {![clear [list [expr {$x + 0.5}]]]} { set x [expr {$x + 0.5}] }
     set dn_x0 $x

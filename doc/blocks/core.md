@@ -87,6 +87,65 @@ g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive
 
 In the whole sign-off run of 2026-12-21, with the stiffer return network, the `rsw` bench read 12.5, 15.5 and 12.9 ohm at tt, ss_cold and ff_hot. The largest terminal pair was 1.67 V (Vgs) at tt and 1.88 V at ff_hot, inside the 1.8 V and 1.98 V limits.
 
+## Layout
+
+The core is drawn by `layout/core.tcl`, a Magic script that `make layout` runs in batch (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl`). It writes `build/layout/core.gds`, which is not committed. Every device size is set in the first lines of the script, copied from `cells/tia.sch` and `cells/mixer.sch`, so a resized TIA is redrawn by editing those lines and running `make layout` again. The devices come from the kit's generators (`magic::gencell_makecell sky130::...`) and the script draws all of the wiring itself. `doc/core_layout.png` is a picture of it, made by `layout/render.py`.
+
+The outline is 990 um wide and 388 um high. A horizontal routing channel about 116 um high runs through the middle (y = 149 to 266 um). It holds one second-metal track a net, 77 tracks in all. The RF, baseband and supply tracks are 3 to 4 um wide, the phase tracks 2 um and the rest 0.6 um. Above the channel is row A with the eight pieces of the TIAs' pMOS. Below it is row B with, from west to east, the switch array, the eight gate resistors, the I TIA's small devices and resistors, the nMOS array and the Q TIA's small devices and resistors. Every device brings its terminals out as vertical first-metal stubs that land on their tracks with a via, so no two nets share a layer where they cross. Row B stubs keep 0.8 um clear of row A stubs, because both reach into the same channel.
+
+The MIM capacitors form a field of columns over the whole outline, devices and channel included. Each column is a stack of units from the kit's generator, one instance for each capacitor or part of one. The plates leave the stack on its west side, the bottom plate on third metal and the top plate on fourth metal, and vertical straps in the gap beside the column run to the tracks. The eight gate capacitors have a column of their own at the west end, centred on the channel, so the switch gates stay short. Their bottom plates sit on the phases, which the drivers hold, and their top plates on the gates (the plates were swapped in `cells/mixer.sch`, which changes nothing in simulation).
+
+### Matched devices and bodies
+
+The four pMOS (MP1 and MP2 of each TIA, 800/1 um) are split in two pieces of 80 fingers. Row A holds them in the order MP1 I, MP1 Q, MP2 I, MP2 Q, then the same mirrored, so every device has its centroid in the middle of the row and I and Q alternate. A dummy pMOS with every terminal on vdd stands at each end. Each piece has its own n-well, tied to its source through the guard ring, because the lvt pMOS has its body on its source.
+
+The four lvt nMOS (108/1 um) are split the same way and placed in the same order in one deep n-well. Each piece has a p-well pocket of its own, parted from the next by a 2 um n-well wall, and its guard ring ties the pocket to its source. The two end pockets also hold a dummy with every terminal on that pocket's source. The n-well ring and walls are tied to vdd at both top corners and over every wall.
+
+The eight switches are split in halves of four fingers, placed 1 3 2 4 5 7 6 8 and then mirrored, so the I switches (1, 2, 5, 6) and the Q switches (3, 4, 7, 8) alternate and each switch has its centroid in the middle. All sixteen halves and a dummy at each end (every terminal on `bbcm`) share one p-well pocket on `bbcm` in a deep n-well of their own. Small devices sit on the substrate (nMOS) or in their own n-well on vdd (pMOS), and every poly resistor has a guard ring on vss.
+
+### Ports
+
+Every port is a second-metal label at the end of its track on the west or east edge. The switch gates carry the labels `xmixer_g1p` to `xmixer_g4n`, the names that the benches probe once the core is extracted.
+
+| Edge | Port | y (um) | Track width (um) |
+|---|---|---|---|
+| west, x = 0 | vss | 151.0 | 3 |
+| | vdd | 154.5 | 3 |
+| | rfp, rfn | 158.5, 163.0 | 4 |
+| | p1, p2, p3, p4 | 166.5, 169.0, 171.5, 174.0 | 2 |
+| | ret, bbcm | 184.6, 185.7 | 0.6 |
+| | bbip, bbin, bbqp, bbqn | 188.5, 193.0, 197.5, 202.0 | 4 |
+| east, x = 990 | outip, outin, outqp, outqn | 204.8, 205.9, 207.0, 208.1 | 0.6 |
+| | vbp, vbn | 209.2, 210.3 | 0.6 |
+| | short, src_p, snk_n, step_en, en | 211.4, 212.5, 213.6, 214.7, 215.8 | 0.6 |
+
+### Wires inside the core
+
+These lengths are printed by the script at the end of `build/layout/core.log`, for the upper level's wire loads. The track is second metal; the stubs to the devices are first metal; the capacitor straps are third metal (bottom plates) or fourth metal (top plates).
+
+| Net | Track (second metal) | Stubs (first metal) | Capacitor straps |
+|---|---|---|---|
+| p1, p2, p3, p4 | 15, 17, 19, 7 um, 2 um wide | none | 192, 103, 17, 44 um of third metal |
+| g1p to g4n | 163 to 197 um | 107 to 130 um | 0 to 97 um of fourth metal |
+| rfp, rfn | 151, 136 um, 4 um wide | 110, 146 um | none |
+| bbip, bbin | 882, 664 um, 4 um wide | 1149, 814 um | 153 + 42 um, 258 um |
+| bbqp, bbqn | 931, 924 um, 4 um wide | 841, 868 um | 165 + 228 um, 258 um |
+| outip, outin, outqp, outqn | 716, 603, 340, 286 um | 146 to 152 um | 258, 12, 271, 14 um |
+| vbp, vbn | 665, 783 um | 590, 592 um | none |
+| ret, bbcm | 202, 160 um | 462, 1050 um | none |
+
+The baseband tracks are long because the pMOS row, which sets the baseband nodes' extent, spans the whole width. In the merged extraction (below) the wiring adds about 4.1 to 4.2 pF to each baseband node and about 3.5 pF to each output, mostly from the third-metal plates of the capacitors over the substrate and the tracks. The outputs carry the bottom plates of Co, which is the high-impedance side of that capacitor. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move that load onto the drains.
+
+### Checks and extraction
+
+`signoff extract signoff/core.toml core` runs the LVS match in about a minute while drawing. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS, the wiring capacitance and the `core_gain` row from `benches/conversion.sp`.
+
+Magic extracts one device a finger, 906 MOS devices for the core. `make extract` (`layout/extract.tcl`) flattens the GDS and extracts it again with `ext2spice merge aggressive`, which merges 827 fingers and leaves 79 MOS, 36 resistors and 264 MIM units in `build/layout/core_merged.spice`, with all wiring capacitance (about 36 pF in all). Both `signoff/core.toml` and `signoff/bukira.toml` take it through the `extracted` key, and the sign-off's pex check compares it with its own extraction. The merged devices carry `m`, so a mismatch sample draws one value for a whole merged device, as the schematic does for a device with many fingers.
+
+The `conversion` bench drives the core alone from 100 ohm differential through 1 nF blocks, with four 25% phases (50 ps edges through 50 ohm), 2 pF loads, vbn at 1.60 V through 10 kohm and `mixer_bias` beside it. It first finds the core's own g2 zero: with `short` and `step_en` high and the mixer off, it walks vbp down from 0.75 V in 50 mV steps until the summed shift of the four baseband nodes turns negative, and then bisects ten times. It then runs 600 ns of reception at that vbp and takes the lower of the I and Q gains at 5 MHz IF over the last 200 ns.
+
+LAYOUT_RESULTS
+
 ## Open items
 
 - The TIA gain at the calibrated code is 19.2 dB against the 21 dB that the receiver's 16 dB conversion-gain row needs, so that row will still be missed by about 2 dB at tt. Higher gain (up to 21.3 dB with MN at 162 um) put the zero on or below the lower edge of the IIP3 window. Closing the gap needs more headroom for the loads than the resistive stack gives at 1.8 V, for example a current source beside each load.
