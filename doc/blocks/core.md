@@ -134,7 +134,19 @@ These lengths are printed by the script at the end of `build/layout/core.log`, f
 | vbp, vbn | 665, 783 um | 590, 592 um | none |
 | ret, bbcm | 202, 160 um | 462, 1050 um | none |
 
-The baseband tracks are long because the pMOS row, which sets the baseband nodes' extent, spans the whole width. In the merged extraction (below) the wiring adds about 4.1 to 4.2 pF to each baseband node and about 3.5 pF to each output, mostly from the third-metal plates of the capacitors over the substrate and the tracks. The outputs carry the bottom plates of Co, which is the high-impedance side of that capacitor. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move that load onto the drains.
+The baseband tracks are long because the pMOS row, which sets the baseband nodes' extent, spans the whole width. The extracted wiring capacitance of the main nets (merged extraction, below) is listed here. Most of the rest of a baseband node's or an output's capacitance lies between the two plates of its own MIM capacitors (about 0.9 to 1.3 pF beside each Cc and Co), so it adds to those capacitors rather than to the node.
+
+| Net | To vss | Total |
+|---|---|---|
+| p1 to p4 | 7 to 20 fF | 92 to 126 fF |
+| switch gates | 23 to 28 fF | 108 to 114 fF |
+| rfp, rfn | 47, 51 fF | 219, 212 fF |
+| bbip, bbin, bbqp, bbqn | 1.07 to 1.16 pF | 4.35 to 4.66 pF |
+| outip, outin, outqp, outqn | 0.47 to 0.49 pF | 3.59 to 3.75 pF |
+| vbp, vbn | 56, 49 fF | 265, 302 fF |
+| ret, bbcm | 49, 83 fF | 123, 522 fF |
+
+The outputs carry the bottom plates of Co, the high-impedance side of that capacitor, and that is most of their load to vss. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move it onto the drains.
 
 ### Checks and extraction
 
@@ -144,7 +156,29 @@ Magic extracts one device a finger, 906 MOS devices for the core. `make extract`
 
 The `conversion` bench drives the core alone from 100 ohm differential through 1 nF blocks, with four 25% phases (50 ps edges through 50 ohm), 2 pF loads, vbn at 1.60 V through 10 kohm and `mixer_bias` beside it. It first finds the core's own g2 zero: with `short` and `step_en` high and the mixer off, it walks vbp down from 0.75 V in 50 mV steps until the summed shift of the four baseband nodes turns negative, and then bisects ten times. It then runs 600 ns of reception at that vbp and takes the lower of the I and Q gains at 5 MHz IF over the last 200 ns.
 
-LAYOUT_RESULTS
+### Results
+
+The whole configuration was run with `signoff run signoff/core.toml -j 2` on the final layout. DRC passed in both decks (zero errors in the kit's KLayout deck and in Magic's full rules), LVS matched (140 devices after merging, 25 ports), the pex check accepted the merged extraction, and the planted fault (`tests/faults/switch_gate_on_wrong_phase.patch`, MS3's gate landed on `g1p`) was caught by LVS. The verdict was FAIL only because `core_gain` is missed at ff_hot.
+
+| Corner | LO | Schematic | Extracted | vbp at the core's zero, schematic and extracted |
+|---|---|---|---|---|
+| tt | 0.5 GHz | 17.58 dB | 17.49 dB | 0.5427 V, 0.5430 V |
+| tt | 1 GHz | 17.55 dB | 17.40 dB | |
+| ss_cold | 0.5 GHz | 17.63 dB | 17.47 dB | 0.3145 V, 0.3121 V |
+| ss_cold | 1 GHz | 17.55 dB | 17.32 dB | |
+| ff_hot | 0.5 GHz | 14.29 dB | 14.17 dB | 0.5834 V, 0.5855 V |
+| ff_hot | 1 GHz | 14.22 dB | 14.06 dB | |
+
+The extracted column is from that run (merged extraction). The schematic column is from `signoff sim signoff/core.toml conversion --corner CORNER --schematic --at flo=FLO`. Extraction costs 0.1 to 0.25 dB. At ff_hot the schematic already misses the 16 dB row by 1.7 dB, so the miss lies in the TIA at that corner (its loads are at their low end there), not in the layout. It stays open until the TIA's resizing, and the layout is redrawn from the new sizes with `make layout extract`.
+
+One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1 GHz, `time signoff sim signoff/core.toml conversion --corner tt --at flo=1e9`, user time). The same run on Magic's one-device-a-finger extraction had not finished after 11 CPU-minutes and was stopped.
+
+### Open items of the layout
+
+- `core_gain` at ff_hot (14.06 and 14.17 dB extracted), from the TIA as above.
+- The phase, RF and baseband ports sit on the west edge and the outputs, biases and controls on the east edge. The clock generator and `mixer_bias` have to be placed to suit, or the ports moved when the receiver is floorplanned.
+- The baseband tracks run the full width of the pMOS row, up to 931 um of second metal 4 um wide. Resistance is not extracted (parasitics "c"), so its effect on the port match and noise is not in any figure yet.
+- Antenna rules and density were not run.
 
 ## Open items
 
