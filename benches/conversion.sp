@@ -96,8 +96,8 @@ let cm_neutral = 0
 let cm_plus = 0
 let cm_minus = 0
 let found = 0
-let pass = 0
-while pass < 16
+let halves = 0
+while halves < 10
   alter vvbp dc = $&vbp_try
   alter vsrc dc = $&vdd_level
   alter vsnk dc = 0
@@ -122,7 +122,7 @@ while pass < 16
       let vbp_high = vbp_try
       let vbp_try = vbp_try - 0.05
       if vbp_try < 0.1
-        let pass = 99
+        let halves = 99
       end
     end
   else
@@ -132,8 +132,8 @@ while pass < 16
       let vbp_high = vbp_try
     end
     let vbp_try = (vbp_low + vbp_high) / 2
+    let halves = halves + 1
   end
-  let pass = pass + 1
 end
 let vbp_zero = vbp_try
 print vbp_zero found

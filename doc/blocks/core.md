@@ -93,7 +93,7 @@ The core is drawn by `layout/core.tcl`, a Magic script that `make layout` runs i
 
 The outline is 990 um wide and 388 um high. A horizontal routing channel about 116 um high runs through the middle (y = 149 to 266 um). It holds one second-metal track a net, 77 tracks in all. The RF, baseband and supply tracks are 3 to 4 um wide, the phase tracks 2 um and the rest 0.6 um. Above the channel is row A with the eight pieces of the TIAs' pMOS. Below it is row B with, from west to east, the switch array, the eight gate resistors, the I TIA's small devices and resistors, the nMOS array and the Q TIA's small devices and resistors. Every device brings its terminals out as vertical first-metal stubs that land on their tracks with a via, so no two nets share a layer where they cross. Row B stubs keep 0.8 um clear of row A stubs, because both reach into the same channel.
 
-The MIM capacitors form a field of columns over the whole outline, devices and channel included. Each column is a stack of units from the kit's generator, one instance for each capacitor or part of one. The plates leave the stack on its west side, the bottom plate on third metal and the top plate on fourth metal, and vertical straps in the gap beside the column run to the tracks. The eight gate capacitors have a column of their own at the west end, centred on the channel, so the switch gates stay short. Their bottom plates sit on the phases, which the drivers hold, and their top plates on the gates (the plates were swapped in `cells/mixer.sch`, which changes nothing in simulation).
+The MIM capacitors form a field of columns over the west 860 um or so of the outline, devices and channel included. Row B is longer, and its east end (the Q TIA's small devices) has no capacitors over it. Each column is a stack of units from the kit's generator, one instance for each capacitor or part of one. The plates leave the stack on its west side, the bottom plate on third metal and the top plate on fourth metal, and vertical straps in the gap beside the column run to the tracks. The eight gate capacitors have a column of their own at the west end, centred on the channel, so the switch gates stay short. Their bottom plates sit on the phases, which the drivers hold, and their top plates on the gates (the plates were swapped in `cells/mixer.sch`, which changes nothing in simulation).
 
 ### Matched devices and bodies
 
