@@ -158,14 +158,14 @@ The `conversion` bench drives the core alone from 100 ohm differential through 1
 
 ### Results
 
-The whole configuration was run with `signoff run signoff/core.toml -j 2` on the final layout. DRC passed in both decks (zero errors in the kit's KLayout deck and in Magic's full rules), LVS matched (140 devices after merging, 25 ports), the pex check accepted the merged extraction, and the planted fault (`tests/faults/switch_gate_on_wrong_phase.patch`, MS3's gate landed on `g1p`) was caught by LVS. The verdict was FAIL only because `core_gain` is missed at ff_hot.
+The whole configuration was run with `signoff run signoff/core.toml -j 1` on the final layout and bench (15.6 CPU-minutes). DRC passed in both decks (zero errors in the kit's KLayout deck and in Magic's full rules), LVS matched (140 devices after merging, 25 ports), the pex check accepted the merged extraction, and the planted fault (`tests/faults/switch_gate_on_wrong_phase.patch`, MS3's gate landed on `g1p`) was caught by LVS. The verdict was FAIL only because `core_gain` is missed at ff_hot.
 
 | Corner | LO | Schematic | Extracted | vbp at the core's zero, schematic and extracted |
 |---|---|---|---|---|
 | tt | 0.5 GHz | 17.58 dB | 17.49 dB | 0.5427 V, 0.5430 V |
 | tt | 1 GHz | 17.55 dB | 17.40 dB | |
-| ss_cold | 0.5 GHz | 17.63 dB | 17.47 dB | 0.3145 V, 0.3121 V |
-| ss_cold | 1 GHz | 17.55 dB | 17.32 dB | |
+| ss_cold | 0.5 GHz | 17.61 dB | 17.46 dB | 0.3148 V, 0.3124 V |
+| ss_cold | 1 GHz | 17.54 dB | 17.30 dB | |
 | ff_hot | 0.5 GHz | 14.29 dB | 14.17 dB | 0.5834 V, 0.5855 V |
 | ff_hot | 1 GHz | 14.22 dB | 14.06 dB | |
 
@@ -173,9 +173,26 @@ The extracted column is from that run (merged extraction). The schematic column 
 
 One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1 GHz, `time signoff sim signoff/core.toml conversion --corner tt --at flo=1e9`, user time). The same run on Magic's one-device-a-finger extraction had not finished after 11 CPU-minutes and was stopped.
 
+### The whole receiver on the drawn core
+
+`signoff/bukira.toml` gives `core` its layout and the merged extraction, so every receiver bench now simulates the drawn core. One `receiver` run at tt and LO 1 GHz was timed on each netlist, back to back on the same loaded machine (`time signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1`, with `--schematic` for the first column). The CPU times are about 2.5 times those of the README's table, which were taken on an idle machine, so only their ratio means much here.
+
+| Figure | Schematic core | Drawn core (merged extraction) |
+|---|---|---|
+| gain_db | 17.10 dB | 15.99 dB |
+| s11_db (port impedance) | -16.6 dB (117.7 + j27.1 ohm) | -12.5 dB (124.2 + j48.7 ohm) |
+| power_mw | 7.59 mW | 8.97 mW |
+| wakeup_us, code | 16.95 us, 43 | 16.98 us, 43 |
+| CPU time (user) | 28.7 min | 24.2 min |
+
+The drawn core costs 1.1 dB in the receiver, against 0.15 dB in the `conversion` bench, so `receive_tt` is missed by 0.01 dB at tt. The extra 0.77 mA of supply current is what about 100 fF more on each phase line costs at 1 GHz (C V^2 f), and the extraction shows about that much on each phase: its own wiring, the two switch gates' wiring behind the gate capacitors, and the coupling between neighbouring phase and gate tracks. The `conversion` bench drives the phases from ideal sources through 50 ohm with 50 ps edges and hardly notices this load, while the clock generator's drivers already reached the full gate level only late in each phase.
+
+A side run supports this. With the `conversion` bench's drivers weakened to 200 ohm and 120 ps edges (an edited copy, not committed; tt, LO 1 GHz), the gain was 17.15 dB on the schematic and 16.75 dB on the drawn core, so the cost of extraction grew from 0.15 to 0.41 dB as the drive weakened.
+
 ### Open items of the layout
 
 - `core_gain` at ff_hot (14.06 and 14.17 dB extracted), from the TIA as above.
+- The receiver loses 1.1 dB and 4 dB of S11 with the drawn core at tt, most likely through the phase-line load on the clock drivers. The clock generator's drivers need sizing for about 100 fF more a phase (or the phase and gate tracks need spacing and shorter runs), and the receiver has to be rerun.
 - The phase, RF and baseband ports sit on the west edge and the outputs, biases and controls on the east edge. The clock generator and `mixer_bias` have to be placed to suit, or the ports moved when the receiver is floorplanned.
 - The baseband tracks run the full width of the pMOS row, up to 931 um of second metal 4 um wide. Resistance is not extracted (parasitics "c"), so its effect on the port match and noise is not in any figure yet.
 - Antenna rules and density were not run.
