@@ -146,7 +146,7 @@ The baseband tracks are long because the pMOS row, which sets the baseband nodes
 | vbp, vbn | 56, 49 fF | 265, 302 fF |
 | ret, bbcm | 49, 83 fF | 123, 522 fF |
 
-The outputs carry the bottom plates of Co, the high-impedance side of that capacitor, and that is most of their load to vss. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move it onto the drains.
+The outputs carry the bottom plates of Co, the high-impedance side of that capacitor, and those plates make much of their load to vss. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move it onto the drains.
 
 ### Checks and extraction
 
@@ -175,7 +175,7 @@ One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1
 
 ### The whole receiver on the drawn core
 
-`signoff/bukira.toml` gives `core` its layout and the merged extraction, so every receiver bench now simulates the drawn core. One `receiver` run at tt and LO 1 GHz was timed on each netlist, back to back on the same loaded machine (`time signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1`, with `--schematic` for the first column). The CPU times are about 2.5 times those of the README's table, which were taken on an idle machine, so only their ratio means much here.
+`signoff/bukira.toml` gives `core` its layout and the merged extraction, so every receiver bench now simulates the drawn core. One `receiver` run at tt and LO 1 GHz was timed on each netlist, back to back on the same loaded machine (`time signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1`, with `--schematic` for the first column). The README's table gives 9.3 minutes for this bench, taken on a quieter machine, so only the ratio of these two CPU times means much.
 
 | Figure | Schematic core | Drawn core (merged extraction) |
 |---|---|---|
