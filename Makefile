@@ -8,9 +8,9 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl logic test check receiver signoff tia-sweep crossings clean
+.PHONY: all netlists rtl logic layout extract test check receiver signoff tia-sweep crossings clean
 
-all: netlists rtl logic
+all: netlists rtl logic layout extract
 
 netlists: $(NETLISTS)
 
@@ -61,17 +61,37 @@ crossings: all
 	  grep -E "^($$bench $$corner:|row )" build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
+# core layout in Magic, then its finger-merged extraction for the benches
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; false)
+	@test -s $@
+
+# Magic's own parallel-device merging: one device per finger would more than
+# double the sign-off's CPU time
+extract: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds layout/extract.tcl
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; false)
+	@grep -q '^.ends' $@
+
 clean:
 	rm -rf build
 
 # The project's test command: build, known-answer and script tests, then the
-# whole sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
+# whole sign-off of the drawn core and of the receiver. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 # passes CI while every miss is on signoff/pending.
 check: all
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
+	signoff run signoff/core.toml 2>&1 | tee build/signoff_core.log
 	signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'

@@ -43,13 +43,15 @@ xbuffers vbp_dac vbp vbn vbn_buf en vdd vss bias_buffer
 xclock lo2p lo2n p1 p2 p3 p4 lo_en vdd vss clockgen
 
 * mixer and TIAs
-xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 vbp vbn_buf
-+ rc_short src_p snk_n step_en mix_on en vdd vss core
+xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 ret bbcm
++ vbp vbn_buf rc_short src_p snk_n step_en en vdd vss core
+xmixer_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
 
 * g2 detector
 xdetector bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd vss detector
 
-* estimated wire loads, lengths from the floorplan in doc/blocks/floorplan.md
+* estimated wire loads outside the drawn core, lengths from the floorplan in
+* doc/blocks/floorplan.md
 * phase lines, driver to core edge
 * Their 4 ohm of met3 against the 0.1 pF of two coupled switch gates is a
 * time constant under 1 ps, so only their capacitance is kept.
@@ -68,18 +70,8 @@ cwire_bbqn bbqn vss 28f
 cwire_vbp vbp vss 33f
 cwire_vbn vbn_buf vss 33f
 
-* inside the core, until it is drawn
-cwire_core_p1 p1 vss 35f
-cwire_core_p2 p2 vss 35f
-cwire_core_p3 p3 vss 35f
-cwire_core_p4 p4 vss 35f
-cwire_core_rfp rfp vss 24f
-cwire_core_rfn rfn vss 24f
-cwire_core_bbip bbip vss 22f
-cwire_core_bbin bbin vss 22f
-cwire_core_bbqp bbqp vss 22f
-cwire_core_bbqn bbqn vss 22f
-cwire_core_vbp vbp vss 44f
-cwire_core_vbn vbn_buf vss 44f
+* bias return and switch body, mixer bias cell to core edge
+cwire_ret ret vss 22f
+cwire_bbcm bbcm vss 22f
 .ends bukira
 

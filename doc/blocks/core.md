@@ -1,6 +1,6 @@
 # Core: CCC-CG TIA and eight-switch mixer
 
-The core holds the eight-switch passive mixer (`cells/mixer.sch`) and two CCC-CG TIAs (`cells/tia.sch`), one for I and one for Q, tied together in `spice/core.spice`. Everything below is a first cut at tt, 1.8 V, 27 C, simulated from the schematics. No other corner has been run.
+The core holds the eight mixer switches with their gate networks and Csh (`cells/mixer.sch`) and two CCC-CG TIAs (`cells/tia.sch`), one for I and one for Q, tied together in `spice/core.spice`. The rest of the mixer (`cells/mixer_bias.sch`) sits beside the core in `spice/bukira.spice`. The core is drawn in Magic (see Layout below). Unless a figure says otherwise, everything below is a first cut at tt, 1.8 V, 27 C, simulated from the schematics.
 
 ## TIA
 
@@ -43,6 +43,19 @@ The RF-pin hold is a divider from vdd to vss on each pin (3.7 kohm up, 4.6 kohm 
 
 Note that when the clocks start, the gate coupling capacitors dump charge into `ret`, which is then held only by 65 kohm. In an early bench run this lifted `ret` by 0.3 V for several hundred ns. The wake-up bench must show that this settles inside the time allowed for the mixer start.
 
+### Split between the core and `mixer_bias`
+
+The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the four Csh stay in `mixer` inside the core, because they are drawn with the TIAs. The bias-return generator, the body network that makes `bbcm`, the RF-pin hold and the local logic form `mixer_bias`, a leaf cell placed beside `xcore`. Only `ret` and `bbcm` cross the core's edge in addition to the pins, phases, biases, controls and supplies, and `mix_on` no longer enters the core. The devices and nets are the same as before the split. The `rsw` bench (`signoff sim signoff/bukira.toml rsw --corner tt`, schematic) printed the same figures before and after it, for example 12.455 ohm, a gate high of 2.6655 V, `ret` at 1.4523 V and a hold tau of 2.1194 us.
+
+| `mixer_bias` port | Direction | Use |
+|---|---|---|
+| rfp, rfn | inout | RF-pin hold |
+| bbip, bbin, bbqp, bbqn | inout | body network taps (25 kohm each) |
+| ret | inout | gate-bias return to the core |
+| bbcm | inout | switch body node in the core |
+| mix_on, en | in | local logic |
+| vdd, vss | supply | |
+
 ## Results at tt
 
 TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V). These block runs were plain ngspice, without the `ngbehavior=hsa` setting that the sign-off tool uses and that `benches/.spiceinit` now gives; they have not been rerun with it, and at code 43 the two settings differ by about 6 dB in IIP3 (see `doc/integration_failures.rst`). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has since moved from 0.997 V to 1.008 V.
@@ -73,6 +86,116 @@ TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V). These b
 g2 per LSB is derived from the shift as 2 g1 dV / v^2 with the g1 of the receive operating point, so it is an estimate. The gate of each switch presents about 0.12 pF, against the 0.1 pF in the clock budget. The attempts that led to this TIA are listed in `doc/iip3_attempts.rst`.
 
 In the whole sign-off run of 2026-12-21, with the stiffer return network, the `rsw` bench read 12.5, 15.5 and 12.9 ohm at tt, ss_cold and ff_hot. The largest terminal pair was 1.67 V (Vgs) at tt and 1.88 V at ff_hot, inside the 1.8 V and 1.98 V limits.
+
+## Layout
+
+The core is drawn by `layout/core.tcl`, a Magic script that `make layout` runs in batch (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl`). It writes `build/layout/core.gds`, which is not committed. Every device size is set in the first lines of the script, copied from `cells/tia.sch` and `cells/mixer.sch`, so a resized TIA is redrawn by editing those lines and running `make layout` again. The devices come from the kit's generators (`magic::gencell_makecell sky130::...`) and the script draws all of the wiring itself. `doc/core_layout.png` is a picture of it, made by `layout/render.py`.
+
+The outline is 990 um wide and 388 um high. A horizontal routing channel about 116 um high runs through the middle (y = 149 to 266 um). It holds one second-metal track a net, 77 tracks in all. The RF, baseband and supply tracks are 3 to 4 um wide, the phase tracks 2 um and the rest 0.6 um. Above the channel is row A with the eight pieces of the TIAs' pMOS. Below it is row B with, from west to east, the switch array, the eight gate resistors, the I TIA's small devices and resistors, the nMOS array and the Q TIA's small devices and resistors. Every device brings its terminals out as vertical first-metal stubs that land on their tracks with a via, so no two nets share a layer where they cross. Row B stubs keep 0.8 um clear of row A stubs, because both reach into the same channel.
+
+The MIM capacitors form a field of columns over the west 860 um or so of the outline, devices and channel included. Row B is longer, and its east end (the Q TIA's small devices) has no capacitors over it. Each column is a stack of units from the kit's generator, one instance for each capacitor or part of one. The plates leave the stack on its west side, the bottom plate on third metal and the top plate on fourth metal, and vertical straps in the gap beside the column run to the tracks. The eight gate capacitors have a column of their own at the west end, centred on the channel, so the switch gates stay short. Their bottom plates sit on the phases, which the drivers hold, and their top plates on the gates (the plates were swapped in `cells/mixer.sch`, which changes nothing in simulation).
+
+### Matched devices and bodies
+
+The four pMOS (MP1 and MP2 of each TIA, 800/1 um) are split in two pieces of 80 fingers. Row A holds them in the order MP1 I, MP1 Q, MP2 I, MP2 Q, then the same mirrored, so every device has its centroid in the middle of the row and I and Q alternate. A dummy pMOS with every terminal on vdd stands at each end. Each piece has its own n-well, tied to its source through the guard ring, because the lvt pMOS has its body on its source.
+
+The four lvt nMOS (108/1 um) are split the same way and placed in the same order in one deep n-well. Each piece has a p-well pocket of its own, parted from the next by a 2 um n-well wall, and its guard ring ties the pocket to its source. The two end pockets also hold a dummy with every terminal on that pocket's source. The n-well ring and walls are tied to vdd at both top corners and over every wall.
+
+The eight switches are split in halves of four fingers, placed 1 3 2 4 5 7 6 8 and then mirrored, so the I switches (1, 2, 5, 6) and the Q switches (3, 4, 7, 8) alternate and each switch has its centroid in the middle. All sixteen halves and a dummy at each end (every terminal on `bbcm`) share one p-well pocket on `bbcm` in a deep n-well of their own. Small devices sit on the substrate (nMOS) or in their own n-well on vdd (pMOS), and every poly resistor has a guard ring on vss.
+
+### Ports
+
+Every port is a second-metal label at the end of its track on the west or east edge. The switch gates carry the labels `xmixer_g1p` to `xmixer_g4n`, the names that the benches probe once the core is extracted.
+
+| Edge | Port | y (um) | Track width (um) |
+|---|---|---|---|
+| west, x = 0 | vss | 151.0 | 3 |
+| | vdd | 154.5 | 3 |
+| | rfp, rfn | 158.5, 163.0 | 4 |
+| | p1, p2, p3, p4 | 166.5, 169.0, 171.5, 174.0 | 2 |
+| | ret, bbcm | 184.6, 185.7 | 0.6 |
+| | bbip, bbin, bbqp, bbqn | 188.5, 193.0, 197.5, 202.0 | 4 |
+| east, x = 990 | outip, outin, outqp, outqn | 204.8, 205.9, 207.0, 208.1 | 0.6 |
+| | vbp, vbn | 209.2, 210.3 | 0.6 |
+| | short, src_p, snk_n, step_en, en | 211.4, 212.5, 213.6, 214.7, 215.8 | 0.6 |
+
+### Wires inside the core
+
+These lengths are printed by the script at the end of `build/layout/core.log`, for the upper level's wire loads. The track is second metal; the stubs to the devices are first metal; the capacitor straps are third metal (bottom plates) or fourth metal (top plates).
+
+| Net | Track (second metal) | Stubs (first metal) | Capacitor straps |
+|---|---|---|---|
+| p1, p2, p3, p4 | 15, 17, 19, 7 um, 2 um wide | none | 192, 103, 17, 44 um of third metal |
+| g1p to g4n | 163 to 197 um | 107 to 130 um | 0 to 97 um of fourth metal |
+| rfp, rfn | 151, 136 um, 4 um wide | 110, 146 um | none |
+| bbip, bbin | 882, 664 um, 4 um wide | 1149, 814 um | 153 + 42 um, 258 um |
+| bbqp, bbqn | 931, 924 um, 4 um wide | 841, 868 um | 165 + 228 um, 258 um |
+| outip, outin, outqp, outqn | 716, 603, 340, 286 um | 146 to 152 um | 258, 12, 271, 14 um |
+| vbp, vbn | 665, 783 um | 590, 592 um | none |
+| ret, bbcm | 202, 160 um | 462, 1050 um | none |
+
+The baseband tracks are long because the pMOS row, which sets the baseband nodes' extent, spans the whole width. The extracted wiring capacitance of the main nets (merged extraction, below) is listed here. Most of the rest of a baseband node's or an output's capacitance lies between the two plates of its own MIM capacitors (about 0.9 to 1.3 pF beside each Cc and Co), so it adds to those capacitors rather than to the node.
+
+| Net | To vss | Total |
+|---|---|---|
+| p1 to p4 | 7 to 20 fF | 92 to 126 fF |
+| switch gates | 23 to 28 fF | 108 to 114 fF |
+| rfp, rfn | 47, 51 fF | 219, 212 fF |
+| bbip, bbin, bbqp, bbqn | 1.07 to 1.16 pF | 4.35 to 4.66 pF |
+| outip, outin, outqp, outqn | 0.47 to 0.49 pF | 3.59 to 3.75 pF |
+| vbp, vbn | 56, 49 fF | 265, 302 fF |
+| ret, bbcm | 49, 83 fF | 123, 522 fF |
+
+The outputs carry the bottom plates of Co, the high-impedance side of that capacitor, and those plates make much of their load to vss. Swapping Co's plates in `cells/tia.sch` (top plate on the output) would move it onto the drains.
+
+### Checks and extraction
+
+`signoff extract signoff/core.toml core` runs the LVS match in about a minute while drawing. `signoff run signoff/core.toml` judges the drawn core: DRC in the kit's KLayout deck and Magic's full rules, LVS, the wiring capacitance and the `core_gain` row from `benches/conversion.sp`.
+
+Magic extracts one device a finger, 906 MOS devices for the core. `make extract` (`layout/extract.tcl`) flattens the GDS and extracts it again with `ext2spice merge aggressive`, which merges 827 fingers and leaves 79 MOS, 36 resistors and 264 MIM units in `build/layout/core_merged.spice`, with all wiring capacitance (about 36 pF in all). Both `signoff/core.toml` and `signoff/bukira.toml` take it through the `extracted` key, and the sign-off's pex check compares it with its own extraction. The merged devices carry `m`, so a mismatch sample draws one value for a whole merged device, as the schematic does for a device with many fingers.
+
+The `conversion` bench drives the core alone from 100 ohm differential through 1 nF blocks, with four 25% phases (50 ps edges through 50 ohm), 2 pF loads, vbn at 1.60 V through 10 kohm and `mixer_bias` beside it. It first finds the core's own g2 zero: with `short` and `step_en` high and the mixer off, it walks vbp down from 0.75 V in 50 mV steps until the summed shift of the four baseband nodes turns negative, and then bisects ten times. It then runs 600 ns of reception at that vbp and takes the lower of the I and Q gains at 5 MHz IF over the last 200 ns.
+
+### Results
+
+The whole configuration was run with `signoff run signoff/core.toml -j 1` on the final layout and bench (15.6 CPU-minutes). DRC passed in both decks (zero errors in the kit's KLayout deck and in Magic's full rules), LVS matched (140 devices after merging, 25 ports), the pex check accepted the merged extraction, and the planted fault (`tests/faults/switch_gate_on_wrong_phase.patch`, MS3's gate landed on `g1p`) was caught by LVS. The verdict was FAIL only because `core_gain` is missed at ff_hot.
+
+| Corner | LO | Schematic | Extracted | vbp at the core's zero, schematic and extracted |
+|---|---|---|---|---|
+| tt | 0.5 GHz | 17.58 dB | 17.49 dB | 0.5427 V, 0.5430 V |
+| tt | 1 GHz | 17.55 dB | 17.40 dB | |
+| ss_cold | 0.5 GHz | 17.61 dB | 17.46 dB | 0.3148 V, 0.3124 V |
+| ss_cold | 1 GHz | 17.54 dB | 17.30 dB | |
+| ff_hot | 0.5 GHz | 14.29 dB | 14.17 dB | 0.5834 V, 0.5855 V |
+| ff_hot | 1 GHz | 14.22 dB | 14.06 dB | |
+
+The extracted column is from that run (merged extraction). The schematic column is from `signoff sim signoff/core.toml conversion --corner CORNER --schematic --at flo=FLO`. Extraction costs 0.1 to 0.25 dB. At ff_hot the schematic already misses the 16 dB row by 1.7 dB, so the miss lies in the TIA at that corner (its loads are at their low end there), not in the layout. It stays open until the TIA's resizing, and the layout is redrawn from the new sizes with `make layout extract`.
+
+One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1 GHz, `time signoff sim signoff/core.toml conversion --corner tt --at flo=1e9`, user time). The same run on Magic's one-device-a-finger extraction had not finished after 11 CPU-minutes and was stopped.
+
+### The whole receiver on the drawn core
+
+`signoff/bukira.toml` gives `core` its layout and the merged extraction, so every receiver bench now simulates the drawn core. One `receiver` run at tt and LO 1 GHz was timed on each netlist, back to back on the same loaded machine (`time signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1`, with `--schematic` for the first column). The README's table gives 9.3 minutes for this bench, taken on a quieter machine, so only the ratio of these two CPU times means much.
+
+| Figure | Schematic core | Drawn core (merged extraction) |
+|---|---|---|
+| gain_db | 17.10 dB | 15.99 dB |
+| s11_db (port impedance) | -16.6 dB (117.7 + j27.1 ohm) | -12.5 dB (124.2 + j48.7 ohm) |
+| power_mw | 7.59 mW | 8.97 mW |
+| wakeup_us, code | 16.95 us, 43 | 16.98 us, 43 |
+| CPU time (user) | 28.7 min | 24.2 min |
+
+The drawn core costs 1.1 dB in the receiver, against 0.15 dB in the `conversion` bench, so `receive_tt` is missed by 0.01 dB at tt. The extra 0.77 mA of supply current is what about 100 fF more on each phase line costs at 1 GHz (C V^2 f), and the extraction shows about that much on each phase: its own wiring, the two switch gates' wiring behind the gate capacitors, and the coupling between neighbouring phase and gate tracks. The `conversion` bench drives the phases from ideal sources through 50 ohm with 50 ps edges and hardly notices this load, while the clock generator's drivers already reached the full gate level only late in each phase.
+
+A side run supports this. With the `conversion` bench's drivers weakened to 200 ohm and 120 ps edges (an edited copy, not committed; tt, LO 1 GHz), the gain was 17.15 dB on the schematic and 16.75 dB on the drawn core, so the cost of extraction grew from 0.15 to 0.41 dB as the drive weakened.
+
+### Open items of the layout
+
+- `core_gain` at ff_hot (14.06 and 14.17 dB extracted), from the TIA as above.
+- The receiver loses 1.1 dB and 4 dB of S11 with the drawn core at tt, most likely through the phase-line load on the clock drivers. The clock generator's drivers need sizing for about 100 fF more a phase (or the phase and gate tracks need spacing and shorter runs), and the receiver has to be rerun.
+- The phase, RF and baseband ports sit on the west edge and the outputs, biases and controls on the east edge. The clock generator and `mixer_bias` have to be placed to suit, or the ports moved when the receiver is floorplanned.
+- The baseband tracks run the full width of the pMOS row, up to 931 um of second metal 4 um wide. Resistance is not extracted (parasitics "c"), so its effect on the port match and noise is not in any figure yet.
+- Antenna rules and density were not run.
 
 ## Open items
 
