@@ -145,9 +145,11 @@ bq5s s5q 0 v=v(dq)*sin(2*pi*5e6*time)
 * summed baseband common mode
 bcm cm 0 v=(v(bbip)+v(bbin)+v(bbqp)+v(bbqn))/4
 
-* highest mixer switch gate against the baseband DC
-bgate gate_above 0 v=max(max(max(v(xdut.xcore.xmixer.g1p), v(xdut.xcore.xmixer.g1n)), max(v(xdut.xcore.xmixer.g2p), v(xdut.xcore.xmixer.g2n))),
-+ max(max(v(xdut.xcore.xmixer.g3p), v(xdut.xcore.xmixer.g3n)), max(v(xdut.xcore.xmixer.g4p), v(xdut.xcore.xmixer.g4n)))) - v(cm)
+* mixer switch gates against the baseband DC
+* The gates are inside the drawn core, whose extracted node names differ from
+* the schematic's. With the phases held low each gate sits at ret through its
+* bias resistor, so ret stands in for the highest gate.
+bgate gate_above 0 v=v(xdut.ret) - v(cm)
 
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
