@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {CCC-CG stack} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=1 W=108 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1 L=1 W=216 nf=36 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=dnp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gnp}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=inp}
-T {W: 1.6 uA/um at the calibrated code; L: 1 um for smaller drain terms} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MN2 L=1 W=108 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W: wider for more g'mn, keeps the calibration zero out of triode at ff_hot; L: 1 um for smaller drain terms} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MN2 L=1 W=216 nf=36 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=dnn}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=gnn}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=inn}
