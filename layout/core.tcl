@@ -2,7 +2,7 @@
 
 # Sizes from cells/tia.sch and cells/mixer.sch. Each entry is W L nf; resistors
 # are the poly length, capacitors the unit side and the unit count.
-set tia_mn   {108 1 18}
+set tia_mn   {216 1 36}
 set tia_mp   {800 1 160}
 set tia_msn  {10 0.15 2}
 set tia_msp  {4 0.15 1}
