@@ -43,11 +43,32 @@ receiver: all
 signoff: all
 	signoff run signoff/bukira.toml
 
-# recorded in doc/tia_sweep.rst; plain ngspice at tt, outside CI
+# recorded in doc/tia_sweep.rst; plain ngspice outside CI, with the sign-off
+# tool's corner models, supply and temperature (CORNER = tt, ss_cold or ff_hot)
+CORNER ?= tt
+MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined
 tia-sweep: netlists
 	@mkdir -p build/tia_sweep
-	cd benches && ngspice -b tia_sweep.sp > ../build/tia_sweep/run.log 2>&1
-	@grep -E '^(zero|iip3|code)' build/tia_sweep/run.log || true
+	@case "$(CORNER)" in \
+	  tt) set -- tt nom nom res_typical__cap_typical 1.8 27 ;; \
+	  ss_cold) set -- ss high high res_high__cap_high 1.62 -40 ;; \
+	  ff_hot) set -- ff low low res_low__cap_low 1.98 85 ;; \
+	  *) echo "unknown corner $(CORNER)"; exit 1 ;; \
+	esac; \
+	{ echo "* $(CORNER)"; \
+	  for p in MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1; do echo ".param $$p"; done; \
+	  echo ".include $(MODELS)/continuous/parameters_fet_$$1.spice"; \
+	  echo ".include $(MODELS)/continuous/parameters_res_$$2.spice"; \
+	  echo ".include $(MODELS)/continuous/parameters_cap_$$3.spice"; \
+	  for m in global fet bjt diodes resistors capacitors; do echo ".include $(MODELS)/continuous/models_$$m.spice"; done; \
+	  echo ".include $(MODELS)/corners/$$1.spice"; \
+	  echo ".include $(MODELS)/corners/$$1/specialized_cells.spice"; \
+	  echo ".include $(MODELS)/rescap/$$4.spice"; \
+	  echo ".include $(MODELS)/rescap/$$4__lin.spice"; \
+	  echo ".temp $$6"; \
+	  echo ".param vdd=$$5"; } > build/tia_sweep/corner.spice
+	cd benches && ngspice -b tia_sweep.sp > ../build/tia_sweep/$(CORNER).log 2>&1
+	@grep -E '^(code|replica|zero|device|g2_slope|iip3|best|window)' build/tia_sweep/$(CORNER).log || true
 
 # each block's shortest bench at the crossings of the specification's ranges;
 # outside CI, recorded in doc/crossings.rst

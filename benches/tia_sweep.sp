@@ -1,10 +1,10 @@
 Bukira TIA sweep: g2 and IIP3 against the DAC code in the mixer's LTI equivalent
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* process, res and cap models, .temp and vdd of the corner, written by make tia-sweep
+.include ../build/tia_sweep/corner.spice
 .include ../build/netlist/tia.spice
 .include mixer_equivalent.spice
 
-.param vdd=1.8
-.param vbn_pin=1.57
+.param vbn_pin=1.60
 .param ptone=-25
 .param vtone={sqrt(800*1e-3*10^(ptone/10))}
 .param tramp=1u
@@ -192,7 +192,10 @@ while code lt 64
     meas tran c5_i integ v(c5) from=$&t1 to=$&t2
     meas tran s5_i integ v(s5) from=$&t1 to=$&t2
     let fundamental = (sqrt(c3_i^2 + s3_i^2) + sqrt(c4_i^2 + s4_i^2))/2
-    let intermod = (sqrt(c2_i^2 + s2_i^2) + sqrt(c5_i^2 + s5_i^2))/2
+    * the larger IM3 product, so that an unequal pair shows its worse side
+    let im_low = sqrt(c2_i^2 + s2_i^2)
+    let im_high = sqrt(c5_i^2 + s5_i^2)
+    let intermod = (im_low + im_high + abs(im_low - im_high))/2
     let iip3[code] = ptone + 10*log10(fundamental/intermod)
     let simulated[code] = 1
   end
@@ -266,6 +269,24 @@ if best ge 2
     let k = k + 1
   end
 end
+* slope of the device g2 against code across the code step that holds each zero
+let g2_slope_at_zero = 0
+if zero_code ge 0
+  let below = floor(zero_code)
+  if below gt 62
+    let below = 62
+  end
+  let g2_slope_at_zero = g2_device[below + 1] - g2_device[below]
+end
+let g2_slope_at_device_zero = 0
+if device_zero_code ge 0
+  let below = floor(device_zero_code)
+  if below gt 62
+    let below = 62
+  end
+  let g2_slope_at_device_zero = g2_device[below + 1] - g2_device[below]
+end
+
 let nearest = floor(zero_code + 0.5)
 let iip3_at_zero_dbm = -100
 if nearest ge 0
@@ -284,6 +305,8 @@ print zero_count
 print zero_code
 print device_zero_count
 print device_zero_code
+print g2_slope_at_zero
+print g2_slope_at_device_zero
 print iip3_at_zero_dbm
 print iip3_best_dbm
 print best_code
