@@ -36,7 +36,7 @@ von on 0 1
 xeq tone inp inn on mixer_equivalent
 
 * replicas of MN1 and MP1 for the devices' own g2, biased at the TIA's operating point
-xrepn repn_d repn_g repn_s repn_s sky130_fd_pr__nfet_01v8_lvt L=1 W=108 nf=18
+xrepn repn_d repn_g repn_s repn_s sky130_fd_pr__nfet_01v8_lvt L=1 W=216 nf=36
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -1,154 +1,133 @@
-TIA sweep at tt
-===============
+TIA sweep at three corners
+==========================
 
-The sweep below was run with plain ngspice, before ``benches/.spiceinit`` gave
-the block benches the sign-off tool's ``ngbehavior=hsa``; it has not been
-rerun with it, and its IIP3 figures come from a plain 1 us window (see
-``doc/integration_failures.rst``).
+The sweep shows where the calibration would put the TIA and how linear it is
+there. ``make tia-sweep CORNER=tt`` (also ``ss_cold`` and ``ff_hot``) runs
+``benches/tia_sweep.sp`` in plain ngspice with ``benches/.spiceinit``
+(``ngbehavior=hsa``) and the sign-off tool's models, supply and temperature for
+that corner, which the target writes to ``build/tia_sweep/corner.spice``. The
+log goes to ``build/tia_sweep/CORNER.log``. One sweep costs about 27 CPU-seconds.
 
-These figures come from the schematic of the TIA at tt (1.8 V, 27 C), in one run
-of ``benches/tia_sweep.sp`` (plain ngspice 45, about 25 s) with vbn = 1.57 V,
-ideal bias sources and the mixer equivalent's tt defaults (Rsw = 14.2 ohm). The
-code sets vbp = 0.10 V + code x 10 mV. IIP3 is referred to the power available
-from the 100 ohm source, from two tones of -25 dBm each at 3 and 4 MHz, measured
-at every second code and at every code within 4 of the calibration's zero. The
-common-mode shift is that of the calibration: inputs with the step on minus with
-it off, gates held, drains on their loads, mixer side open. Device g2 is
-g'mp - g'mn of replicas of MN1 and MP1 at the receive operating point, with the
-gate alone moved.
+The TIA is the schematic in the mixer's LTI equivalent (tt defaults,
+Rsw = 14.2 ohm) with 2 pF loads, ideal bias sources and vbn = 1.60 V at the
+gates, the pin value of every receiver bench. The code sets
+vbp = 0.10 V + code x 10 mV. The common-mode shift is the calibration's (step
+on minus step off, gates held, drains on their loads, mixer side open). Device
+g2 is g'mp - g'mn of replicas of MN1 and MP1 at the receive operating point
+with the gate alone moved. IIP3 is referred to the power available from the
+100 ohm source, from two tones of -25 dBm each at 3 and 4 MHz, at every second
+code and at every code within 4 of the shift's zero, and it takes the larger of
+the two IM3 products.
+
+Results
+-------
+
+The present TIA has MN 216/1 um (see the gain note, which explains the change).
+The row for MN 108/1 um is the same bench on the TIA before that change
+(netlisted from the previous commit into ``build/``), so the two can be
+compared. The g2 slope is the change of device g2 from the code below the
+shift's zero to the code above it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - vbp (V)
-     - CM shift (uV)
-     - Device g2 (mA/V^2)
-     - IIP3 (dBm)
-   * - 0
-     - 0.10
-     - -61154
-     - -9.04
-     - -10.2
-   * - 10
-     - 0.20
-     - -48897
-     - -8.98
-     - -9.3
-   * - 20
-     - 0.30
-     - -18838
-     - -7.42
-     - -5.8
-   * - 24
-     - 0.34
-     - -7765
-     - -4.60
-     - -4.1
-   * - 28
-     - 0.38
-     - -1159
-     - 2.73
-     - -7.8
-   * - 30
-     - 0.40
-     - -671
-     - 5.57
-     - -9.5
-   * - 32
-     - 0.42
-     - -1137
-     - 5.47
-     - -8.7
-   * - 36
-     - 0.46
-     - -1016
-     - 2.74
-     - -1.9
-   * - 37
-     - 0.47
-     - -756
-     - 2.00
-     - +0.4
-   * - 38
-     - 0.48
-     - -513
-     - 1.28
-     - +2.8
-   * - 39
-     - 0.49
-     - -282
-     - 0.58
-     - +5.7
-   * - 40
-     - 0.50
-     - -54
-     - -0.09
-     - +10.2
-   * - 41
-     - 0.51
-     - +185
-     - -0.71
-     - +8.6
-   * - 42
-     - 0.52
-     - +445
-     - -1.31
-     - +5.6
-   * - 43
-     - 0.53
-     - +735
-     - -1.86
-     - +3.7
-   * - 44
-     - 0.54
-     - +1063
-     - -2.37
-     - +2.4
-   * - 46
-     - 0.56
-     - +1854
-     - -3.24
-     - +0.4
-   * - 48
-     - 0.58
-     - +2845
-     - -3.91
-     - -1.2
-   * - 50
-     - 0.60
-     - +4045
-     - -4.38
-     - -2.6
-   * - 54
-     - 0.64
-     - +7012
-     - -4.76
-     - -5.0
-   * - 62
-     - 0.72
-     - +14784
-     - -3.84
-     - -8.5
+   * - Corner, TIA
+     - Shift zero (code)
+     - Device g2 zero (code)
+     - g2 slope at the shift zero
+     - IIP3 at the shift zero
+     - Codes at or above +2 dBm
+     - Peak IIP3
+   * - tt, MN 216
+     - 46.9
+     - 35.7 (two zeros)
+     - +0.28 mA/V^2 a code
+     - -1.1 dBm (code 47)
+     - 49 to 52
+     - +8.6 dBm (code 50)
+   * - tt, MN 108
+     - 44.4
+     - 41.9 (two zeros)
+     - -0.50 mA/V^2 a code
+     - +4.1 dBm (code 44)
+     - 44 to 48
+     - +9.7 dBm (code 46)
+   * - ss_cold, MN 216
+     - 11.1 and 23.7
+     - 14.9
+     - +0.50 mA/V^2 a code
+     - -3.4 dBm (code 24)
+     - 26
+     - +2.6 dBm (code 26)
+   * - ss_cold, MN 108
+     - 7.5 and 21.5
+     - 19.4
+     - -0.74 mA/V^2 a code
+     - +1.5 dBm (code 22)
+     - none
+     - +1.5 dBm (code 22)
+   * - ff_hot, MN 216
+     - 58.0
+     - none
+     - +0.82 mA/V^2 a code
+     - -8.3 dBm (code 58)
+     - none
+     - -3.5 dBm (code 52)
+   * - ff_hot, MN 108
+     - 48.3
+     - 61.2 (two zeros)
+     - +1.17 mA/V^2 a code
+     - -5.9 dBm (code 48)
+     - 62
+     - +2.7 dBm (code 62)
 
-The common-mode shift changes sign once in the DAC range, at code 40.2, so the
-calibration has exactly one zero to find and settles on code 40. The window
-where IIP3 >= +2 dBm spans codes 38 to 44, and its peak of +10.2 dBm is at code
-40 itself. One and two codes below, where a search with the detector's offset
-would stop, IIP3 is +5.7 and +2.8 dBm. The specification's +2 dBm after
-calibration is met at tt, and the +6 dBm stretch only from code 40 to 41.
+The MN 108 rows agree with findings R16 and R17 of the design review. The shift
+has one zero at tt and ff_hot and two at ss_cold, where a search from code 32
+settles on the upper one.
 
-Near the zero the shift moves by about 260 uV a code at each node, and the step
-at each node is 49 mV. Below the zero the shift stays negative, but it comes
-back to -0.67 mV at code 30. That is the nearest approach to a second zero, and
-it is closer than in attempt 2 (-1.4 mV near code 24), because vbn is lower. It
-must be watched at the corners.
+R16 still stands with the present TIA. Its shift's zero misses the +2 dBm
+window at every corner. At tt it now lies two codes below the window, so the
+wider nMOS that mends the gain at ff_hot costs the calibrated code 5 dB of
+IIP3 at tt (+4.1 to -1.1 dBm). At ss_cold the peak rises from +1.5 to
++2.6 dBm (R17), but the zero stays two codes below it. At ff_hot no code
+reaches +2 dBm. The device g2 at the tt zero is about -17 mA/V^2, far from its
+own zero, which shows how much the drain terms set the IIP3 peak. The slope at
+the zero is under the plan's 1 mA/V^2 a code at every corner. These misses come
+from the calibration's large-signal shift, which the drain shorts of R16 are
+meant to replace, and they are not fixed here.
 
-The replicas' own g2 crosses zero near codes 26 and 40. With the drains on their
-loads the calibration also sees the drain swing and the even-order terms that
-come with it, and its zero now falls within a code of the zero of the gate-only
-g2. The window is narrower than in attempt 2 (codes 40 to 50), because the
-higher gain makes the drains swing further. The history of the sizes is in
-``doc/iip3_attempts.rst``.
+Side runs at tt
+---------------
 
-No other corner has been run.
+Three variants of the present TIA were swept at tt from copies of its netlist
+in ``build/``, to see what moves the shift's zero back onto the window. None of
+them was run at the other corners or in the conversion bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from MN 216
+     - Shift zero
+     - IIP3 at the zero
+     - Codes at or above +2 dBm
+     - Peak IIP3
+   * - MP 1000/1 um (nf = 200)
+     - 48.7
+     - +0.1 dBm
+     - 50 to 54
+     - +8.4 dBm (code 52)
+   * - step current 1.2 times (RJS 6.9 um, RKS 12.95 um)
+     - 48.5
+     - +1.0 dBm
+     - 49 to 52
+     - +8.6 dBm (code 50)
+   * - MN 162/1 um (nf = 27)
+     - 45.4
+     - -0.8 dBm
+     - 47 to 50
+     - +8.9 dBm (code 49)
+
+The larger step moves the zero up by 1.6 codes and leaves the window where it
+is, so it comes closest. It also pushes the compressed nMOS further into triode,
+which lowered the ff_hot gain in the gain note's screening (the smaller step
+raised it), so it needs the conversion bench at ff_hot before it is taken.
