@@ -41,7 +41,8 @@ for the schematic and without ``--schematic`` for the merged extraction.
      - 17.98, 18.05 dB
 
 The extracted figures before the change are from the earlier whole run of
-``signoff/core.toml`` (see the core note, Layout). The others were made here.
+``signoff/core.toml`` ("Core: CCC-CG TIA and eight-switch mixer", Layout,
+Results). The others come from the runs named above.
 vbp at the zero moved from 0.543, 0.315 and 0.583 V (tt, ss_cold, ff_hot) to
 0.568, 0.337 and 0.680 V on the schematic (0.569 and 0.683 V extracted at tt
 and ff_hot). One bench run (both LO frequencies) costs 1.6 to 1.9 CPU-minutes
@@ -218,4 +219,5 @@ bench, which was not run with this TIA.
 The calibration zero still sits where the step drives the compressed device to
 or past its Vdsat, at every corner. That is R16, which the drain shorts are
 meant to cure, and it is outside this change. Linearity against code with this
-TIA is in the TIA sweep note.
+TIA is in "TIA sweep at three corners" (Results). At tt the calibrated code
+now lies two codes below the IIP3 window, so this change costs IIP3 there.

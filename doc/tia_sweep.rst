@@ -22,7 +22,7 @@ the two IM3 products.
 Results
 -------
 
-The present TIA has MN 216/1 um (see the gain note, which explains the change).
+The present TIA has MN 216/1 um (the note "Conversion gain at the corners" explains the change).
 The row for MN 108/1 um is the same bench on the TIA before that change
 (netlisted from the previous commit into ``build/``), so the two can be
 compared. The g2 slope is the change of device g2 from the code below the
@@ -128,6 +128,7 @@ them was run at the other corners or in the conversion bench.
      - +8.9 dBm (code 49)
 
 The larger step moves the zero up by 1.6 codes and leaves the window where it
-is, so it comes closest. It also pushes the compressed nMOS further into triode,
-which lowered the ff_hot gain in the gain note's screening (the smaller step
-raised it), so it needs the conversion bench at ff_hot before it is taken.
+is, so it comes closest. It also pushes the compressed nMOS further into
+triode. In the screening of "Conversion gain at the corners" (Attempts) the
+smaller step raised the ff_hot gain, so the larger one may lower it. It was not
+run at ff_hot, and it needs the conversion bench there before it is taken.

@@ -8,7 +8,7 @@ The stack follows Fig. 3 of "A Four-Phase Passive Mixer-First Receiver With a Lo
 
 | Device | Size | Reason |
 |---|---|---|
-| MN1, MN2 | nfet_01v8_lvt 108/1, nf = 18 | 1.3 uA/um at the calibrated code, g1 of 4.4 mS at 145 uA |
+| MN1, MN2 | nfet_01v8_lvt 216/1, nf = 36 | more g'mn, which keeps the calibration's zero at ff_hot out of triode (108/1 before, see "Conversion gain at the corners") |
 | MP1, MP2 | pfet_01v8_lvt 800/1, nf = 160 | lifts the calibration's zero onto the IIP3 peak against the smaller step |
 | RLN, RLP | 2.2 kohm to vdd, 2.7 kohm to vss | gain; the smaller top load gives the nMOS the Vds it is short of |
 | Rc, Cc | 20 kohm; 20 pF on the nMOS, 29 pF on the pMOS | RcCc = 0.4 us and 0.58 us; the wide pMOS gate would take 17% of the swing from 20 pF |
@@ -91,7 +91,7 @@ In the whole sign-off run of 2026-12-21, with the stiffer return network, the `r
 
 The core is drawn by `layout/core.tcl`, a Magic script that `make layout` runs in batch (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl`). It writes `build/layout/core.gds`, which is not committed. Every device size is set in the first lines of the script, copied from `cells/tia.sch` and `cells/mixer.sch`, so a resized TIA is redrawn by editing those lines and running `make layout` again. The devices come from the kit's generators (`magic::gencell_makecell sky130::...`) and the script draws all of the wiring itself. `doc/core_layout.png` is a picture of it, made by `layout/render.py`.
 
-The outline is 990 um wide and 388 um high. A horizontal routing channel about 116 um high runs through the middle (y = 149 to 266 um). It holds one second-metal track a net, 77 tracks in all. The RF, baseband and supply tracks are 3 to 4 um wide, the phase tracks 2 um and the rest 0.6 um. Above the channel is row A with the eight pieces of the TIAs' pMOS. Below it is row B with, from west to east, the switch array, the eight gate resistors, the I TIA's small devices and resistors, the nMOS array and the Q TIA's small devices and resistors. Every device brings its terminals out as vertical first-metal stubs that land on their tracks with a via, so no two nets share a layer where they cross. Row B stubs keep 0.8 um clear of row A stubs, because both reach into the same channel.
+The outline is 1075 um wide and 388 um high (990 um before the nMOS was widened). A horizontal routing channel about 116 um high runs through the middle (y = 149 to 266 um). It holds one second-metal track a net, 77 tracks in all. The RF, baseband and supply tracks are 3 to 4 um wide, the phase tracks 2 um and the rest 0.6 um. Above the channel is row A with the eight pieces of the TIAs' pMOS. Below it is row B with, from west to east, the switch array, the eight gate resistors, the I TIA's small devices and resistors, the nMOS array and the Q TIA's small devices and resistors. Every device brings its terminals out as vertical first-metal stubs that land on their tracks with a via, so no two nets share a layer where they cross. Row B stubs keep 0.8 um clear of row A stubs, because both reach into the same channel.
 
 The MIM capacitors form a field of columns over the west 860 um or so of the outline, devices and channel included. Row B is longer, and its east end (the Q TIA's small devices) has no capacitors over it. Each column is a stack of units from the kit's generator, one instance for each capacitor or part of one. The plates leave the stack on its west side, the bottom plate on third metal and the top plate on fourth metal, and vertical straps in the gap beside the column run to the tracks. The eight gate capacitors have a column of their own at the west end, centred on the channel, so the switch gates stay short. Their bottom plates sit on the phases, which the drivers hold, and their top plates on the gates (the plates were swapped in `cells/mixer.sch`, which changes nothing in simulation).
 
@@ -99,7 +99,7 @@ The MIM capacitors form a field of columns over the west 860 um or so of the out
 
 The four pMOS (MP1 and MP2 of each TIA, 800/1 um) are split in two pieces of 80 fingers. Row A holds them in the order MP1 I, MP1 Q, MP2 I, MP2 Q, then the same mirrored, so every device has its centroid in the middle of the row and I and Q alternate. A dummy pMOS with every terminal on vdd stands at each end. Each piece has its own n-well, tied to its source through the guard ring, because the lvt pMOS has its body on its source.
 
-The four lvt nMOS (108/1 um) are split the same way and placed in the same order in one deep n-well. Each piece has a p-well pocket of its own, parted from the next by a 2 um n-well wall, and its guard ring ties the pocket to its source. The two end pockets also hold a dummy with every terminal on that pocket's source. The n-well ring and walls are tied to vdd at both top corners and over every wall.
+The four lvt nMOS (216/1 um) are split the same way and placed in the same order in one deep n-well. Each piece has a p-well pocket of its own, parted from the next by a 2 um n-well wall, and its guard ring ties the pocket to its source. The two end pockets also hold a dummy with every terminal on that pocket's source. The n-well ring and walls are tied to vdd at both top corners and over every wall.
 
 The eight switches are split in halves of four fingers, placed 1 3 2 4 5 7 6 8 and then mirrored, so the I switches (1, 2, 5, 6) and the Q switches (3, 4, 7, 8) alternate and each switch has its centroid in the middle. All sixteen halves and a dummy at each end (every terminal on `bbcm`) share one p-well pocket on `bbcm` in a deep n-well of their own. Small devices sit on the substrate (nMOS) or in their own n-well on vdd (pMOS), and every poly resistor has a guard ring on vss.
 
@@ -169,7 +169,15 @@ The whole configuration was run with `signoff run signoff/core.toml -j 1` on the
 | ff_hot | 0.5 GHz | 14.29 dB | 14.17 dB | 0.5834 V, 0.5855 V |
 | ff_hot | 1 GHz | 14.22 dB | 14.06 dB | |
 
-The extracted column is from that run (merged extraction). The schematic column is from `signoff sim signoff/core.toml conversion --corner CORNER --schematic --at flo=FLO`. Extraction costs 0.1 to 0.25 dB. At ff_hot the schematic already misses the 16 dB row by 1.7 dB, so the miss lies in the TIA at that corner (its loads are at their low end there), not in the layout. It stays open until the TIA's resizing, and the layout is redrawn from the new sizes with `make layout extract`.
+The extracted column is from that run (merged extraction). The schematic column is from `signoff sim signoff/core.toml conversion --corner CORNER --schematic --at flo=FLO`. Extraction costs 0.1 to 0.25 dB. At ff_hot the schematic already misses the 16 dB row by 1.7 dB, so the miss lies in the TIA at that corner (its loads are at their low end there), not in the layout. The miss came from the calibration's zero, which at ff_hot put the pMOS in triode. The nMOS is now 216/1 um and the layout was redrawn from that size, and the note "Conversion gain at the corners" gives the cause, the attempts and these figures with the new TIA:
+
+| Corner | LO | Schematic | Extracted |
+|---|---|---|---|
+| tt | 1 GHz, 0.5 GHz | 18.54 dB, 18.59 dB | 18.37 dB, 18.48 dB |
+| ss_cold | 1 GHz, 0.5 GHz | 18.36 dB, 18.46 dB | from the whole run below |
+| ff_hot | 1 GHz, 0.5 GHz | 17.99 dB, 18.02 dB | 17.98 dB, 18.05 dB |
+
+The linearity at the calibrated code is worse with this TIA at tt (see "TIA sweep at three corners", Results).
 
 One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1 GHz, `time signoff sim signoff/core.toml conversion --corner tt --at flo=1e9`, user time). The same run on Magic's one-device-a-finger extraction had not finished after 11 CPU-minutes and was stopped.
 
@@ -191,7 +199,6 @@ A side run supports this. With the `conversion` bench's drivers weakened to 200 
 
 ### Open items of the layout
 
-- `core_gain` at ff_hot (14.06 and 14.17 dB extracted), from the TIA as above.
 - The receiver loses 1.1 dB and 4 dB of S11 with the drawn core at tt, most likely through the phase-line load on the clock drivers. The clock generator's drivers need sizing for about 100 fF more a phase (or the phase and gate tracks need spacing and shorter runs), and the receiver has to be rerun.
 - The phase, RF and baseband ports sit on the west edge and the outputs, biases and controls on the east edge. The clock generator and `mixer_bias` have to be placed to suit, or the ports moved when the receiver is floorplanned.
 - The baseband tracks run the full width of the pMOS row, up to 931 um of second metal 4 um wide. Resistance is not extracted (parasitics "c"), so its effect on the port match and noise is not in any figure yet.
