@@ -37,12 +37,16 @@ for the schematic and without ``--schematic`` for the merged extraction.
    * - MN 216/1
      - extracted
      - 18.37, 18.48 dB
-     - see below
+     - 18.11, 18.29 dB
      - 17.98, 18.05 dB
 
 The extracted figures before the change are from the earlier whole run of
 ``signoff/core.toml`` ("Core: CCC-CG TIA and eight-switch mixer", Layout,
-Results). The others come from the runs named above.
+Results). The extracted figures after it are from
+``signoff run signoff/core.toml -j 1`` on the redrawn core, which passed as a
+whole (DRC in both decks, LVS, pex, ``core_gain`` at the three corners and both
+LO frequencies, and the planted layout fault caught by LVS) in 19.2
+CPU-minutes. The schematic figures come from the runs named above.
 vbp at the zero moved from 0.543, 0.315 and 0.583 V (tt, ss_cold, ff_hot) to
 0.568, 0.337 and 0.680 V on the schematic (0.569 and 0.683 V extracted at tt
 and ff_hot). One bench run (both LO frequencies) costs 1.6 to 1.9 CPU-minutes
@@ -213,11 +217,64 @@ top).
 
 The supply current at tt rose from 1.07 to 1.14 mA, which adds about 0.13 mW
 to the 8.2 mW total. Every device is saturated at rest at ss_cold. Zin fell to
-about 108 ohm a node at tt, the plan's 110 ohm. |S11| is set by the receiver
-bench, which was not run with this TIA.
+about 108 ohm a node at tt, the plan's 110 ohm.
 
-The calibration zero still sits where the step drives the compressed device to
-or past its Vdsat, at every corner. That is R16, which the drain shorts are
-meant to cure, and it is outside this change. Linearity against code with this
-TIA is in "TIA sweep at three corners" (Results). At tt the calibrated code
-now lies two codes below the IIP3 window, so this change costs IIP3 there.
+The receiver bench, which prints s11_db, was not run with this TIA. As an
+estimate we took the port voltage's phasor at the RF frequency from the
+``conversion`` runs above, with |S11| = |2 Vport/Vopen - 1| for the 100 ohm
+source. It gives -19.2, -16.4 and -18.7 dB (tt, ss_cold, ff_hot, LO 1 GHz,
+schematic) before the change and -20.2, -17.9 and -19.7 dB after it, and
+-16.8 and -16.4 dB on the extraction at tt and ff_hot. The port sits between 83
+and 111 ohm (real part) after the change. The receiver's own figure includes
+the clock generator's drive and was -12.5 dB on the drawn core before this
+change, so it still has to be rerun.
+
+Gain against linearity at tt
+-----------------------------
+
+The wider nMOS moves the calibration's zero at tt to code 46.9, two codes
+below the IIP3 window (49 to 52), where IIP3 is -1.1 dBm against +4.1 dBm
+before ("TIA sweep at three corners", Results). A larger step moves the zero
+up towards the window, but the zero then sits at a lower current and the gain
+falls. The table gives the zero and IIP3 at tt from ``benches/tia_sweep.sp``
+(copies of the netlist in ``build/``, sweep settings as in the TIA sweep note)
+and the gain estimated from the screening decks, each corrected by the
+difference between Zt/Zin and the bench's gain for MN 216/1 (1.91, 1.85 and
+2.18 dB at tt, ss_cold and ff_hot). None of these variants was run in the
+conversion bench.
+
+.. list-table:: Step current and pMOS width with MN 216/1 (MN 180/1 where named)
+   :header-rows: 1
+
+   * - Change
+     - tt zero, window
+     - IIP3 at the tt zero
+     - Estimated gain, tt, ss_cold, ff_hot
+   * - none (adopted)
+     - 46.9, 49 to 52
+     - -1.1 dBm
+     - 18.54, 18.36, 17.99 dB (bench)
+   * - step current 1.2 times (RJS 6.9 um, RKS 12.95 um)
+     - 48.5, 49 to 52
+     - +1.0 dBm
+     - 17.9, 17.6, 17.8 dB
+   * - step 1.2 times and MP 1000/1
+     - 50.4, 50 to 54
+     - +2.8 dBm
+     - 17.8, 17.5, 17.4 dB
+   * - step current 1.4 times (RJS 5.9 um, RKS 11.1 um)
+     - 50.2, 49 to 53
+     - +8.6 dBm
+     - 17.1, 16.6, 17.5 dB
+   * - MN 180/1 and step 1.2 times
+     - 47.5, 48 to 52
+     - +4.7 dBm
+     - not screened (MN 180/1 alone gave an estimated 16.5 dB at ff_hot)
+
+With the calibration as it is, a zero on the IIP3 peak at tt costs about
+1.5 dB of gain at tt and 1.7 dB at ss_cold, so no variant tried holds 17.5 dB at every
+corner with the zero in the window. We kept the adopted sizes, which hold the
+gain with about 0.5 dB to spare at ff_hot. The calibration zero still sits
+where the step drives the compressed device to or past its Vdsat, at every
+corner. That is R16, which the drain shorts are meant to cure, and it is
+outside this change.

@@ -174,10 +174,10 @@ The extracted column is from that run (merged extraction). The schematic column 
 | Corner | LO | Schematic | Extracted |
 |---|---|---|---|
 | tt | 1 GHz, 0.5 GHz | 18.54 dB, 18.59 dB | 18.37 dB, 18.48 dB |
-| ss_cold | 1 GHz, 0.5 GHz | 18.36 dB, 18.46 dB | from the whole run below |
+| ss_cold | 1 GHz, 0.5 GHz | 18.36 dB, 18.46 dB | 18.11 dB, 18.29 dB |
 | ff_hot | 1 GHz, 0.5 GHz | 17.99 dB, 18.02 dB | 17.98 dB, 18.05 dB |
 
-The linearity at the calibrated code is worse with this TIA at tt (see "TIA sweep at three corners", Results).
+The extracted column is from `signoff run signoff/core.toml -j 1` on the redrawn core (19.2 CPU-minutes), which ended in SIGNOFF PASS: DRC clean in both decks, LVS matched, pex accepted, `core_gain` met at every corner and LO, and the planted fault caught. The linearity at the calibrated code is worse with this TIA at tt (see "TIA sweep at three corners", Results).
 
 One `conversion` run takes about 2.3 CPU-minutes on the merged extraction (tt, 1 GHz, `time signoff sim signoff/core.toml conversion --corner tt --at flo=1e9`, user time). The same run on Magic's one-device-a-finger extraction had not finished after 11 CPU-minutes and was stopped.
 
