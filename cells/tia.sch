@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=gpp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=dpp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=inp}
-T {W: lifts the calibration's zero onto the IIP3 peak against the smaller step; L: as MN1} 640 40 0 0 0.2 0.2 {}
+T {W: moves the calibration's zero up towards the IIP3 peak; L: as MN1} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2 L=1 W=800 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=inn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=gpn}

@@ -58,7 +58,7 @@ The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the 
 
 ## Results at tt
 
-TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V). These block runs were plain ngspice, without the `ngbehavior=hsa` setting that the sign-off tool uses and that `benches/.spiceinit` now gives; they have not been rerun with it, and at code 43 the two settings differ by about 6 dB in IIP3 (see `doc/integration_failures.rst`). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has since moved from 0.997 V to 1.008 V.
+TIA figures are from attempt 3 of the TIA (schematic, tt, vbn = 1.57 V), with MN at 108/1 um; they have not been rerun with MN at 216/1 um. These block runs were plain ngspice, without the `ngbehavior=hsa` setting that the sign-off tool uses and that `benches/.spiceinit` now gives; they have not been rerun with it, and at code 43 the two settings differ by about 6 dB in IIP3 (see `doc/integration_failures.rst`). The mixer rows (`benches/rsw.sp`) were taken with the first-cut TIA and have not been rerun, although the TIA input DC has since moved from 0.997 V to 1.008 V.
 
 | Figure | Value | Deck |
 |---|---|---|
