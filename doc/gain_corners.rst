@@ -108,18 +108,17 @@ it at ff_hot, so the switch drive, Rsw and harmonic loss account for less than
 0.3 dB of the difference. The output load is the same 2 pF at every corner.
 
 The operating point is where the calibration puts it. A vbp sweep at ff_hot
-gives Zt/Zin up to 20.2 dB near vbp = 0.66 to 0.68 V (about 280 uA). The
-calibration's common-mode shift is positive there (+35 mV for the four nodes
-near 0.64 V), because the devices' own g2 is positive over the whole upper DAC
-range at ff_hot. The shift only turns negative at 0.583 V, where the step
-drives both devices into triode (the compressed nMOS 116 mV and the pMOS
-185 mV below their Vdsat) and the large-signal bending outweighs g2. At tt the
-same zero lies where the compressed nMOS is still 46 mV above its Vdsat, so the
-stack is saturated at rest. The ff_hot miss is therefore the same mechanism as
-finding R16 of the design review, showing up in the gain. vbn stays at 1.60 V
-at every corner, and with the devices about 0.1 V lower in threshold at ff,
-85 C, the stack runs 2.45 times the tt current at the zero while the loads are
-lower.
+gives Zt/Zin up to 20.2 dB near vbp = 0.66 to 0.68 V (about 270 to 290 uA).
+The calibration's common-mode shift is positive over that range and above it
+(+35 mV for the four nodes near 0.64 V in the core, with the step from its own
+injectors), while in the TIA sweep (MN 108/1) the devices' own g2 at ff_hot stays
+negative up to code 54 (vbp = 0.64 V). The shift turns negative only at
+0.583 V, where the step drives both devices into triode (the compressed nMOS
+116 mV and the pMOS 185 mV below their Vdsat). At tt the same zero lies where
+the compressed nMOS is still 46 mV above its Vdsat, and the stack is saturated
+at rest. The ff_hot miss is therefore finding R16 of the design review showing
+up in the gain. With vbn at 1.60 V at every corner, the stack runs 2.45 times
+the tt current at this zero while its loads are 19% lower.
 
 Attempts
 --------
@@ -223,9 +222,10 @@ The receiver bench, which prints s11_db, was not run with this TIA. As an
 estimate we took the port voltage's phasor at the RF frequency from the
 ``conversion`` runs above, with |S11| = |2 Vport/Vopen - 1| for the 100 ohm
 source. It gives -19.2, -16.4 and -18.7 dB (tt, ss_cold, ff_hot, LO 1 GHz,
-schematic) before the change and -20.2, -17.9 and -19.7 dB after it, and
--16.8 and -16.4 dB on the extraction at tt and ff_hot. The port sits between 83
-and 111 ohm (real part) after the change. The receiver's own figure includes
+schematic) before the change and -20.2, -17.9 and -19.7 dB after it. On the
+extraction (the whole run) it gives -16.8, -15.5 and -16.4 dB at LO 1 GHz and
+-18.6, -17.4 and -18.0 dB at 0.5 GHz, with the port's real part between 83 and
+107 ohm. The receiver's own figure includes
 the clock generator's drive and was -12.5 dB on the drawn core before this
 change, so it still has to be rerun.
 
