@@ -49,8 +49,8 @@ LO frequencies, and the planted layout fault caught by LVS) in 19.2
 CPU-minutes. The schematic figures come from the runs named above.
 vbp at the zero moved from 0.543, 0.315 and 0.583 V (tt, ss_cold, ff_hot) to
 0.568, 0.337 and 0.680 V on the schematic (0.569 and 0.683 V extracted at tt
-and ff_hot). One bench run (both LO frequencies) costs 1.6 to 1.9 CPU-minutes
-on the schematic and about 5 CPU-minutes on the extraction, on a machine shared
+and ff_hot). One bench run (both LO frequencies) costs 1.5 to 1.9 CPU-minutes
+on the schematic and 5 to 6 CPU-minutes on the extraction, on a machine shared
 with other runs.
 
 Why ff_hot lost 3.3 dB
