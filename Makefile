@@ -104,14 +104,17 @@ clean:
 	rm -rf build
 
 # The project's test command: build, known-answer and script tests, then the
-# whole sign-off of the drawn core and of the receiver. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
+# whole sign-off of the drawn core (beside the receiver's, to save wall time)
+# and of the receiver. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN
 # passes CI while every miss is on signoff/pending.
 check: all
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
-	signoff run signoff/core.toml 2>&1 | tee build/signoff_core.log
-	signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log
+	@echo "signoff run signoff/core.toml (in the background) and signoff/bukira.toml"
+	@signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/bukira.toml 2>&1 | tee build/signoff.log; \
+	  wait $$core; cat build/signoff_core.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'

@@ -19,7 +19,7 @@ Bukira receiver: wake-up, calibration and reception
 * done rises at a fixed time after enable: 2 clocks of synchroniser, 15 of start,
 * 6 frames of 23 and 4 of settling, at 10 MHz.
 .param tdone={ten + 16.0u}
-.param trx={flo > 0.75e9 ? 2.0u : 1.2u}
+.param trx=1.2u
 .param twin=200n
 .param tstop={tdone + trx}
 .param fif=5e6
@@ -133,10 +133,11 @@ meas tran ivbn avg i(vvbn) from=$&t1 to=$&t2
 let power_mw = -1000*(vdd_level*idd + vbn_level*ivbn)
 
 * wake-up: done, and the output common mode within 10 mV of its final value
-* The output common mode overshoots after done and settles through the gate
-* and combiner time constants (about 1.3 us at tt), so the run at LO 1 GHz
-* lasts 2 us past done. Its final value is the mean of the last window, and a
-* drift of more than 2 mV between the last two windows fails the figure.
+* The output common mode rings after done and was still 5 mV from settled
+* 2 us past done at tt (doc/integration_failures.rst), longer than a receive
+* window that CI can afford. Its final value is the mean of the last window,
+* and a drift of more than 2 mV between the last two windows fails the figure
+* instead of reading a settling time from an unsettled run.
 let tb = t1 - twin
 meas tran cm_b avg v(cm) from=$&tb to=$&t1
 meas tran cm_final avg v(cm) from=$&t1 to=$&t2

@@ -18,8 +18,8 @@ Vvbp vbp_in 0 0.50
 Vvbn vbn_pin 0 1.60
 
 * TIA gate load: four gates an output, Cc to a 220 ohm input node, reached through the short or Rc.
-* The pMOS gates of the TIA are 800/1 um with 29 pF of Cc, the nMOS gates 108/1 um with 20 pF.
-.subckt gate_load drive rshort=100 cc=20p cgate=0.7p
+* The pMOS gates of the TIA are 800/1 um with 29 pF of Cc, the nMOS gates 216/1 um with 20 pF.
+.subckt gate_load drive rshort=100 cc=20p cgate=1.4p
 Rshort drive gate {rshort}
 Rc drive gate 20k
 Cgate gate input {cgate}

@@ -127,3 +127,28 @@ Direct shift read at the detector's sampling edge
   -443 uV. The sweep now averages the common mode from 20 to 45 ns into each
   clock, after the steering edge has settled and before the sampling edge, and
   the frame start is computed from the clock edge that follows enable.
+
+Output common mode still ringing when the wake-up figure is read
+  The wake-up figure needs the final value of the summed output common mode.
+  Read from the last 200 ns of a 1.2 us receive window it gave 16.95 us at
+  tt, but that window is not settled. With the receive window stretched to
+  2 us at LO 1 GHz (``signoff sim signoff/bukira.toml receiver --corner tt
+  --at flo=1e9``, extracted core with the first-cut TIA, 40 CPU-minutes) the
+  common mode still moved by 5.3 mV between the last two 200 ns windows, and
+  the 10 mV crossing moved to 17.77 us. A receiver run in restore mode at LO
+  0.5 GHz with 3 us of reception and the nodes saved (a scratch copy of the
+  bench, not in the project) shows why: when ``mix_on`` rises, ``ret`` climbs
+  from 0 to 1.5 V within about 0.3 us, the switches join the baseband nodes
+  to the RF pins and their 1 nF blocks, and the common mode rings with a
+  period of about 2 us (0.62 V, 1.07 V, 0.94 V, 0.96 V at 0.5 us steps). In
+  that run the blocks had charged for only 2.2 us through the RF-pin hold
+  (2.2 kohm, tau 2.3 us), so the ring is larger than after a full calibration.
+  Any receive window that CI can afford ends inside the ring, so an
+  extrapolated final value was tried and dropped (it read 0.994 V against a
+  measured 0.959 V in a 3.6 us run at LO 0.5 GHz on the schematic core
+  with the first-cut TIA, which settled within 10 mV at 17.55 us after
+  enable, the best figure so far and within the specification's 20 us). The bench now fails the figure (prints
+  1000 us) whenever the common mode drifts by more than 2 mV between its last
+  two windows, and the receive window is back to 1.2 us at both LOs. The
+  wake-up row stays on ``signoff/pending`` until the common-mode path after
+  done is damped in the design.
