@@ -6,29 +6,28 @@ S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=mid}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=mid}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=a}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {W: fan-out 3 into the output stage} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.18 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=mid}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-T {L: off in power-down} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 0 0 0 {name=M3 L=0.15 W=30 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=mid}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l11 lab=y}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l12 lab=vdd}
-T {W: rise near 60 ps into two switch gates, hvt: off in power-down} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M4 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l13 lab=y}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=mid}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l16 lab=vss}
-T {W: fall faster than rise, for the non-overlap gap} 340 150 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=a}
-C {devices/opin.sym} -300 50 0 0 {name=p2 lab=y}
-C {devices/iopin.sym} -300 100 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} -300 150 0 0 {name=p4 lab=vss}
+T {W: fan-out 3 into the output stage} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.18 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=mid}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=a}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+T {L: off in power-down} 340 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=M3 L=0.15 W=30 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l10 lab=y}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=mid}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
+T {hvt: off in power-down} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=y}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l14 lab=vss}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=mid}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=vss}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=a}
+C {devices/opin.sym} -400 50 0 0 {name=p2 lab=y}
+C {devices/iopin.sym} -400 100 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} -400 150 0 0 {name=p4 lab=vss}
