@@ -26,7 +26,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R1 L=9.38 model=res_high_p
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 lab=top}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 lab=vcm}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 lab=vss}
-T {5 kohm: reference current (vdd - Vgs) / 7 kohm, the loads type} 940 -60 0 0 0.2 0.2 {}
+T {5 kohm: reference (vdd - Vgs) / 7 kohm in the loads own type, so every swing is a ratio of like resistors} 940 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1200 0 0 0 {name=R2 L=3.28 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l16 lab=vcm}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l17 lab=nbias}

@@ -32,19 +32,19 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l14 lab=ckn}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l16 lab=gp}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l17 lab=vss}
-T {W: switches the tail with 0.3 V differential} 1540 -60 0 0 0.2 0.2 {}
+T {W: switches the tail with 0.45 V differential at the pins} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l18 lab=ckp}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l20 lab=gn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l21 lab=vss}
 T {as M1} 40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M3 L=0.3 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M3 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l24 lab=nbias}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l25 lab=vss}
-T {W: four mirror units} 340 190 0 0 0.2 0.2 {}
+T {W: two reference units} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 600 250 0 0 {name=R4 L=2.46 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l26 lab=top}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l27 lab=ckn}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 900 220 0 0 {name=l29 lab=top}
 C {devices/lab_pin.sym} 900 280 0 0 {name=l30 lab=ckp}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l31 lab=vss}
 T {as R4} 940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 250 0 0 {name=R6 L=1.4 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 250 0 0 {name=R6 L=2.0 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 220 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1200 280 0 0 {name=l33 lab=top}
 C {devices/lab_pin.sym} 1180 250 0 0 {name=l34 lab=vss}

@@ -17,10 +17,10 @@ xkick lo_en in settle vdd vss cg_kick
 * conversion to CMOS
 * Each converter gives its own signal (early) and, one gate later, the
 * complement of it, which is the late copy of the opposite signal.
-xconvi ip en_b settle i_e ib_l vdd vss cg_conv
-xconvib in en_b settle ib_e i_l vdd vss cg_conv
-xconvq sp en_b settle q_e qb_l vdd vss cg_conv
-xconvqb sn en_b settle qb_e q_l vdd vss cg_conv
+xconvi in en_b settle i_e ib_l vdd vss cg_conv
+xconvib ip en_b settle ib_e i_l vdd vss cg_conv
+xconvq sn en_b settle q_e qb_l vdd vss cg_conv
+xconvqb sp en_b settle qb_e q_l vdd vss cg_conv
 
 * 25% phases
 * Input b starts each phase and takes the late copy, input a ends it and
