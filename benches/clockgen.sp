@@ -169,7 +169,7 @@ foreach f2 2e9 1e9
     echo "error: a phase edge is missing at 2fLO $f2, no figures printed"
     quit 1
   end
-  echo "flo2_ghz = $&freq_ghz"
+  echo "flo_ghz = $&freq_ghz"
   echo "duty_p1 = $&duty_p1"
   echo "duty_p2 = $&duty_p2"
   echo "duty_p3 = $&duty_p3"

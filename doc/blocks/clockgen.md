@@ -1,6 +1,6 @@
 # Clock generator
 
-The clock generator turns the differential 2fLO input into the four 25% phases p1 to p4 that drive the mixer switches. The input is terminated in 100 ohm, AC-coupled into a CML buffer, and divided by two in a master-slave pair of CML latches. The master gives I and the slave gives Q, a quarter LO period later. Each of the four latch outputs is AC-coupled into its own self-biased inverter (`cg_conv`), whose switching point follows the process because a feedback resistor holds its input at its own trip point. A second inverter gives the early signal, and a third gives the complement one gate later, which is the late copy of the opposite signal. Each AND gate starts its phase on a late input and ends it on an early one, so the gap between adjacent phases is one gate delay by construction:
+The clock generator turns the differential 2fLO input into the four 25% phases p1 to p4 that drive the mixer switches. The input is terminated in 100 ohm, AC-coupled into a CML buffer, and divided by two in a master-slave pair of CML latches. The master gives I and the slave gives Q, a quarter LO period later. Each of the four latch outputs is AC-coupled into its own converter (`cg_conv`), two inverters whose switching point follows the process because the first one holds its own input at its trip point through a feedback resistor. A third inverter gives the early signal, and a NOR gives its complement one gate later, which is the late copy of the opposite signal. Each AND gate starts its phase on a late input and ends it on an early one, so adjacent phases are kept apart by one NOR delay:
 
 | Phase | Starts on (late) | Ends on (early) |
 |---|---|---|
@@ -9,11 +9,7 @@ The clock generator turns the differential 2fLO input into the four 25% phases p
 | p3 | Ib rising | Q falling |
 | p4 | Qb rising | Ib falling |
 
-The hold pairs are symmetric. The divider leaves its balanced state because `cg_kick` pulls the master's `in` low for a few ns after lo_en rises, from a delay that is reset in power-down. The kick's `stop` signal also shorts each converter's feedback resistor, so the converters start at their trip points instead of charging 0.1 pF through 30 kohm.
-
-## Status
-
-The rebuilt block does not work yet. No corner gives steady phases on the bench, so no row has a figure. The attempts and what is left are in "Clock generator rebuild: attempts" (doc folder). The first cut passed its own bench at tt only, and gave no phases at ss_cold or ff_hot.
+The converters invert three times, so each one takes the opposite latch output (the I converter reads the master's `in`).
 
 ## Ports
 
@@ -24,32 +20,71 @@ The rebuilt block does not work yet. No corner gives steady phases on the bench,
 | lo_en | input | high runs, low holds every phase low and turns every tail and converter off |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The pins are those of the first cut, so the top level needs no change.
+
 ## Leaf cells
 
 | Cell | Pins | Contents |
 |---|---|---|
-| cg_bias | lo_en vcm nbias en_b vdd vss | enable inverter, reference (vdd - Vgs) / 7 kohm of res_high_po_0p69, the loads' type, so every CML swing is a ratio of like resistors; nbias pulled down in power-down |
-| cg_input | lo2p lo2n vcm nbias ckp ckn vdd vss | 100 ohm termination, 0.1 pF couplers with 5 kohm to vcm, CML buffer of six mirror units, 1.6 kohm loads, shared drop |
-| cg_latch | dp dn ckp ckn qp qn nbias vdd vss | CML D-latch, lvt pairs, three mirror units, 3 kohm loads, transparent while ckp is high |
-| cg_kick | lo_en pull stop vdd vss | RC-delayed copy of lo_en, a two-device stack that pulls `pull` low while lo_en is high and `stop` is still high |
-| cg_conv | in en_b settle early late_b vdd vss | 72 fF coupler, inverter with 30 kohm feedback and a header, settle switch, early and late inverters |
+| cg_bias | lo_en vcm nbias en_b vdd vss | enable inverter, reference (vdd - Vgs) / 7 kohm into a diode, nbias pulled down in power-down |
+| cg_input | lo2p lo2n vcm nbias ckp ckn vdd vss | 100 ohm termination, 0.1 pF couplers with 5 kohm to vcm, CML buffer of two reference units with 1.6 kohm loads and a shared drop |
+| cg_latch | dp dn ckp ckn qp qn nbias vdd vss | CML D-latch with lvt pairs, 1.5 reference units, 3 kohm loads, transparent while ckp is high |
+| cg_kick | lo_en pull stop vdd vss | RC-delayed copy of lo_en; `stop` stays high for about 3 ns after lo_en rises, and a two-device stack pulls `pull` low while both are high |
+| cg_conv | in en_b settle early late_b vdd vss | 72 fF coupler, 50 kohm feedback with a settle switch across it, two matched inverters with hvt headers, early inverter, late NOR |
 | cg_and | a b y vdd vss | NAND2 and inverter, input b starts the phase |
-| cg_driver | a y vdd vss | two-stage buffer, 30 um hvt pull-up and 12 um pull-down at the output |
+| cg_driver | a y vdd vss | two-stage buffer, 60 um hvt pull-up and 24 um pull-down at the output |
+
+The block has 130 MOSFETs.
+
+## Design
+
+Every CML tail mirrors one reference current, (vdd - Vgs) / 7 kohm of res_high_po_0p69, the same type as the loads. The swing is then a ratio of like resistors times vdd - Vgs, so it holds over the res corners and moves only with the supply and Vgs. The latch outputs swing 0.25 V at ss_cold and 0.3 V at ff_hot.
+
+The latch pairs are lvt. At ss_cold with regular devices the tail node sat at 0.37 V, and lvt pairs lift it to about 0.45 V. The clock pair is 6 um wide so that 0.25 V of clock steers the whole tail at ff_hot, where a 3 um pair left the track pair conducting during hold and the divider decayed to its balanced state. The hold pair (3 um) is stronger than the data pair (2 um), because at ss_cold with a 1 GHz input the slow clock crossing let the slave's changing output flip the master's held state.
+
+The divider is symmetric and starts from a known state. For about 3 ns after lo_en rises, `cg_kick` pulls the master's `in` low, which holds the divider in one state while the bias settles. The kick cannot act in power-down, because its stack has lo_en on one gate. The same `stop` signal closes a switch across each converter's feedback resistor, so each first inverter starts at its own trip point instead of charging the coupler through 50 kohm, and it holds every late signal low, so no phase can rise while the converters settle.
+
+The two inverters of a converter have the same devices and headers, so the second one is biased at its own trip point and both work at full gain. The devices are lvt (pMOS at L = 0.35 um) because regular inverters at ss_cold, 1.62 V and -40 C gave a gain near 1 at 1 GHz. They cost nothing in power-down, where their headers are off and their outputs are held at vss.
+
+The non-overlap comes from the late NOR, whose pull-up sets the gap. A stronger NOR narrows the gap everywhere, but it narrows it at tt faster than the duty grows at ss_cold with 2fLO of 2 GHz. At its present size the gap at 30% of the supply is 5.9 ps at tt, so the duty at ss_cold with 2fLO of 2 GHz stays at 0.185 to 0.191 (see Open points).
 
 ## Power-down
 
-With lo_en low, nbias is pulled to vss and every tail is off, so the CML outputs rise to vdd. Each converter's header is off and its x node is held at vss, so every early signal is high and every late signal low. Every AND gate then sees one low input and every phase is held low. Enabling cannot glitch a phase, because the early signals fall one gate before the late ones rise. Devices that are off in this state are hvt, have L of 0.18 um, or sit behind the header.
+With lo_en low, nbias is pulled to vss and every tail is off, so the CML outputs rise to vdd. Each converter's headers are off and its two inverter outputs are held at vss, so every early signal is high and every late signal is low. Each AND gate sees one low input and every phase is held low. When lo_en rises, the late signals stay low until `stop` falls, so enabling cannot glitch a phase. Devices that are off in this state are hvt, have L of 0.18 um, or sit behind a header.
 
 ## Testbench
 
-`benches/clockgen.sp` runs 2fLO of 2 GHz and then 1 GHz, each from power-down with lo_en rising at 5 ns, and prints each figure once per frequency. Each phase carries two switches as drawn in the core (0.62 pF cap_mim_m3_1 into nfet_01v8 76/0.15 with nf = 8, channel and body at 1.0 V, 20 kohm res_high_po_0p35 to 1.3 V) and the top level's 21 fF of wire. The drawn core adds about 100 fF a phase of its own wiring, which the bench leaves out. The 2fLO is 0 dBm from 50 ohm a side.
+`benches/clockgen.sp` runs 2fLO of 2 GHz and then 1 GHz, each time from power-down with lo_en rising at 5 ns, and prints every figure once for each frequency. The 2fLO comes from the top level's source, 0 dBm from 50 ohm a side. Each phase carries two switches as drawn in the core (0.62 pF cap_mim_m3_1 into nfet_01v8 76/0.15 with nf = 8, channel and body at 1.0 V, 20 kohm of res_high_po_0p35 to 1.3 V) and the top level's 21 fF of wire. The drawn core adds about 100 fF a phase of its own wiring, which the bench leaves out.
 
 | Figure | Row | Bound |
 |---|---|---|
-| gap30_ps | phase_gap | at least 5 ps |
-| duty_p1 to duty_p4 | duty_p1 to duty_p4 | 0.20 to 0.25 |
+| gap30_ps, fall of one phase to rise of the next at 30% of the supply | phase_gap | at least 5 ps |
+| duty_p1 to duty_p4, time above half the supply over the LO period | duty_p1 to duty_p4 | 0.20 to 0.25 |
 | startup_ns, lo_en to every phase above 90% of the supply | clock_startup | at most 20 ns |
 | power_mw, at 2fLO of 2 GHz only | clock_power | at most 8 mW at tt |
-| gap_ps, off_current_ua, flo2_ghz | none | printed |
+| flo_ghz, gap_ps, off_current_ua | none | printed |
 
-A duty of 0.20 costs 1.6 dB of mixer gain against 25% (sin(0.2 pi) against sin(0.25 pi)), which is why the lower bound is there. The gap is judged at 30% of the supply because the switches start to turn on at about 37% of the swing.
+The gap is judged at 30% of the supply because the switches start to turn on at about 37% of the swing. A duty of 0.20 costs the mixer 1.6 dB of gain against 25%, from sin(0.2 pi) against sin(0.25 pi), and a duty above 0.25 overlaps adjacent phases. The start-up bound is 1% of the 2 us that the wake-up budget leaves for the mixer start.
+
+## Results
+
+All figures are from the schematic netlists, with the committed bench through `signoff sim signoff/bukira.toml clockgen --corner CORNER -j 1`.
+
+| Figure | tt, 2 / 1 GHz | ss_cold, 2 / 1 GHz | ff_hot, 2 / 1 GHz |
+|---|---|---|---|
+| flo_ghz | 1.000 / 0.500 | 1.000 / 0.500 | 1.000 / 0.500 |
+| duty_p1 to duty_p4 | 0.216 to 0.219 / 0.234 to 0.235 | 0.185 to 0.191 / 0.227 to 0.228 | 0.203 to 0.205 / 0.227 to 0.228 |
+| gap_ps | 32.3 / 30.5 | 59.7 / 43.9 | 45.1 / 44.1 |
+| gap30_ps | 7.5 / 5.9 | 24.7 / 9.4 | 16.6 / 15.6 |
+| startup_ns | 6.3 / 6.0 | 9.0 / 9.2 | 5.3 / 4.9 |
+| power_mw | 7.76 | 5.43 | 10.38 |
+| off_current_ua | 0.0004 | 0.0002 | 0.026 |
+| CPU time of the run | 88 s | 84 s | 70 s |
+
+Every row is met at tt and ff_hot. At ss_cold the duty rows are missed at 2fLO of 2 GHz, and every other row is met.
+
+## Open points
+
+- The duty at ss_cold with 2fLO of 2 GHz is 0.185 to 0.191 against 0.20. Three sizes of the late NOR and two other changes are recorded in "Clock generator rebuild: attempts" (doc folder). Each one that raised the duty there dropped the gap at tt below 5 ps.
+- The gap at tt (5.85 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows. The crossings and mismatch have not been run.
+- The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.76 mW) leaves little room for more.
