@@ -15,11 +15,13 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 lab=nand}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=b}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
+T {W: as M1, rise on b does not time a phase} 340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=nand}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 lab=stack}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=a}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+T {W: series pair at 1.5 times the pull-up} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.18 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=stack}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l14 lab=vss}

@@ -36,6 +36,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l18 lab=x1}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l20 lab=gate}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l21 lab=vss}
+T {W: with M3, a trip point near mid-supply at every corner} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l22 lab=x1}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l23 lab=vss}
@@ -71,6 +72,7 @@ C {devices/lab_pin.sym} 1520 220 0 0 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1520 280 0 0 {name=l43 lab=early}
 C {devices/lab_pin.sym} 1480 250 0 0 {name=l44 lab=x2}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l45 lab=vdd}
+T {W: drives the late NOR and one NAND input} 1540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M11 L=0.18 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l46 lab=early}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l47 lab=vss}
@@ -94,6 +96,7 @@ C {devices/lab_pin.sym} 920 470 0 0 {name=l58 lab=late_b}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l60 lab=early}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l61 lab=vss}
+T {W: fast fall of the late signal, which does not time a phase} 940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l62 lab=late_b}
 C {devices/lab_pin.sym} 1220 530 0 0 {name=l63 lab=vss}

@@ -31,11 +31,13 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=late}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=slow}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
+T {W: minimum, drives one inverter} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l20 lab=stop}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=late}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
+T {W: drives the four settle switches and NOR inputs} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M6 L=0.18 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 lab=stop}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l24 lab=vss}

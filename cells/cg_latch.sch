@@ -50,7 +50,7 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 300 250 0 0 {name=R1 L=5.31 model=res_high
 C {devices/lab_pin.sym} 300 220 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 300 280 0 0 {name=l30 lab=qp}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l31 lab=vss}
-T {3 kohm: 0.4 V swing, 50 ps with the node load} 340 190 0 0 0.2 0.2 {}
+T {3 kohm: 0.25 to 0.3 V swing over the corners} 340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 600 250 0 0 {name=R2 L=5.31 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 600 280 0 0 {name=l33 lab=qn}
