@@ -83,6 +83,8 @@ All figures are from the schematic netlists, with the committed bench through `s
 
 Every row is met at tt and ff_hot. At ss_cold the duty rows are missed at 2fLO of 2 GHz, and every other row is met.
 
+The whole receiver's power-down current at ff_hot with this block is 1.386 uA against 5 uA, from `signoff sim signoff/bukira.toml powerdown --corner ff_hot -j 1 --out build/sim_pd` (schematic, 9.3 CPU-minutes). The first cut gave 1.365 uA in the same run.
+
 ## Open points
 
 - The duty at ss_cold with 2fLO of 2 GHz is 0.185 to 0.191 against 0.20. Three sizes of the late NOR and two other changes are recorded in "Clock generator rebuild: attempts" (doc folder). Each one that raised the duty there dropped the gap at tt below 5 ps.
