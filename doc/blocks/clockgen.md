@@ -85,8 +85,11 @@ Every row is met at tt and ff_hot. At ss_cold the duty rows are missed at 2fLO o
 
 The whole receiver's power-down current at ff_hot with this block is 1.386 uA against 5 uA, from `signoff sim signoff/bukira.toml powerdown --corner ff_hot -j 1 --out build/sim_pd` (schematic, 9.3 CPU-minutes). The first cut gave 1.365 uA in the same run.
 
+One whole-receiver run was made with this block at tt and LO 1 GHz, on the drawn core (`signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1 --out build/sim_rx`, 47 CPU-minutes). It gave 16.55 dB of gain, an s11 of -13.15 dB, 11.68 mW and code 43. The same run with the first-cut block gave 15.99 dB, -12.5 dB and 8.97 mW (core note, section "The whole receiver on the drawn core"). The wake-up row was not reached. The output common mode still moved 5.2 mV between the last two windows against the bench's 2 mV bound, so the bench printed its 1000 us placeholder. That has not been analysed.
+
 ## Open points
 
 - The duty at ss_cold with 2fLO of 2 GHz is 0.185 to 0.191 against 0.20. Three sizes of the late NOR and two other changes are recorded in "Clock generator rebuild: attempts" (doc folder). Each one that raised the duty there dropped the gap at tt below 5 ps.
 - The gap at tt (5.85 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows. The crossings and mismatch have not been run.
-- The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.76 mW) leaves little room for more.
+- The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.76 mW) leaves little room for more. In the receiver the total rose from 8.97 to 11.68 mW against 12 mW.
+- The receiver run took 47 CPU-minutes, against 24.2 with the first-cut block, which matters for the CI budget. The wake-up figure of that run is not met (see above).
