@@ -145,14 +145,16 @@ bq5s s5q 0 v=v(dq)*sin(2*pi*5e6*time)
 * summed baseband common mode
 bcm cm 0 v=(v(bbip)+v(bbin)+v(bbqp)+v(bbqn))/4
 
-* highest mixer switch gate against the baseband DC
-bgate gate_above 0 v=max(max(max(v(xdut.xcore.xmixer.g1p), v(xdut.xcore.xmixer.g1n)), max(v(xdut.xcore.xmixer.g2p), v(xdut.xcore.xmixer.g2n))),
-+ max(max(v(xdut.xcore.xmixer.g3p), v(xdut.xcore.xmixer.g3n)), max(v(xdut.xcore.xmixer.g4p), v(xdut.xcore.xmixer.g4n)))) - v(cm)
+* highest mixer switch gate against the baseband DC, node names of the
+* extracted core
+bgate gate_above 0 v=max(max(max(v(xdut.xcore.xmixer_g1p), v(xdut.xcore.xmixer_g1n)), max(v(xdut.xcore.xmixer_g2p), v(xdut.xcore.xmixer_g2n))),
++ max(max(v(xdut.xcore.xmixer_g3p), v(xdut.xcore.xmixer_g3n)), max(v(xdut.xcore.xmixer_g4p), v(xdut.xcore.xmixer_g4n)))) - v(cm)
 
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
 + v(cm) v(gate_above) v(sweep) v(steer) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.sum) v(xdut.xdetector.out_signal) v(xdut.xdetector.out_replica)
 
 .csparam ptone={ptone}
 .csparam t_frames={t_frames}
@@ -268,10 +270,10 @@ while frame lt n_walk
   let total = 0
   let k = 0
   while k lt 8
-    * mean over 20 to 45 ns of each clock: settled after the steering edge and
-    * before the detector's sampling edge at 50 ns kicks the nodes
-    let ts1 = tf + (6 + 2*k)*100n + 20n
-    let ts2 = ts1 + 25n
+    * mean over 75 to 95 ns of each clock: settled after the steering edge and
+    * before the detector's plate switches kick the nodes at its end
+    let ts1 = tf + (6 + 2*k)*100n + 75n
+    let ts2 = ts1 + 20n
     let tn1 = ts1 + 100n
     let tn2 = ts2 + 100n
     meas tran cm_step avg v(cm) from=$&ts1 to=$&ts2
@@ -280,6 +282,58 @@ while frame lt n_walk
     let k = k + 1
   end
   let shift_uv = 1e6*total/8
+
+  * detector error terms: the shift read at the plate switches' edges and
+  * once settled, the shift against delay after the steering edge, and the
+  * integrator's own difference at its start and before the compare
+  let t_first = tf + 6*100n
+  meas tran sum_edge when v(xdut.sum)=0.9 rise=1 from=$&t_first
+  let sampled = 0
+  let settled = 0
+  let k = 0
+  while k lt 8
+    let ta = sum_edge + k*200n - 1n
+    let tb = ta + 100n
+    meas tran cm_a find v(cm) at=$&ta
+    meas tran cm_b find v(cm) at=$&tb
+    let sampled = sampled + cm_b - cm_a
+    let ts1 = tf + (6 + 2*k)*100n + 85n
+    let ts2 = ts1 + 10n
+    let tn1 = ts1 + 100n
+    let tn2 = ts2 + 100n
+    meas tran cm_step avg v(cm) from=$&ts1 to=$&ts2
+    meas tran cm_nostep avg v(cm) from=$&tn1 to=$&tn2
+    let settled = settled + cm_nostep - cm_step
+    let k = k + 1
+  end
+  let sampled_uv = 1e6*sampled/8
+  let settled_uv = 1e6*settled/8
+  let delay_ns = 10
+  while delay_ns le 90
+    let partial = 0
+    let k = 0
+    while k lt 8
+      let ta = tf + (6 + 2*k)*100n + delay_ns*1n
+      let tb = ta + 100n
+      meas tran cm_a find v(cm) at=$&ta
+      meas tran cm_b find v(cm) at=$&tb
+      let partial = partial + cm_b - cm_a
+      let k = k + 1
+    end
+    let partial_uv = 1e6*partial/8
+    echo "shift at delay: code $&code_now $&delay_ns ns $&partial_uv uV"
+    let delay_ns = delay_ns + 10
+  end
+  let ti1 = t_first - 5n
+  let ti2 = tf + 22*100n - 5n
+  meas tran signal_start find v(xdut.xdetector.out_signal) at=$&ti1
+  meas tran replica_start find v(xdut.xdetector.out_replica) at=$&ti1
+  meas tran signal_end find v(xdut.xdetector.out_signal) at=$&ti2
+  meas tran replica_end find v(xdut.xdetector.out_replica) at=$&ti2
+  let difference_start_mv = 1000*(replica_start - signal_start)
+  let difference_end_mv = 1000*(replica_end - signal_end)
+  let sum_delay_ns = 1e9*(sum_edge - t_first)
+  echo "detector terms: code $&code_now first sum edge at $&sum_delay_ns ns, shift at the switch edges $&sampled_uv uV, settled $&settled_uv uV, integrator difference $&difference_start_mv mV at start, $&difference_end_mv mV before compare"
   let codes[frame] = code_now
   let shifts[frame] = shift_uv
   let visited = frame + 1
