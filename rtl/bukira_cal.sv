@@ -2,10 +2,14 @@
 // After enable is synchronised the analog biases get 15 clocks to start, then a
 // successive-approximation search trims the pMOS gate bias code, MSB first, in
 // frames of 23 clocks (4 settle, 2 auto-zero, 8 step cycles of 2 clocks, 1
-// compare). Restore mode applies code_in and finishes without a search; test
-// mode runs frames without end and takes code_in at the start of each. External
-// test mode does the same with the step injector off (step_en low), so that a
-// step applied from outside at the baseband pins is the only one.
+// compare). The detector samples the baseband at the end of each step and
+// no-step clock, on the edge that moves the step; the step drivers lag the
+// logic by a chain of delay gates, so the sample is taken first. The
+// comparator fires in the second half of the compare clock. Restore mode
+// applies code_in and finishes without a search; test mode runs frames without
+// end and takes code_in at the start of each. External test mode does the same
+// with the step injector off (step_en low), so that a step applied from
+// outside at the baseband pins is the only one.
 // A comparator result of 1 means the summed baseband common mode is higher
 // without the step than with it, which is a positive g2. A positive g2 raises
 // the code, because a higher code (higher vbp) lowers both overdrives and with
@@ -83,7 +87,7 @@ module bukira_cal (
   logic [5:0] result;
   logic [5:0] code_q;
   logic       step_clock;
-  logic       cmp_rise, cmp_fall;
+  logic       cmp_frame, cmp_late;
 
   function automatic logic [5:0] trial_code(input logic [5:0] decided, input logic [2:0] index);
     trial_code = decided | (6'd1 << index);
@@ -161,7 +165,8 @@ module bukira_cal (
       src_p    <= 1'b0;
       snk_n    <= 1'b0;
       az       <= 1'b0;
-      cmp_rise <= 1'b0;
+      sum      <= 1'b0;
+      cmp_frame <= 1'b0;
       done     <= 1'b0;
       lo_en    <= 1'b0;
       mix_on   <= 1'b0;
@@ -170,7 +175,8 @@ module bukira_cal (
       step_en  <= injecting && !(in_frame && count == COMPARE && mode_q == MODE_CALIBRATE && bit_index == 3'd0);
       det_en   <= searching && !(in_frame && count == COMPARE && mode_q == MODE_CALIBRATE && bit_index == 3'd0);
       az       <= in_frame && (count == AZ_FIRST - 1 || count == AZ_FIRST);
-      cmp_rise <= in_frame && (count == COMPARE - 1);
+      sum      <= step_clock;
+      cmp_frame <= in_frame && (count == COMPARE - 1);
       done     <= finishing || state == READY;
       lo_en    <= finishing || state == READY;
       mix_on   <= finishing || state == READY;
@@ -186,19 +192,14 @@ module bukira_cal (
     end
   end
 
-  // sampling and compare edges
-  // sum and the end of the compare pulse change on the falling edge, half a
-  // clock after each steering edge, once the baseband nodes have settled.
+  // compare in the second half of the compare clock
+  // The last sum window closes on the edge that starts this clock, so the
+  // integrator gets half a clock before the comparator fires.
   always_ff @(negedge gclk or negedge enable_sync) begin
-    if (!enable_sync) begin
-      sum      <= 1'b0;
-      cmp_fall <= 1'b0;
-    end else begin
-      sum      <= step_clock;
-      cmp_fall <= cmp_rise;
-    end
+    if (!enable_sync) cmp_late <= 1'b0;
+    else cmp_late <= cmp_frame;
   end
-  assign cmp_clk = cmp_rise & ~cmp_fall;
+  assign cmp_clk = cmp_frame & cmp_late;
 
   assign code = code_q;
 
