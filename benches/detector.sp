@@ -64,17 +64,19 @@ Cbbin bbin 0 9p
 Rbbqn minus14 bbqn 220
 Cbbqn bbqn 0 9p
 
-* control, 100 ns clocks: az in clocks 4-5, sum from mid step clock to mid no-step clock, cmp_clk in the first half of clock 22
+* control, 100 ns clocks: az in clocks 4-5, sum over each no-step clock and
+* 3 ns ahead of the steps' edges as the delay gates give it, cmp_clk in the
+* second half of clock 22
 Vaz az 0 pulse(0 {vdd} 1.4e-06 1n 1n 199n 2.3u)
-Vcmp_clk cmp_clk 0 pulse(0 {vdd} 3.2e-06 1n 1n 49n 2.3u)
+Vcmp_clk cmp_clk 0 pulse(0 {vdd} 3.25e-06 1n 1n 49n 2.3u)
 Vsum_0 sum0 0 0
-Vsum_p40u sum1 sum0 pulse(0 {vdd} 1.65e-06 1n 1n 99n 200n 8)
-Vsum_m40u sum2 sum1 pulse(0 {vdd} 3.95e-06 1n 1n 99n 200n 8)
-Vsum_p10u sum3 sum2 pulse(0 {vdd} 6.25e-06 1n 1n 99n 200n 8)
-Vsum_m10u sum4 sum3 pulse(0 {vdd} 8.55e-06 1n 1n 99n 200n 8)
-Vsum_zero sum5 sum4 pulse(0 {vdd} 1.085e-05 1n 1n 99n 200n 8)
-Vsum_p2m sum6 sum5 pulse(0 {vdd} 1.315e-05 1n 1n 99n 200n 8)
-Vsum_m2m sum7 sum6 pulse(0 {vdd} 1.545e-05 1n 1n 99n 200n 8)
+Vsum_p40u sum1 sum0 pulse(0 {vdd} 1.697u 1n 1n 99n 200n 8)
+Vsum_m40u sum2 sum1 pulse(0 {vdd} 3.997u 1n 1n 99n 200n 8)
+Vsum_p10u sum3 sum2 pulse(0 {vdd} 6.297u 1n 1n 99n 200n 8)
+Vsum_m10u sum4 sum3 pulse(0 {vdd} 8.597u 1n 1n 99n 200n 8)
+Vsum_zero sum5 sum4 pulse(0 {vdd} 10.9u 1n 1n 99n 200n 8)
+Vsum_p2m sum6 sum5 pulse(0 {vdd} 13.2u 1n 1n 99n 200n 8)
+Vsum_m2m sum7 sum6 pulse(0 {vdd} 15.5u 1n 1n 99n 200n 8)
 Rsum sum7 sum 1
 
 Xdet bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd 0 detector
@@ -92,39 +94,53 @@ Coff_qp off_qp 0 9p
 Coff_qn off_qn 0 9p
 Xdet_off off_ip off_in off_qp off_qn az sum cmp_clk cmp_off 0 vdd_off 0 detector
 
+* comparator alone: differential ramp about vref, up from -3 to +3 mV and
+* back, one decision every 100 ns, inputs through 10 kohm like an OTA output
+Vramp_cm ramp_cm 0 0.8
+Bramp_p ramp_p0 0 v=v(ramp_cm) + 0.5*v(ramp)
+Bramp_n ramp_n0 0 v=v(ramp_cm) - 0.5*v(ramp)
+Vramp ramp 0 pwl(0 -3m 1.2u -3m 8.7u 3m 16.2u -3m)
+Rramp_p ramp_p0 ramp_p 10k
+Rramp_n ramp_n0 ramp_n 10k
+Cramp_p ramp_p 0 1p
+Cramp_n ramp_n 0 1p
+Vramp_clk ramp_clk 0 pulse(0 {vdd} 1.2u 1n 1n 49n 100n)
+Xcmp_ramp ramp_p ramp_n ramp_clk det_en cmp_ramp vdd 0 det_strongarm
+Ccmp_ramp cmp_ramp 0 5f
+
 .control
 set num_threads=1
-save v(cmp) v(xdet.out_signal) v(xdet.out_replica) i(vsup) i(vsup_off) v(vdd)
+save v(cmp) v(xdet.out_signal) v(xdet.out_replica) i(vsup) i(vsup_off) v(vdd) v(cmp_ramp) v(ramp)
 tran 0.5n 1.71e-05 0 0.5n
 
-* integrator difference before the comparator clock, decision read at the end of clock 22
+* integrator difference before the comparator clock, decision read late in clock 22
 meas tran start_p40u find v(xdet.out_signal) at=1.64e-06
-meas tran end_p40u find v(xdet.out_signal) at=3.19e-06
-meas tran replica_p40u find v(xdet.out_replica) at=3.19e-06
+meas tran end_p40u find v(xdet.out_signal) at=3.24u
+meas tran replica_p40u find v(xdet.out_replica) at=3.24u
 meas tran cmp_p40u find v(cmp) at=3.29e-06
 meas tran start_m40u find v(xdet.out_signal) at=3.94e-06
-meas tran end_m40u find v(xdet.out_signal) at=5.49e-06
-meas tran replica_m40u find v(xdet.out_replica) at=5.49e-06
+meas tran end_m40u find v(xdet.out_signal) at=5.54u
+meas tran replica_m40u find v(xdet.out_replica) at=5.54u
 meas tran cmp_m40u find v(cmp) at=5.59e-06
 meas tran start_p10u find v(xdet.out_signal) at=6.24e-06
-meas tran end_p10u find v(xdet.out_signal) at=7.79e-06
-meas tran replica_p10u find v(xdet.out_replica) at=7.79e-06
+meas tran end_p10u find v(xdet.out_signal) at=7.84u
+meas tran replica_p10u find v(xdet.out_replica) at=7.84u
 meas tran cmp_p10u find v(cmp) at=7.89e-06
 meas tran start_m10u find v(xdet.out_signal) at=8.54e-06
-meas tran end_m10u find v(xdet.out_signal) at=1.009e-05
-meas tran replica_m10u find v(xdet.out_replica) at=1.009e-05
+meas tran end_m10u find v(xdet.out_signal) at=10.14u
+meas tran replica_m10u find v(xdet.out_replica) at=10.14u
 meas tran cmp_m10u find v(cmp) at=1.019e-05
 meas tran start_zero find v(xdet.out_signal) at=1.084e-05
-meas tran end_zero find v(xdet.out_signal) at=1.239e-05
-meas tran replica_zero find v(xdet.out_replica) at=1.239e-05
+meas tran end_zero find v(xdet.out_signal) at=12.44u
+meas tran replica_zero find v(xdet.out_replica) at=12.44u
 meas tran cmp_zero find v(cmp) at=1.249e-05
 meas tran start_p2m find v(xdet.out_signal) at=1.314e-05
-meas tran end_p2m find v(xdet.out_signal) at=1.469e-05
-meas tran replica_p2m find v(xdet.out_replica) at=1.469e-05
+meas tran end_p2m find v(xdet.out_signal) at=14.74u
+meas tran replica_p2m find v(xdet.out_replica) at=14.74u
 meas tran cmp_p2m find v(cmp) at=1.479e-05
 meas tran start_m2m find v(xdet.out_signal) at=1.544e-05
-meas tran end_m2m find v(xdet.out_signal) at=1.699e-05
-meas tran replica_m2m find v(xdet.out_replica) at=1.699e-05
+meas tran end_m2m find v(xdet.out_signal) at=17.04u
+meas tran replica_m2m find v(xdet.out_replica) at=17.04u
 meas tran cmp_m2m find v(cmp) at=1.709e-05
 
 let diff_p40u_mv = (end_p40u - replica_p40u)*1000
@@ -163,5 +179,17 @@ let detector_power_mw = -supply_current*supply_voltage*1000
 meas tran off_current avg i(vsup_off) from=1.1u to=3.3u
 let detector_off_current_na = -off_current*1e9
 print detector_power_mw detector_off_current_na
+
+* comparator offset and hysteresis from the ramp: input at the clock edge
+* before the first decision of each sign
+meas tran t_up when v(cmp_ramp)=0.9 rise=1 from=1.3u
+meas tran t_down when v(cmp_ramp)=0.9 fall=1 from=8.7u
+let edge_up = floor((t_up - 1.2u)/100n)*100n + 1.2u
+let edge_down = floor((t_down - 1.2u)/100n)*100n + 1.2u
+meas tran ramp_up find v(ramp) at=$&edge_up
+meas tran ramp_down find v(ramp) at=$&edge_down
+let comparator_offset_mv = 1000*(ramp_up + ramp_down)/2
+let comparator_hysteresis_mv = 1000*(ramp_up - ramp_down)
+print comparator_offset_mv comparator_hysteresis_mv
 .endc
 .end
