@@ -8,7 +8,8 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl logic layout extract test check receiver signoff tia-sweep crossings clean
+.PHONY: all netlists rtl logic layout extract test check receiver signoff tia-sweep crossings clean \
+	comparator-offset-run sampling-instant-run
 
 all: netlists rtl logic layout extract
 
@@ -78,6 +79,14 @@ extract: build/layout/core_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds layout/extract.tcl
 	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; false)
 	@grep -q '^.ends' $@
+
+# detector runs on a patched copy under build/runs, outside CI, recorded in
+# doc/detector.rst
+comparator-offset-run:
+	sh scripts/recorded_run.sh comparator_offset tests/runs/comparator_offset.patch calibration tt
+
+sampling-instant-run:
+	sh scripts/recorded_run.sh sampling_instant tests/runs/sampling_instant.patch calibration tt
 
 clean:
 	rm -rf build
