@@ -263,7 +263,7 @@ let bracketed = 0
 let frame = 0
 while frame lt n_walk
   let tf = t_frames + frame*t_frame
-  let t_pause = tf + 2.2u
+  let t_pause = tf + 2.245u
   stop when time > $&t_pause
   resume
   delete all
@@ -325,7 +325,7 @@ while frame lt n_walk
     let delay_ns = delay_ns + 10
   end
   let ti1 = t_first - 5n
-  let ti2 = tf + 22*100n - 5n
+  let ti2 = tf + 22*100n + 40n
   meas tran signal_start find v(xdut.xdetector.out_signal) at=$&ti1
   meas tran replica_start find v(xdut.xdetector.out_replica) at=$&ti1
   meas tran signal_end find v(xdut.xdetector.out_signal) at=$&ti2
