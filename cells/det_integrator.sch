@@ -26,18 +26,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -550 0 0 {name=CS[3:0] W=22.2 L=22.2 MF=1 mo
 C {devices/lab_pin.sym} 0 -580 0 0 {name=l1 lab=plate[3:0]}
 C {devices/lab_pin.sym} 0 -520 0 0 {name=l2 lab=in3,in2,in1,in0}
 T {W, L: 1 pF, six times CF, a gain of 24 over four nodes, bottom plate on the baseband node} 30 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -550 0 0 {name=SREF[3:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -550 0 0 {name=SREF[3:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -580 0 0 {name=l3 lab=plate[3:0]}
 C {devices/lab_pin.sym} 180 -550 0 0 {name=l4 lab=sum_b}
 C {devices/lab_pin.sym} 220 -520 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 220 -550 0 0 {name=l6 lab=vss}
-T {W: 1.5 kohm, 1.5 ns with Cs, low enough that the +-30 mV steps settle symmetrically} 240 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -420 0 0 {name=SSUM[3:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W: 1.5 kohm, 1.5 ns with Cs, low enough that the +-30 mV steps settle symmetrically.
+lvt: with the standard device a 0.7 V node and a 1.62 V gate left it nearly off at ss_cold} 240 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -420 0 0 {name=SSUM[3:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l7 lab=plate[3:0]}
 C {devices/lab_pin.sym} 180 -420 0 0 {name=l8 lab=sum_i}
 C {devices/lab_pin.sym} 220 -390 0 0 {name=l9 lab=sg}
 C {devices/lab_pin.sym} 220 -420 0 0 {name=l10 lab=vss}
-T {W: as SREF} 240 -430 0 0 0.2 0.2 {}
+T {W: as SREF, lvt as SREF} 240 -430 0 0 0.2 0.2 {}
 
 T {feedback and auto-zero} 600 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -550 0 0 {name=CF W=9 L=9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -54,24 +55,25 @@ C {devices/lab_pin.sym} 900 -390 0 0 {name=l36 lab=vss}
 T {W, L: 1.5 pF on the summing node. It caps the feedback factor while the plates are off the node,
 so the loop keeps 60 degrees there. Returned to vss: a return to vref closes a positive loop
 through the OTA's + input} 930 -430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=SAZ1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=SAZ1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l15 lab=out}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l16 lab=az_i}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l17 lab=ninv}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l18 lab=vss}
-T {W: minimum, low charge onto CAZ} 640 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=SAZ2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W: minimum, low charge onto CAZ; lvt as SREF} 640 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -180 0 0 {name=SAZ2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -210 0 0 {name=l19 lab=sg}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l20 lab=az_i}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l21 lab=vref}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l22 lab=vss}
-T {W: minimum, low charge into the summing node} 640 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=SF2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W: minimum, low charge into the summing node. lvt: the standard device
+left the summing node 4 mV off vref after auto-zero at ss_cold} 640 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 0 0 {name=SF2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -90 0 0 {name=l23 lab=fb}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l24 lab=az_i}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=vref}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l26 lab=vss}
-T {W: minimum, empties CF during auto-zero} 640 -70 0 0 0.2 0.2 {}
+T {W: minimum, empties CF during auto-zero; lvt as SAZ2} 640 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=SF1N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l27 lab=fb}
 C {devices/lab_pin.sym} 580 60 0 0 {name=l28 lab=az_b}
