@@ -240,6 +240,24 @@ while bit ge 0
   let vbp_error_mv = 1000*(vbp_now - vdac_now)
   let vbn_error_mv = 1000*(vbn_now - vbn_pin)
   echo "bit $&bit: vbp step $&vbp_end to $&vbp_final V, vbp error $&vbp_error_mv mV, vbn error $&vbn_error_mv mV"
+  * the on-chip step's own shift in this frame, beside the decision
+  let total = 0
+  let k = 0
+  while k lt 8
+    let ts1 = t_bit + (6 + 2*k)*100n + 75n
+    let ts2 = ts1 + 20n
+    let tn1 = ts1 + 100n
+    let tn2 = ts2 + 100n
+    meas tran cm_step avg v(cm) from=$&ts1 to=$&ts2
+    meas tran cm_nostep avg v(cm) from=$&tn1 to=$&tn2
+    let total = total + cm_nostep - cm_step
+    let k = k + 1
+  end
+  let search_shift_uv = 1e6*total/8
+  let td = t_bit + 22*100n + 90n
+  meas tran decision find v(xdut.cmp) at=$&td
+  let decided = decision gt 0.9
+  echo "search frame: bit $&bit on-chip step shift $&search_shift_uv uV, detector $&decided"
   let t_bit = t_bit + 2.3u
   let bit = bit - 1
 end
