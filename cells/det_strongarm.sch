@@ -73,14 +73,15 @@ C {devices/lab_pin.sym} 580 -480 0 0 {name=l43 lab=outn}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l44 lab=drainn}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l45 lab=vss}
 T {W: matches MNP} 640 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -360 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -360 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -390 0 0 {name=l46 lab=drainp}
 C {devices/lab_pin.sym} 280 -360 0 0 {name=l47 lab=inp}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l48 lab=tail}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l49 lab=vss}
 T {W/L: minimum input pair. Its gate charge kicks back onto the high-impedance integrator outputs,
-and with 4 um devices the kick flipped 2 mV decisions} 340 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -360 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+and with 4 um devices the kick flipped 2 mV decisions. lvt: with the standard device the pair
+hardly conducts at the 0.71 V of vref at ss_cold and the latch never resolves} 340 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -360 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -390 0 0 {name=l50 lab=drainn}
 C {devices/lab_pin.sym} 580 -360 0 0 {name=l51 lab=inn}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l52 lab=tail}
