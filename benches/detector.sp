@@ -96,7 +96,7 @@ Xdet_off off_ip off_in off_qp off_qn az sum cmp_clk cmp_off 0 vdd_off 0 detector
 
 * comparator alone: differential ramp about vref, up from -3 to +3 mV and
 * back, one decision every 100 ns, inputs through 10 kohm like an OTA output
-Vramp_cm ramp_cm 0 0.8
+Vramp_cm ramp_cm 0 {4*vdd/9}
 Bramp_p ramp_p0 0 v=v(ramp_cm) + 0.5*v(ramp)
 Bramp_n ramp_n0 0 v=v(ramp_cm) - 0.5*v(ramp)
 Vramp ramp 0 pwl(0 -3m 1.2u -3m 8.7u 3m 16.2u -3m)
