@@ -12,7 +12,7 @@ copy=build/runs/$name
 # fresh copy of the tracked files as they stand in the worktree
 rm -rf "$copy"
 mkdir -p "$copy"
-git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
+git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
 
 # the patch must apply in full, or the run means nothing
 patch -d "$copy" -p1 --forward --batch < "$patch_file"
