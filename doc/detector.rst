@@ -7,7 +7,7 @@ calibration step, over eight step cycles, and the comparator decides at the
 end of each frame whether the common mode is higher without the step (a
 positive g2, which raises the code).
 
-It is made of three cells and one upper level:
+It is made of four cells and one upper level:
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +68,10 @@ The plates leave vref on the edge that ends each step clock and leave the
 summing node on the edge that ends each no-step clock, so both samples are
 taken about 100 ns after the step moved. The steering signals src_p and snk_n
 leave the logic through six kit delay gates (``sky130_fd_sc_hd__dlygate4sd3_1``,
-about 3 ns at tt) in both forms of ``bukira_logic``, so the plate switches open
-before the step moves on the same edge. The frame keeps its 23 clocks, so the
-wake-up time does not change.
+about 0.5 ns each at tt in the kit's timing library) in both forms of
+``bukira_logic``, so the plate switches open before the step moves on the
+same edge. The frame keeps its 23 clocks, so the logic's done time does not
+move.
 
 Before this change sum rose and fell on the falling clock edges, so each
 sample was taken 50 ns after a step edge, and the comparator fired in the
@@ -92,7 +93,8 @@ Settling after each step edge
 Each step edge moves the common mode by several millivolts for tens of
 nanoseconds, far more than the shift itself. The table gives the shift as it
 reads at a fixed delay after the steering edge, at the two codes around the
-zero (``shift at delay`` lines of the bench).
+zero (``shift at delay`` lines of the runs ``sim_cal_new_tt``,
+``sim_cal_fin_ss_cold`` and ``sim_cal_new_ff_hot`` in the results below).
 
 .. list-table::
    :header-rows: 1
@@ -141,12 +143,12 @@ zero (``shift at delay`` lines of the bench).
      - -1160 uV
 
 One LSB of shift, the change from one code to the next at the zero, is
-316 uV at tt, 779 uV at ss_cold and 1786 uV at ff_hot. Read 50 ns after the
-edge, as the old timing did, the shift is off by 3 to 4 LSB at tt, about 4 LSB
-at ss_cold and about 5 LSB at ff_hot, and with the opposite sign at ss_cold
-and ff_hot to tt. This was the largest error at every corner. The bench's own
-direct shift was read over 20 to 45 ns, inside the same transient, which is
-why the two agreed to 1 or 2 codes at tt. At tt and ff_hot the common mode has
+about 310 uV at tt, 779 uV at ss_cold and 1784 uV at ff_hot. Read 50 ns after
+the edge, as the old timing did, the shift is off by 3 to 4 LSB at tt and by
+4 to 5 LSB at ss_cold and ff_hot, with the opposite sign at ss_cold and ff_hot
+to tt. This was the largest error at every corner. The bench's own direct
+shift was read over 20 to 45 ns before this change, inside the same
+transient, so the bench and the detector were biased alike. At tt and ff_hot the common mode has
 settled by 80 ns. At ss_cold it is still moving by about 60 uV a nanosecond at
 90 ns, so even a sample at the end of the clock is not settled there.
 
@@ -156,15 +158,16 @@ Auto-zero at ss_cold
 With standard nMOS switches on the plates, on the summing node and on CF, the
 auto-zero did not finish at ss_cold. A 0.71 V node with a 1.62 V gate at
 -40 C leaves them close to off, and the summing node stayed 4 mV below vref
-after auto-zero. Each plate transfer then dumps 4 fC, about 100 mV at the
-output a window, so both integrator outputs ran into a rail (0.14 V or
-1.45 V) within a frame. The next frame started from the other side, which is
+after auto-zero. Each plate transfer then dumps about 4 fC (1 pF times 4 mV),
+which for four plates comes to about 100 mV at the output a window, and both
+integrator outputs ran into a rail (0.14 V or 1.45 V) within a frame. The next frame started from the other side, which is
 the frame-by-frame alternation of R18. In the ``detector`` bench at ss_cold
 three of the six known answers were wrong (run
 ``signoff sim benches/crossings.toml detector --corner ss_cold -j 1``, first
 timing change only, schematic). The five switches are now lvt devices. In a
 hand run of the same deck with the lvt integrator the summing node stayed
-within 1 mV of vref and the three decisions it covered were right.
+within 1 mV of vref and the integrator differences of the first three
+decisions (-6.6, +9.5 and -5.7 mV) had the right sign.
 
 Comparator at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~
@@ -188,7 +191,7 @@ with a memory of 1.5 mV that favours a change of decision at tt, and at
 integrator's own threshold, which holds its charge injection not matched by
 the replica, was -1.05 uV at tt in the same bench. The difference between the
 two outputs at the start of integration was below 0.2 mV in every walk frame
-at tt and ff_hot. Neither comes near half an LSB.
+of the final runs at the three corners. Neither comes near half an LSB.
 
 Results
 -------
@@ -242,8 +245,9 @@ itself (calibrate mode, the on-chip injector) with the shift that the same
 frame's step produced on the baseband nodes (``search frame`` lines).
 
 At tt the detector is now right in every frame and the search lands on the
-walk's best code. Its remaining error of -0.29 LSB is what the common mode
-still moves between 95 ns and the plate switches' edge at about 102 ns. Note
+walk's best code. Its remaining error of -0.29 LSB follows from where it
+samples: the common mode at the plate switches' edge (about 102 ns after the
+step edge) reads 127 to 175 uV above its mean over 75 to 95 ns. Note
 that the IIP3 at the found code fell to +0.03 dBm: code 42, one above the
 shift's zero, gave +2.05 dBm in the first run below. The shift's zero lies
 below the IIP3 window of the TIA at tt, which the detector cannot mend.
