@@ -322,7 +322,14 @@ error. The run took 10.1 CPU-minutes.
 ``make comparator-offset-run`` (``tests/runs/comparator_offset.patch``) puts
 58 mV, one LSB of shift at tt, in series with the comparator's replica input,
 so the detector decides for a higher code down to a shift of -1 LSB.
-COMPARATOR_RESULT
+At tt the search found code 43 against a best code of 41, two codes above
+the run without the offset, and the IIP3 after calibration was +4.41 dBm.
+The cal_code error of 2 LSB is still within the row (at most 2 LSB), so this
+run does not reach its aim of moving cal_code over 2 LSB, and a 1 LSB
+comparator offset is not caught by the cal_code row at tt. The search's last
+two frames decided for a higher code at shifts of -137 and -436 uV (codes 42
+and 43), which is what an offset of one LSB should do. The run took
+9.1 CPU-minutes.
 
 What was not run
 ----------------

@@ -25,7 +25,7 @@ signoff sim signoff/bukira.toml "$bench" --corner "$corner" --samples 0 -j 1 --o
 
 # figures of the run, then the detector's view of each walked code
 grep -E "^($bench $corner:|row )" sim.log || true
-grep -hE "^(found_code|iip3|code_error_lsb|sweep:|detector terms:|flag:)" \
+grep -hE "^(found_code|best|iip3|code_error_lsb|sweep:|search frame:|detector terms:|flag:)" \
     build/sim/spec/$bench/$corner*/run.log > "$root/$copy.result" || true
 cat "$root/$copy.result"
 exit $status
