@@ -328,8 +328,14 @@ The cal_code error of 2 LSB is still within the row (at most 2 LSB), so this
 run does not reach its aim of moving cal_code over 2 LSB, and a 1 LSB
 comparator offset is not caught by the cal_code row at tt. The search's last
 two frames decided for a higher code at shifts of -137 and -436 uV (codes 42
-and 43), which is what an offset of one LSB should do. The run took
+and 43), which fits the detector's own -0.29 LSB plus the planted LSB
+(about -400 uV). The run took
 9.1 CPU-minutes.
+
+The ``powerdown`` bench, which runs the synthesised logic with the delay
+gates, gave 1.36 uA at ff_hot (``signoff sim signoff/bukira.toml powerdown
+--corner ff_hot -j 1``, 7.7 CPU-minutes on a loaded machine). ``make logic``
+synthesises the changed logic.
 
 What was not run
 ----------------
