@@ -249,7 +249,8 @@ walk's best code. Its remaining error of -0.29 LSB follows from where it
 samples: the common mode at the plate switches' edge (about 102 ns after the
 step edge) reads 127 to 175 uV above its mean over 75 to 95 ns. Note
 that the IIP3 at the found code fell to +0.03 dBm: code 42, one above the
-shift's zero, gave +2.05 dBm in the first run below. The shift's zero lies
+shift's zero, gave +2.05 dBm in attempt 1 below, and code 43 gave +4.41 dBm in
+the recorded runs. The shift's zero lies
 below the IIP3 window of the TIA at tt, which the detector cannot mend.
 
 At ss_cold the half-LSB target is missed. The detector follows the common
@@ -283,8 +284,8 @@ Attempts on the detector's error, each on all runs with ``--samples 0``:
        (``sim_cal_new_*``)
      - found 42, best 41, IIP3 +2.05 dBm, walk decisions right,
        error -0.22 LSB
-     - found 21, best 19, IIP3 -0.90 dBm, both integrator outputs at a rail,
-       decisions all 1
+     - found 21, best 19, IIP3 -0.90 dBm, integrator differences of -350
+       to +434 mV alternating in sign from frame to frame, decisions all 1
      - found 44, best 46, IIP3 -4.86 dBm, walk decisions right (4 of 4),
        error +0.07 LSB
    * - 2: as 1 with lvt switches in the integrator (``sim_cal_lvt_*``)
