@@ -335,8 +335,10 @@ and 43), which fits the detector's own -0.29 LSB plus the planted LSB
 
 The ``powerdown`` bench, which runs the synthesised logic with the delay
 gates, gave 1.36 uA at ff_hot (``signoff sim signoff/bukira.toml powerdown
---corner ff_hot -j 1``, 7.7 CPU-minutes on a loaded machine). ``make logic``
-synthesises the changed logic.
+--corner ff_hot -j 1``, 7.7 CPU-minutes on a loaded machine). The same run on
+a copy of the tree before these changes gave 1.365 uA in 6.2 CPU-minutes, so
+the twelve delay gates and the lvt devices cost about 1.5 CPU-minutes there.
+``make logic`` synthesises the changed logic.
 
 What was not run
 ----------------
