@@ -214,7 +214,12 @@ while w lt 2
     meas tran c5 integ v(c5$channel) from=$&ta to=$&tb
     meas tran s5 integ v(s5$channel) from=$&ta to=$&tb
     let fundamental = (sqrt(c3^2 + s3^2) + sqrt(c4^2 + s4^2))/2
-    let intermod = (sqrt(c2^2 + s2^2) + sqrt(c5^2 + s5^2))/2
+    * the larger IM3 product, so that a lopsided pair is not averaged away
+    let intermod = sqrt(c2^2 + s2^2)
+    let upper = sqrt(c5^2 + s5^2)
+    if upper gt intermod
+      let intermod = upper
+    end
     let point = ptone + 10*log10(fundamental/intermod)
     if point lt worst
       let worst = point

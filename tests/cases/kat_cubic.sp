@@ -81,7 +81,11 @@ foreach circuit os oe
     meas tran s_$frequency integ s from=$&t1 to=$&t2
   end
   let fundamental = (sqrt(c_3^2 + s_3^2) + sqrt(c_4^2 + s_4^2))/2
-  let intermod = (sqrt(c_2^2 + s_2^2) + sqrt(c_5^2 + s_5^2))/2
+  let intermod = sqrt(c_2^2 + s_2^2)
+  let upper = sqrt(c_5^2 + s_5^2)
+  if upper gt intermod
+    let intermod = upper
+  end
   let iip3_$circuit = ptone + 10*log10(fundamental/intermod)
   let imbalance_$circuit = 20*log10(sqrt(c_2^2 + s_2^2)/sqrt(c_5^2 + s_5^2))
 end
