@@ -94,6 +94,10 @@ bsqn bbqn 0 i={istep}*v(steer)
 * at the return level (about 1.5 V once mix_on is high) and partly conduct.
 * The logic's buffer drives mix_on high only after done.
 rmixoff xdut.mix_on 0 1
+* The clock generator is held off the same way. With lo_en high and no 2fLO
+* its divider runs free at its own frequency behind phases held low, which
+* figures nothing here and multiplied the bench's CPU time.
+rlooff xdut.lo_en 0 1
 
 * quiet 2fLO and RF port
 rlop lo2p 0 50

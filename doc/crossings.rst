@@ -46,7 +46,64 @@ configuration:
 below came from ``signoff sim benches/crossings.toml BENCH --corner
 ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_low_rc,ff_high_rc -j 1`` on 2026-12-22, one
 bench at a time, on the schematics of every block and the merged extraction of
-the drawn core (TIA nMOS 216/1 um). RUNS_NOTE
+the drawn core (TIA nMOS 216/1 um).
+Powerdown and the detector bench have not been run at the crossings yet; they
+are listed in ``signoff/pending``.
+
+Clock generator (``clockgen``)
+------------------------------
+
+Each run starts from power-down and runs 2fLO of 2 GHz and then 1 GHz (LO 1 and
+0.5 GHz). The rows ask for a gap of at least 5 ps at 30% of the supply, a duty
+of 0.20 to 0.25 on every phase and start-up within 20 ns. Ranges are over the
+two input frequencies and the four phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Duty
+     - Gap at 30%
+     - Gap at 50%
+     - Start-up
+     - Power, LO 1 GHz
+   * - ss_hv_cold
+     - 0.224 to 0.239
+     - 0.08 to 0.74 ps
+     - 23.3 to 24.0 ps
+     - 6.0 to 6.8 ns
+     - 9.23 mW
+   * - ff_lv_hot
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+   * - ff_hv_cold
+     - 0.199 to 0.226
+     - 18.6 to 19.8 ps
+     - 48.6 to 50.0 ps
+     - 3.9 to 4.2 ns
+     - 9.82 mW
+   * - ss_low_rc
+     - 0.211 to 0.234
+     - 6.0 to 9.6 ps
+     - 32.4 to 36.0 ps
+     - 5.9 to 7.0 ns
+     - 7.51 mW
+   * - ff_high_rc
+     - 0.189 to 0.222
+     - 20.5 to 24.4 ps
+     - 54.4 to 58.9 ps
+     - 7.9 to 8.1 ns
+     - 7.84 mW
+
+The block fails at three crossings. At ff, 1.62 V, 85 C with low R a phase
+never toggles at 2fLO of 2 GHz, so the bench prints no figure. At ss, 1.98 V,
+-40 C the gap at 30% of the supply shrinks to 0.1 ps. At ff with high R and
+C, and at ff, 1.98 V, -40 C, the shortest phase at 2fLO of 2 GHz falls below
+the 0.20 duty row (0.189 and 0.199). None is mended yet, and all are listed
+in ``signoff/pending``.
 
 Switch on-resistance and gate stress (``rsw``)
 ----------------------------------------------
@@ -126,7 +183,8 @@ Loop stability (``stability``)
 
 The integrator's OTA misses the 60 degree row at ff, 1.98 V, -40 C: with the
 sampling plates off the summing node (sum low), its loop crosses over at 82 MHz with 15.4
-degrees of margin, against 63.0 degrees at ff_hot. FF_HV_COLD_NOTE
+degrees of margin, against 63.0 degrees at ff_hot.
+It has not been mended yet and is listed in ``signoff/pending``.
 
 Noise figure estimate (``noise``)
 ---------------------------------

@@ -4,11 +4,9 @@ Design review
 The plan was reviewed before design work, and the findings were folded into it.
 This table keeps each failing case, how serious it was, what was done about it
 and the test or run that now covers it. Runs named here are benches of
-``signoff/bukira.toml`` on schematics. The sign-off run inside the clean-clone
-CI run of 2026-12-22 ran them at tt, ss_cold and ff_hot (with eight mismatch
-samples where the lock asks for them); the receiver works at tt only so far,
-and the corner misses are listed in ``signoff/pending``. The crossings outside
-CI have not been run.
+``signoff/bukira.toml`` unless they say otherwise. The crossings of the
+specification's ranges are recorded in ``doc/crossings.rst``, and everything
+still open is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +64,8 @@ CI have not been run.
        sign change of the shift and stops once the change is bracketed, or
        after six frames, when the figure is printed as a lower bound and
        flagged. The shift over the whole DAC range is the TIA sweep's record.
-     - ``calibration`` bench (open sweep in external test mode). The planted 1 LSB
-       comparator offset run is not built yet and is listed as pending.
+     - ``calibration`` bench (open sweep in external test mode);
+       ``make comparator-offset-run`` (see R18)
    * - R6
      - A manual mode that never raised done could not restart from a stored
        code.
@@ -109,15 +107,17 @@ CI have not been run.
      - serious
      - The RF pins are held at the baseband DC from a reference of their own
        while the mixer is off.
-     - wakeup figure of ``receiver`` with 1 nF blocks started discharged
+     - wakeup figure of ``receiver`` with 1 nF blocks started discharged;
+       the common mode still rings after done (R29)
    * - R12
      - A TIA sized without care has its g2 zero far from the IIP3 optimum, or
        two zeros, or none.
      - blocking
      - The TIA is sized so that g3 nearly cancels at the g2 zero, with a
        definite slope of g2 against code.
-     - ``make tia-sweep`` (g2 and IIP3 against code at tt), recorded in
-       ``doc/tia_sweep.rst``
+     - ``make tia-sweep CORNER=...`` (g2 and IIP3 against code at tt,
+       ss_cold and ff_hot), recorded in ``doc/tia_sweep.rst``; still open at
+       the corners (R16, R25)
    * - R13
      - Four inversions in the search's sign chain, any of which sends the
        code to a rail.
@@ -129,9 +129,10 @@ CI have not been run.
      - The detector's reading depends on when it samples after a steering
        edge.
      - minor
-     - The integrator samples half a clock after each steering edge.
-     - a run with the sampling instant moved by one clock phase is not built
-       yet
+     - The integrator samples at the end of each step and no-step clock,
+       once the common mode has settled (see R18).
+     - ``make sampling-instant-run`` moves the sampling instant by one clock
+       phase (``doc/detector.rst``)
 
 Cases from a second review of the plan
 --------------------------------------
@@ -164,11 +165,12 @@ four more cases. Each was checked against the first cut at tt.
        with wiring resistance and coupling could miss the gain row while CI
        stays green.
      - serious
-     - Not built yet. Once the core is drawn, every transistor bench in
-       ``signoff/bukira.toml`` takes the core netlist that CI extracts, and a
-       configuration of kind analog holds its DRC and LVS. Listed in
-       ``signoff/pending``.
-     - not built yet
+     - The core is drawn in Magic (``layout/core.tcl``). In
+       ``signoff/bukira.toml`` it has its ``layout`` and ``extracted`` keys, so
+       every transistor bench simulates the finger-merged extraction that CI
+       makes, with capacitance only, and ``signoff/core.toml`` (kind analog)
+       holds its DRC, LVS and conversion gain.
+     - every bench of ``signoff/bukira.toml``; ``signoff/core.toml``
    * - S3
      - At ss_cold the 30 mV calibration step swings the drains by about
        0.2 V, leaving the devices in triode, so the common-mode shift no
@@ -209,3 +211,177 @@ four more cases. Each was checked against the first cut at tt.
        sizing, recorded in ``doc/iip3_attempts.rst``.
      - ``calibration`` bench (cal_code on every sample at three corners);
        ``benches/step_balance.sp`` (block run, by hand)
+
+Cases from the review of the first cut
+--------------------------------------
+
+The first cut calibrated itself and received at tt only. A review that read
+its netlists and ran single benches at the corners, and a second reading of
+the resulting changes, gave the cases below. Runs named in the last column are
+benches of ``signoff/bukira.toml`` or ``signoff/core.toml`` unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R15
+     - No phases at ss_cold or ff_hot: the converters' inputs sit too low
+       for their pairs at -40 C, and at ff_hot the latch swing falls to
+       0.25 V with low R while the hold pair's built-in imbalance offsets
+       the latch outputs.
+     - blocking
+     - Rebuilt: every CML tail mirrors one reference current set by a resistor
+       of the loads' type, so the swing holds over the res corners; each latch
+       output is AC-coupled into matched self-biased inverters; the hold
+       pairs are symmetric and a kick cell pulls one master output low for
+       about 3 ns after lo_en rises. Phases at every corner for 2fLO of 1 and
+       2 GHz. The duty at ss_cold and 2fLO of 2 GHz is 0.185 to 0.191
+       against 0.20 after three recorded attempts
+       (``doc/clockgen_attempts.rst``), and the block fails at three
+       crossings (``doc/crossings.rst``); both are on ``signoff/pending``.
+     - ``clockgen`` at three corners for 2fLO of 1 and 2 GHz (rows phase_gap,
+       duty_p1 to duty_p4, clock_startup, clock_power); gain and receive rows;
+       ``make crossings``
+   * - R16
+     - The calibration's common-mode shift follows the large-signal bending
+       of a device near triode, not g2, so its zero misses the IIP3 window
+       at the extremes.
+     - blocking
+     - Open. The drain shorts during the step cycles are not built. The TIA's
+       nMOS was widened to 216/1 um for gain (R22), which moves the shift's
+       zero at tt from code 44.4 to 46.9, two codes below the IIP3 window
+       (49 to 52), and at ff_hot leaves no code above +2 dBm.
+     - ``make tia-sweep CORNER=...`` at tt, ss_cold and ff_hot, recorded in
+       ``doc/tia_sweep.rst``; iip3 and cal_code rows (on ``signoff/pending``)
+   * - R17
+     - At ss_cold the TIA's best IIP3 anywhere in the DAC range is +1.7 to
+       +4.3 dBm.
+     - blocking
+     - Open. With MN 216/1 um the peak at ss_cold is +2.6 dBm at code 26
+       alone (TIA sweep).
+     - ``make tia-sweep CORNER=ss_cold``; iip3 row at ss_cold (pending)
+   * - R18
+     - The detector decides 1 to 2 codes low at tt and alternates at
+       ss_cold.
+     - serious
+     - Measured (``doc/detector.rst``): the sampling instant, 50 ns after each
+       step edge, sat 3 to 5 LSB into the common mode's transient, and at
+       ss_cold the standard-Vt integrator switches and comparator pair hardly
+       conducted. The detector now samples at the end of each step and
+       no-step clock, the comparator decides in the second half of the
+       compare clock, and those switches and the pair are lvt. Error -0.29 LSB
+       at tt and +0.09 LSB at ff_hot, but 0.85 LSB at ss_cold, where the
+       common mode still rises at the sampling edge (open, with the first-cut
+       TIA).
+     - ``calibration`` at the three corners (eight samples in CI);
+       ``make sampling-instant-run`` and ``make comparator-offset-run``,
+       recorded in ``doc/detector.rst``: the planted 1 LSB offset left
+       cal_code at 2 LSB, so the row does not catch it (on
+       ``signoff/pending``)
+   * - R19
+     - The vbn buffer sits 52 mV below its pin at ss_cold.
+     - serious
+     - Open. The stability bench shows the vbn buffer's loop gain at
+       ss_cold at 1.7 dB against 14.8 dB at tt, which is the same cause.
+     - ``calibration`` prints both buffers' errors at every bit;
+       ``stability`` prints the loop gain
+   * - R20
+     - The noise and calibration benches use the tt mixer equivalent at
+       every corner.
+     - serious
+     - Open. An ideal-switch extraction at the corners (a scratch copy of
+       ``benches/extract_equivalent.sp``) moved the source impedance by
+       127.5 to 133 ohm, which is about 0.12 dB of IIP3 and 0.02 dB of NF,
+       but the phases' duty moves it far more (149 ohm at a duty of 0.22).
+       The equivalent is not yet derived in the same run.
+     - ``noise`` and ``calibration``; listed in ``signoff/pending``
+   * - R21
+     - No schematic carried estimated wire loads.
+     - serious
+     - Wire capacitance from the floorplan (``doc/blocks/floorplan.md``) on
+       the phase lines, RF pins, baseband nodes, bias lines, return and
+       body node in ``spice/bukira.spice``. The drawn core carries its own
+       extracted capacitance instead.
+     - every row of ``receiver`` and ``calibration``
+   * - R22
+     - 1.1 dB of gain margin at tt and none measured at the corners.
+     - serious
+     - The TIA's nMOS went from 108/1 to 216/1 um. The conversion bench
+       gives 18.0 to 18.6 dB on the schematic and 18.0 to 18.5 dB on the
+       extracted core over the three corners (``doc/gain_corners.rst``).
+     - core_gain in ``signoff/core.toml``; gain and receive rows
+   * - R23
+     - The switch's gate-source and gate-drain peaks leave nothing at ff,
+       1.98 V, -40 C.
+     - minor
+     - Met: Vgs peaks at 1.940 V and Vgd at 1.936 V at ss, 1.98 V, -40 C,
+       and 1.885 V and 1.882 V at ff, 1.98 V, -40 C (``doc/crossings.rst``).
+     - ``rsw`` at the crossings (``make crossings``)
+   * - R24
+     - vbn 0.2 V below the lowest supply leaves no room for the pMOS gate at
+       ss_cold.
+     - blocking
+     - Open, with R19. vbn stays at 1.60 V at every corner.
+     - calibration bench (both buffers' errors)
+   * - R25
+     - Sizing for exact g3 cancellation at the g2 zero leaves g2 without
+       slope.
+     - blocking
+     - Open. The slope at the shift's zero is 0.28 (tt), 0.50 (ss_cold) and
+       0.82 (ff_hot) mA/V^2 a code, below the plan's 1 mA/V^2.
+     - TIA sweep (slope at the zero)
+   * - R26
+     - Forcing a latch state in power-down draws 0.73 mA at ff_hot.
+     - serious
+     - The state is forced only by the kick after lo_en rises, which cannot
+       act in power-down. Power-down current 1.36 to 1.39 uA at ff_hot with
+       the new clock generator and detector (block runs of ``powerdown``).
+     - powerdown row at ff_hot
+   * - R27
+     - A gap of 0 ps at half the supply still lets two switches conduct
+       together.
+     - serious
+     - The phase that starts is delayed by one NOR gate against the one that
+       ends. The gap at 30% of the supply is 5.9 to 24.7 ps over the three
+       corners (row phase_gap, at least 5 ps), but 0.1 ps at ss, 1.98 V,
+       -40 C (``doc/crossings.rst``, on ``signoff/pending``).
+     - ``clockgen`` at the three corners
+   * - R28
+     - Magic extracts one device a finger, which would more than double the
+       sign-off's CPU time.
+     - serious
+     - ``make extract`` merges parallel fingers with Magic's own
+       ``ext2spice merge aggressive`` into ``build/layout/core_merged.spice``,
+       which the benches take through the ``extracted`` key; one receiver run
+       at tt on it took 40 CPU-minutes with a 2 us receive window.
+     - README bench table; CPU total printed by ``.ci/run``
+   * - R29
+     - The wake-up figure reads its final common mode from a window where it
+       still drifts.
+     - serious
+     - The figure is failed (printed as 1000 us) when the common mode moves
+       by more than 2 mV between the last two 200 ns windows. At tt it moved
+       5.3 mV with 2 us of reception, so the row is on
+       ``signoff/pending``; the common mode rings after done with a period of
+       about 2 us (``doc/integration_failures.rst``).
+     - wakeup row of ``receiver``; the 2 us and 3.6 us runs in
+       ``doc/integration_failures.rst``
+   * - R30
+     - The IIP3 takes the mean of the two IM3 products.
+     - minor
+     - The calibration bench and ``make tia-sweep`` take the larger of the two
+       products. The known-answer case (``tests/cases/kat_cubic.sp``) has equal
+       products, so no test yet picks between unequal ones.
+     - ``calibration``; ``make tia-sweep`` takes the larger product
+   * - R31
+     - CI may have two cores and 120 minutes, so about 200 CPU-minutes.
+     - serious
+     - ``.ci/run`` prints its CPU total. The plan is not met yet: see the
+       README's bench table and ``signoff/pending``.
+     - CPU total of ``.ci/run``

@@ -152,3 +152,20 @@ Output common mode still ringing when the wake-up figure is read
   two windows, and the receive window is back to 1.2 us at both LOs. The
   wake-up row stays on ``signoff/pending`` until the common-mode path after
   done is damped in the design.
+
+Calibration bench without an operating point on the drawn core
+  Once the benches took the extracted core, every calibration run stopped at
+  its operating point ("singular matrix: check node
+  xdut.xcore.xmixer.g1p"). The bench's check of the switch gates named the
+  gate nodes by their schematic path, which the flat extracted netlist does
+  not have, so ngspice made new floating nodes. The CI run of the first drawn
+  core therefore had no calibration figures at all. The check now reads
+  ``ret``: with the phases held low during calibration each gate sits at ret
+  through its bias resistor, and ``ret`` is a port of the core in both
+  netlists.
+
+CPU total printed as zero
+  The first CI run that printed its CPU total printed 0.0 CPU-minutes after
+  55 minutes of simulation. ``times`` ran inside a pipe, whose subshell has no
+  children of its own. ``.ci/run`` now writes ``times`` to a file from the
+  shell itself and reads that.

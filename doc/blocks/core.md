@@ -199,7 +199,7 @@ A side run supports this. With the `conversion` bench's drivers weakened to 200 
 
 ### Open items of the layout
 
-- The receiver loses 1.1 dB and 4 dB of S11 with the drawn core at tt, most likely through the phase-line load on the clock drivers. The clock generator's drivers need sizing for about 100 fF more a phase (or the phase and gate tracks need spacing and shorter runs), and the receiver has to be rerun.
+- The receiver lost 1.1 dB and 4 dB of S11 with the drawn core at tt, most likely through the phase-line load on the first-cut clock drivers. The rebuilt clock generator has wider drivers and its bench loads each phase with two drawn switches; with it the same receiver run (first-cut TIA, LO 1 GHz, tt) gave 16.55 dB and -13.15 dB of S11 (`doc/blocks/clockgen.md`). The drawn core's extra wiring on each phase is still not in the clock generator's own bench.
 - The phase, RF and baseband ports sit on the west edge and the outputs, biases and controls on the east edge. The clock generator and `mixer_bias` have to be placed to suit, or the ports moved when the receiver is floorplanned.
 - The baseband tracks run the full width of the pMOS row, up to 931 um of second metal 4 um wide. Resistance is not extracted (parasitics "c"), so its effect on the port match and noise is not in any figure yet.
 - Antenna rules and density were not run.
