@@ -46,7 +46,9 @@ configuration:
 below came from ``signoff sim benches/crossings.toml BENCH --corner
 ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_low_rc,ff_high_rc -j 1`` on 2026-12-22, one
 bench at a time, on the schematics of every block and the merged extraction of
-the drawn core (TIA nMOS 216/1 um).
+the drawn core (TIA nMOS 216/1 um). ``rsw``, ``noise`` and ``dac`` ran
+before the rebuilt clock generator and detector were merged, and neither is
+in their decks; ``clockgen`` and ``stability`` ran after.
 Powerdown and the detector bench have not been run at the crossings yet; they
 are listed in ``signoff/pending``.
 
@@ -169,7 +171,7 @@ Loop stability (``stability``)
      - 72.7 deg
      - 137.3 deg
    * - ff_hv_cold
-     - 15.4 deg
+     - 15.3 deg
      - 68.4 deg
      - 86.2 deg
    * - ss_low_rc
@@ -182,7 +184,7 @@ Loop stability (``stability``)
      - 95.4 deg
 
 The integrator's OTA misses the 60 degree row at ff, 1.98 V, -40 C: with the
-sampling plates off the summing node (sum low), its loop crosses over at 82 MHz with 15.4
+sampling plates off the summing node (sum low), its loop crosses over at 82 MHz with 15.3 (15.4 before the detector change)
 degrees of margin, against 63.0 degrees at ff_hot.
 It has not been mended yet and is listed in ``signoff/pending``.
 
