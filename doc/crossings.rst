@@ -183,10 +183,11 @@ Loop stability (``stability``)
      - 73.0 deg
      - 95.4 deg
 
-The integrator's OTA misses the 60 degree row at ff, 1.98 V, -40 C: with the
-sampling plates off the summing node (sum low), its loop crosses over at 82 MHz with 15.3 (15.4 before the detector change)
-degrees of margin, against 63.0 degrees at ff_hot.
-It has not been mended yet and is listed in ``signoff/pending``.
+The integrator's OTA misses the 60 degree row at ff, 1.98 V, -40 C. With the
+sampling plates off the summing node (sum low), its loop crosses over at
+82 MHz with 15.3 degrees of margin (15.4 before the detector change), against
+63.0 degrees at ff_hot. It has not been mended yet and is listed in
+``signoff/pending``.
 
 Noise figure estimate (``noise``)
 ---------------------------------
