@@ -169,3 +169,16 @@ CPU total printed as zero
   55 minutes of simulation. ``times`` ran inside a pipe, whose subshell has no
   children of its own. ``.ci/run`` now writes ``times`` to a file from the
   shell itself and reads that.
+
+Calibration bench slowed by a free-running divider
+  With the rebuilt clock generator, each calibration run of the sign-off took
+  over 20 CPU-minutes and was stopped at the bench's 30-minute limit, against
+  about 10 before. The bench keeps 2fLO quiet and holds ``mix_on`` low, but
+  the logic raises ``lo_en`` at done. With no input the CML divider then runs
+  free at its own frequency (about 150 mV on the latch outputs, a block run of
+  the clock generator alone with the input on 50 ohm), and the self-biased
+  converters amplify that to nearly full swing behind phases that the gates
+  keep low. Nothing in the bench's figures needs the clock generator, so the
+  bench now holds ``lo_en`` low through 1 ohm, as it does ``mix_on``, and a
+  run at tt took 10.1 CPU-minutes again. In the receiver the LO is present
+  whenever ``lo_en`` is high, so this costs nothing there.

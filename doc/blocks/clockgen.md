@@ -90,6 +90,7 @@ One whole-receiver run was made with this block at tt and LO 1 GHz, on the drawn
 ## Open points
 
 - The duty at ss_cold with 2fLO of 2 GHz is 0.185 to 0.191 against 0.20. Three sizes of the late NOR and two other changes are recorded in "Clock generator rebuild: attempts" (doc folder). Each one that raised the duty there dropped the gap at tt below 5 ps.
-- The gap at tt (5.85 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows. The crossings and mismatch have not been run.
+- The gap at tt (5.85 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows. At the crossings the block fails three times: no toggling at ff, 1.62 V, 85 C with low R at 2fLO of 2 GHz, a gap of 0.1 ps at ss, 1.98 V, -40 C, and a duty of 0.189 and 0.199 at ff with high R and C and at ff, 1.98 V, -40 C (`doc/crossings.rst`).
 - The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.76 mW) leaves little room for more. In the receiver the total rose from 8.97 to 11.68 mW against 12 mW.
 - The receiver run took 47 CPU-minutes, against 24.2 with the first-cut block, which matters for the CI budget. The wake-up figure of that run is not met (see above).
+- With lo_en high and no 2fLO, the divider runs free at its own frequency and the converters pass it on at nearly full swing behind phases held low. In the receiver the LO is always present while lo_en is high; the calibration bench holds lo_en low (`doc/integration_failures.rst`).
