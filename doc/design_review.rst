@@ -382,6 +382,8 @@ otherwise.
    * - R31
      - CI may have two cores and 120 minutes, so about 200 CPU-minutes.
      - serious
-     - ``.ci/run`` prints its CPU total. The plan is not met yet: see the
-       README's bench table and ``signoff/pending``.
+     - ``.ci/run`` prints its CPU total. The plan is not met yet: the
+       clean-clone run of 2026-12-22 printed 467.4 CPU-minutes (60.6 minutes
+       on eight cores), nearly all in six receiver and 27 calibration runs;
+       listed in ``signoff/pending``.
      - CPU total of ``.ci/run``

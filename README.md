@@ -20,29 +20,30 @@ The figures below come from the runs named under the table, all on 2026-12-22. T
 |---|---|---|---|---|---|---|
 | core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.11, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, A |
 | receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.32 dB (code 45) | | | yes | `receiver`, B |
-| receive, the same at every corner | >= 16 dB | 17.32 dB | 14.44 dB (code 20) | 16.58 dB (code 52) | no | `receiver`, B |
-| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.32, 17.98 dB | 14.44, 16.89 dB | 16.58, 17.28 dB | no | `receiver`, B |
-| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.1, -17.0 dB | -8.26, -12.9 dB | -14.8, -17.5 dB | no | `receiver`, B |
+| receive, the same at every corner | >= 16 dB | 17.32 dB | 14.47 dB (code 20) | 16.58 dB (code 52) | no | `receiver`, B |
+| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.32, 17.97 dB | 14.47, 16.89 dB | 16.58, 17.29 dB | no | `receiver`, B |
+| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.1, -17.0 dB | -8.28, -12.9 dB | -14.8, -17.6 dB | no | `receiver`, B |
 | wakeup, LO 1 GHz | <= 20 us | failed, common mode drifting | failed, common mode drifting | 16.37 us | no | `receiver`, B |
 | power, receiving at LO 1 GHz | <= 12 mW | 11.72 mW | | | yes | `receiver`, B |
-| iip3 after calibration, nominal sample | >= +2 dBm | -2.78 dBm (code 45) | | | no | `calibration`, C |
-| iip3 before calibration, nominal sample (printed only) | | -9.60 dBm | | | | `calibration`, C |
-| cal_code, nominal sample | <= 2 LSB | 1 LSB (45 against 46) | | | yes at tt | `calibration`, C |
-| nf, estimate from .noise in the mixer's LTI equivalent | <= 7 dB | 5.08 dB | 4.46 dB | 5.18 dB | yes | `noise`, D |
-| powerdown at ff_hot | <= 5 uA | | | 1.36 uA | yes | `powerdown`, E |
-| stability_integrator | >= 60 deg | 66.2 deg | 63.8 deg | 63.0 deg | yes | `stability`, D |
-| stability_vbp_buffer | >= 60 deg | 72.7 deg | 79.8 deg | 68.2 deg | yes | `stability`, D |
-| stability_vbn_buffer | >= 60 deg | 95.9 deg | 127.5 deg | 92.4 deg | yes | `stability`, D |
-| switch_resistance (own row) | <= 20 ohm | 12.5 ohm | 15.5 ohm | 12.9 ohm | yes | `rsw`, D |
-| phase_gap at 30% of the supply, 2fLO 2 and 1 GHz (own row) | >= 5 ps | 7.5, 5.9 ps | 24.7, 9.4 ps | 16.6, 15.6 ps | yes | `clockgen`, F |
-| duty_p1 to duty_p4, 2fLO 2 and 1 GHz (own rows) | 0.20 to 0.25 | 0.216 to 0.235 | 0.185 to 0.228 | 0.203 to 0.228 | no | `clockgen`, F |
-| clock_startup (own row) | <= 20 ns | 6.0 to 6.3 ns | 9.0 to 9.2 ns | 4.9 to 5.3 ns | yes | `clockgen`, F |
-| clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.76 mW | | | yes | `clockgen`, F |
+| iip3 after calibration, 8 samples | >= +2 dBm | -3.47 to -1.96 dBm | -3.96 to -0.87 dBm | -8.44 to -8.22 dBm | no | `calibration`, B |
+| iip3 at tt, nominal sample (stretch) | >= +6 dBm | -2.78 dBm | | | no, printed only | `calibration`, B |
+| iip3 before calibration, 8 samples (printed only) | | -10.56 to -8.67 dBm | -7.04 to -6.44 dBm | -11.48 to -10.60 dBm | | `calibration`, B |
+| cal_code, 8 samples | <= 2 LSB | 0 to 1 LSB | 0 to 1 LSB | 3 to 4 LSB | no | `calibration`, B |
+| nf, estimate from .noise in the mixer's LTI equivalent | <= 7 dB | 5.08 dB | 4.46 dB | 5.18 dB | yes | `noise`, B |
+| powerdown at ff_hot | <= 5 uA | | | 1.39 uA | yes | `powerdown`, B |
+| stability_integrator | >= 60 deg | 66.2 deg | 63.8 deg | 63.0 deg | yes | `stability`, B |
+| stability_vbp_buffer | >= 60 deg | 72.7 deg | 79.8 deg | 68.2 deg | yes | `stability`, B |
+| stability_vbn_buffer | >= 60 deg | 95.9 deg | 127.5 deg | 92.4 deg | yes | `stability`, B |
+| switch_resistance (own row) | <= 20 ohm | 12.5 ohm | 15.5 ohm | 12.9 ohm | yes | `rsw`, B |
+| phase_gap at 30% of the supply, 2fLO 2 and 1 GHz (own row) | >= 5 ps | 7.5, 5.9 ps | 24.7, 9.4 ps | 16.6, 15.6 ps | yes | `clockgen`, B |
+| duty_p1 to duty_p4, 2fLO 2 and 1 GHz (own rows) | 0.20 to 0.25 | 0.216 to 0.235 | 0.185 to 0.228 | 0.203 to 0.228 | no | `clockgen`, B |
+| clock_startup (own row) | <= 20 ns | 6.0 to 6.3 ns | 9.0 to 9.2 ns | 4.9 to 5.3 ns | yes | `clockgen`, B |
+| clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.76 mW | | | yes | `clockgen`, B |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
 
-Runs: A, `signoff run signoff/core.toml` in a clean-clone CI run of the same design (SIGNOFF PASS: DRC and LVS clean, the planted layout fault caught). B, the six `receiver` runs of the same CI run, which was stopped after them because its calibration bench still let the clock generator's divider run free (fixed since, see below). C, `signoff sim signoff/bukira.toml calibration --corner tt --samples 0 -j 1` on the fixed bench. D, `signoff sim signoff/bukira.toml BENCH --corner tt,ss_cold,ff_hot -j 1` (rsw on the tree before the clock generator and detector changes, neither of which its deck contains). E, `signoff sim signoff/bukira.toml powerdown --corner ff_hot` on the detector's change alone (1.39 uA on the clock generator's change alone); not run on the merged tree. F, `signoff sim signoff/bukira.toml clockgen --corner C -j 1` on the schematic clock generator. The eight mismatch samples of iip3 and cal_code at the three corners are run by CI and printed there; they are not copied here.
+Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone with an empty HOME on 2026-12-22 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 60.6 minutes of wall time on eight cores and printed a CPU total of 467.4 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot.
 
-The receiver now receives at every corner: the rebuilt clock generator gives phases at ss_cold and ff_hot, and the wider TIA nMOS holds the core's gain at 18 dB at every corner. It still misses at ss_cold, where the phases at LO 1 GHz are only 0.185 to 0.191 of the period, which costs about 3.7 dB of gain against the core alone and the port match. The wake-up figure is failed by the bench whenever the output common mode still drifts at the end of the run, which it does at tt and ss_cold (`doc/integration_failures.rst`). The calibration's zero sits two codes below the TIA's IIP3 window (`doc/tia_sweep.rst`), because the step still reads large-signal bending; the drain shorts that make it read small-signal g2 are the next change. Everything not met or not built is in `signoff/pending`, which CI prints.
+The receiver now receives at every corner: the rebuilt clock generator gives phases at ss_cold and ff_hot, and the wider TIA nMOS holds the core's gain at 18 dB at every corner. It still misses at ss_cold, where the phases at LO 1 GHz are only 0.185 to 0.191 of the period, which costs about 3.6 dB of gain against the core alone and the port match. The wake-up figure is failed by the bench whenever the output common mode still drifts at the end of the run, which it does at tt and ss_cold (`doc/integration_failures.rst`). The calibration's zero sits two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's; the step still reads large-signal bending, and the drain shorts that make it read small-signal g2 are the next change. Everything not met or not built is in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -98,6 +99,6 @@ Outside CI, `make tia-sweep CORNER=tt` (also `ss_cold`, `ff_hot`) runs `benches/
 
 The receiver has been rebuilt for the corners: a new clock generator, a detector that samples once the common mode has settled, and a TIA with twice the nMOS width. The core is drawn in Magic, DRC and LVS clean, and its own sign-off passes. The blocks that still miss at a corner or a crossing, and the parts of the specification not built yet (the real-number model, the logic's bench, reset test and flow, the datasheet and two planted faults), are listed in `signoff/pending`.
 
-CI does not fit its budget yet. It runs on a machine that has eight cores today and may have only two, with a limit of 120 minutes, so the whole `.ci/run` is planned to 200 CPU-minutes and prints its CPU total at the end. With the drawn core and the new clock generator a receiver run takes 40 to 47 CPU-minutes and a calibration run about 10, six and 27 of them, which is on the order of 550 CPU-minutes and about 75 minutes of wall time on eight cores. This is listed in `signoff/pending`. The first try of the whole sign-off in CI was stopped at its two-hour limit; what was seen of it is in `doc/integration_failures.rst`.
+CI does not fit its budget yet. It runs on a machine that has eight cores today and may have only two, with a limit of 120 minutes, so the whole `.ci/run` is planned to 200 CPU-minutes and prints its CPU total at the end. With the drawn core and the new clock generator a receiver run takes 40 to 47 CPU-minutes and a calibration run about 10, six and 27 of them, and the whole clean-clone run printed 467.4 CPU-minutes and took 60.6 minutes on eight cores. This is listed in `signoff/pending`. The first try of the whole sign-off in CI was stopped at its two-hour limit; what was seen of it is in `doc/integration_failures.rst`.
 
 Design notes for each block are in `doc/blocks/` and `doc/detector.rst`, the review table in `doc/design_review.rst`, the attempts in `doc/iip3_attempts.rst`, `doc/clockgen_attempts.rst` and `doc/gain_corners.rst`, the TIA sweep in `doc/tia_sweep.rst`, the crossings in `doc/crossings.rst`, and the failures met while putting the receiver together in `doc/integration_failures.rst` and `doc/layout_failures.rst`.
