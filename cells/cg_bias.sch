@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 1200 -30 0 0 {name=l16 lab=vcm}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=vss}
 T {2 kohm: lifts vcm about 0.2 V above nbias} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M4 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M4 L=0.3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l19 lab=nbias}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=nbias}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vss}
-T {mirror unit for every tail} 1540 -60 0 0 0.2 0.2 {}
+T {W: wide, so its low Vgs leaves more of a 1.62 V supply across the reference at ff_hot; every tail is a multiple of it} 1540 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l23 lab=nbias}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l24 lab=vss}

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l20 lab=gn}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l21 lab=vss}
 T {as M1} 40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M3 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=M3 L=0.3 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l22 lab=tail}
 C {devices/lab_pin.sym} 320 280 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l24 lab=nbias}
