@@ -113,3 +113,227 @@ The NOR's delay grows about twice as fast from tt to ss_cold as the edge time th
 takes off the gap, so no NOR size gives both figures. The duty rows stay missed at ss_cold with 2fLO of
 2 GHz. A delay that tracks the driver edges rather than gate delay, or faster drivers at ss_cold
 without the leakage of a regular pull-up, is the next thing to try.
+
+Causes measured at the corners and crossings
+--------------------------------------------
+
+These runs used a copy of the bench in `build/scratch` that runs one 2fLO, saves the converter, AND and
+phase nodes and writes the waveforms (plain ngspice with the corner's model sections, 30 to 50 CPU-seconds
+each). The gap is split into the late NOR's delay (early falling to late rising), the skew between the
+path that ends one phase and the path that starts the next (AND and driver), and the edge term E, which
+is the time the falling phase takes from 50% to 30% of the supply plus the time the rising phase takes
+from 30% to 50%. The gap at 50% is NOR delay plus skew, and the gap at 30% is that minus E.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 2fLO
+     - NOR delay
+     - skew
+     - E
+     - gap at 30%
+     - phase rise / fall, 10 to 90%
+   * - tt, 1 GHz
+     - 39 ps
+     - -8 ps
+     - 25 ps
+     - 5.8 ps
+     - 76 / 45 ps
+   * - ss_cold, 2 GHz
+     - 63 ps
+     - -3 ps
+     - 36 ps
+     - 24.8 ps
+     - 111 / 54 ps
+   * - ss_cold, 1 GHz
+     - 63 ps
+     - -19 ps
+     - 35 ps
+     - 9.3 ps
+     - 112 / 53 ps
+   * - ff_hot, 2 GHz
+     - 27 ps
+     - +18 ps
+     - 29 ps
+     - 16.6 ps
+     - 108 / 42 ps
+   * - ss_hv_cold, 1 GHz
+     - 40 ps
+     - -17 ps
+     - 23 ps
+     - 0.1 ps
+     - 71 / 41 ps
+   * - ff_hv_cold, 2 GHz
+     - 29 ps
+     - +21 ps
+     - 31 ps
+     - 19.8 ps
+     - 123 / 35 ps
+   * - ff_high_rc, 2 GHz
+     - 33 ps
+     - +26 ps
+     - 35 ps
+     - 24.5 ps
+     - 135 / 43 ps
+
+What this shows, case by case:
+
+- ss_cold, 2fLO of 2 GHz (duty 0.185 to 0.191). The duty is 0.25 minus the gap at 50% over the period,
+  and that gap is 60 ps. The NOR alone gives 63 ps, because its two stacked pMOS have little overdrive at
+  1.62 V and -40 C. The hvt pull-up of the driver makes the rise twice as slow as the fall, so E is 36 ps
+  and the gap at 30% keeps 25 ps that the duty pays for. The same corner at 2fLO of 1 GHz has 16 ps less
+  gap, because the path that ends a phase is 15 to 21 ps faster at 2 GHz. At the AND output the phase is
+  only about 190 ps wide against a chain of about 310 ps, so the AND and driver nodes have not settled
+  when the end edge arrives (with the AND of attempt 6 its output peaks at 1.58 V of 1.62 V at 2 GHz).
+  The gap that 1 GHz needs at 30% therefore costs 15 ps more at 2 GHz.
+- ss, 1.98 V, -40 C (gap 0.1 ps). The NOR is fast at the high supply, and the path that starts a phase,
+  which has both hvt pull-ups in it, is 17 ps faster than the path that ends one.
+- ff with high R and C, and ff, 1.98 V, -40 C (duty 0.189 and 0.199). The skew turns positive: the hvt
+  pull-up of the driver is slow at ff (123 to 135 ps rise against 35 to 43 ps fall), so the next phase
+  crosses 50% late.
+- ff, 1.62 V, 85 C with low R (no toggling at 2fLO of 2 GHz). The latch outputs sit at 1.455 to 1.487 V,
+  so the divider has settled in its balanced state. At 1 GHz it still divides, with 0.165 V of swing. The
+  reference diode (2/0.3 um) carries its current at a Vgs of 0.935 V there, so only 0.685 V of the supply
+  is across the reference, and the tails and the swing are too small for the hold pair to regenerate.
+
+Attempt 5: regular driver pull-up
+---------------------------------
+
+Change: the driver's 60 um hvt pull-up became pfet_01v8 at L = 0.18 um. At L = 0.15 um a regular device
+leaks 1.9 uA per driver at ff_hot, against 4.9 nA at L = 0.18 um and 0.37 nA for the hvt device
+(operating point with the gate at vdd, `build/scratch/leak`).
+
+Figures: ss_cold 2 GHz duty 0.197 to 0.203, gap at 30% 16.2 ps; ss_cold 1 GHz 0.8 ps; tt 1 GHz 3.5 ps;
+ff_hot 0.2 ps; ss, 1.98 V, -40 C -4.0 ps; tt power 7.91 mW (scratch copy `v1`). The faster rise takes E
+and the positive skew away at ff, so every other corner loses its gap.
+
+Attempt 6: regular devices in the AND gate
+------------------------------------------
+
+Change: attempt 5, and the AND's hvt pMOS replaced by regular ones (the output inverter's at L = 0.18 um).
+
+Figures: gap at 30% 20.6 ps (tt 1 GHz), 30.3 and 48.8 ps (ss_cold 1 and 2 GHz), 12.6 ps (ff_hot), 9.8 ps
+(ss, 1.98 V, -40 C); ss_cold 2 GHz duty 0.164 to 0.170 (scratch copy `v2`). The end path became faster
+everywhere, so every gap grew, and the spread from ss_cold to ss at 1.98 V stayed at 20 ps.
+
+Attempt 7: stronger AND gate and pre-driver
+-------------------------------------------
+
+Change: attempt 6 with the NAND at 4 and 5 um, the AND inverter at 14/6 um and the pre-driver nMOS at
+12/0.15 um.
+
+Figures: the phases overlap, gap at 30% -29 ps at tt and -23 to -32 ps at ss_cold, tt power 8.42 mW
+(scratch copy `v3`). The 2 GHz to 1 GHz difference at ss_cold fell from 18 to 9 ps.
+
+Attempt 8: NAND as the pre-driver
+---------------------------------
+
+Change: the AND gate and driver merged into a NAND2 pre-driver on the wide early and late signals and
+the final inverter, so only two stages carry the 25% pulse (early inverter 8/4 um, NOR 10 and 16 um pMOS,
+divider as below).
+
+Figures: gap at 30% 0.5 ps (tt 2 GHz), -0.8 ps (tt 1 GHz), 24.8 and 11.5 ps (ss_cold 2 and 1 GHz), -2.4 ps
+(ff_hot), -3.3 ps (ss, 1.98 V, -40 C); ss_cold 2 GHz duty 0.189 to 0.193; tt power 8.52 mW (scratch copy
+`v5`). The 2 GHz penalty at ss_cold stayed at 13 ps. At 2 GHz the phase is still rising (1.06 V)
+5 ps before its end edge, against 1.61 V at 1 GHz.
+
+Attempt 9: wider driver pull-up
+-------------------------------
+
+Change: attempt 5 with a 90 um pull-up and the pre-driver nMOS at 12/0.15 um.
+
+Figures: rise 54 ps at tt and 72 ps at ss_cold, but gap at 30% -17 ps at tt and -4 ps at ss_cold 2 GHz,
+and tt power 8.92 mW (scratch copy `w1`). More pull-up costs power at tt before it buys duty at ss_cold.
+
+Divider at ff, 1.62 V, 85 C
+---------------------------
+
+Four changes to the divider were run at that crossing with 2fLO of 2 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Latch swing
+     - Result
+   * - latch tails 3 to 4.5 um
+     - none
+     - no toggling
+   * - hold pairs 3 to 4 um
+     - 0.17 V
+     - divides, but the second converter stage swings only 0.05 to 1.58 V
+   * - tails 4.5 um and hold pairs 4 um
+     - 0.33 V
+     - divides, duty 0.172 to 0.175
+   * - reference diode 8 um, every tail four times wider
+     - 0.24 V
+     - divides, duty 0.172 to 0.174
+
+The last one is committed. It keeps every mirror ratio and the hold-to-data ratio, and the diode's
+lower Vgs leaves more of a 1.62 V supply across the reference. From the committed bench it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - duty, 2 / 1 GHz
+     - gap at 30%, 2 / 1 GHz
+     - power
+     - CPU time
+   * - tt
+     - 0.215 to 0.218 / 0.234 to 0.235
+     - 7.5 / 5.9 ps
+     - 7.87 mW
+     - 90 s
+   * - ss_cold
+     - 0.186 to 0.191 / 0.227 to 0.229
+     - 24.5 / 9.5 ps
+     - 5.50 mW
+     - 95 s
+   * - ff_hot
+     - 0.203 to 0.206 / 0.228
+     - 16.7 / 15.7 ps
+     - 10.53 mW
+     - 85 s
+   * - ss, 1.98 V, -40 C
+     - 0.223 to 0.227 / 0.238 to 0.239
+     - 0.7 / 0.1 ps
+     - 9.33 mW
+     - 92 s
+   * - ff, 1.62 V, 85 C
+     - 0.172 to 0.175 / 0.216 to 0.217
+     - 37.4 / 28.5 ps
+     - 6.31 mW
+     - 85 s
+   * - ff, 1.98 V, -40 C
+     - 0.198 to 0.200 / 0.225 to 0.226
+     - 19.7 / 18.6 ps
+     - 9.96 mW
+     - 99 s
+   * - ss, 1.8 V, 27 C, low R and C
+     - 0.212 to 0.215 / 0.233 to 0.235
+     - 9.7 / 6.2 ps
+     - 7.64 mW
+     - 111 s
+   * - ff, 1.8 V, 27 C, high R and C
+     - 0.189 to 0.191 / 0.222
+     - 24.4 / 21.0 ps
+     - 7.93 mW
+     - 90 s
+
+The runs were `signoff sim signoff/bukira.toml clockgen --corner C -j 1 --out build/sim_cg_C` for the
+three corners and `signoff sim benches/crossings.toml clockgen --corner C -j 1 --out build/sim_cg_C` for
+the crossings. The crossing at ff, 1.62 V, 85 C now divides, and its duty at 2fLO of 2 GHz shows the same
+slow hvt rise as ss_cold (143 ps).
+
+Where this leaves the duty
+--------------------------
+
+Every attempt moved the gap at all corners together, and the gap at 30% still spreads by about 20 ps
+between corners that the rows must hold at once. The duty at ss_cold with 2fLO of 2 GHz can only reach
+0.20 if the gap at 50% there is at most 50 ps while the gap at 30% stays at 5 ps everywhere, so the
+edge term and the 2 GHz penalty together must stay under about 45 ps at ss_cold. The next step is a
+phase path with fewer stages after the split and a pull-up that is fast at 1.62 V without regular
+L = 0.15 um leakage. With the power at tt at 7.87 mW, a wider driver needs the power from somewhere else,
+for example the converters (1.14 mW at tt, drawn by inverters held at their trip point) or the AND gates
+(0.89 mW), both measured with split supplies in scratch copy `v1p`.

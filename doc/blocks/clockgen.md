@@ -26,9 +26,9 @@ The pins are those of the first cut, so the top level needs no change.
 
 | Cell | Pins | Contents |
 |---|---|---|
-| cg_bias | lo_en vcm nbias en_b vdd vss | enable inverter, reference (vdd - Vgs) / 7 kohm into a diode, nbias pulled down in power-down |
-| cg_input | lo2p lo2n vcm nbias ckp ckn vdd vss | 100 ohm termination, 0.1 pF couplers with 5 kohm to vcm, CML buffer of two reference units with 1.6 kohm loads and a shared drop |
-| cg_latch | dp dn ckp ckn qp qn nbias vdd vss | CML D-latch with lvt pairs, 1.5 reference units, 3 kohm loads, transparent while ckp is high |
+| cg_bias | lo_en vcm nbias en_b vdd vss | enable inverter, reference (vdd - Vgs) / 7 kohm into an 8/0.3 um diode, nbias pulled down in power-down |
+| cg_input | lo2p lo2n vcm nbias ckp ckn vdd vss | 100 ohm termination, 0.1 pF couplers with 5 kohm to vcm, CML buffer of two reference units (16 um tail) with 1.6 kohm loads and a shared drop |
+| cg_latch | dp dn ckp ckn qp qn nbias vdd vss | CML D-latch with lvt pairs, 1.5 reference units (12 um tail), 3 kohm loads, transparent while ckp is high |
 | cg_kick | lo_en pull stop vdd vss | RC-delayed copy of lo_en; `stop` stays high for about 3 ns after lo_en rises, and a two-device stack pulls `pull` low while both are high |
 | cg_conv | in en_b settle early late_b vdd vss | 72 fF coupler, 50 kohm feedback with a settle switch across it, two matched inverters with hvt headers, early inverter, late NOR |
 | cg_and | a b y vdd vss | NAND2 and inverter, input b starts the phase |
@@ -38,7 +38,7 @@ The block has 130 MOSFETs.
 
 ## Design
 
-Every CML tail mirrors one reference current, (vdd - Vgs) / 7 kohm of res_high_po_0p69, the same type as the loads. The swing is then a ratio of like resistors times vdd - Vgs, so it holds over the res corners and moves only with the supply and Vgs. The latch outputs swing 0.25 V at ss_cold and 0.3 V at ff_hot.
+Every CML tail mirrors one reference current, (vdd - Vgs) / 7 kohm of res_high_po_0p69, the same type as the loads. The swing is then a ratio of like resistors times vdd - Vgs, so it holds over the res corners and moves only with the supply and Vgs. The reference diode is 8 um wide, and every tail is a multiple of it. With the first 2 um diode its Vgs at ff, 1.62 V, 85 C was 0.935 V, which left too little of the supply across the reference, and the divider settled in its balanced state at 2fLO of 2 GHz. With the wide diode the latch outputs swing 0.24 V there, 0.29 V at ss_cold and 0.38 V at tt (scratch copy of the bench).
 
 The latch pairs are lvt. At ss_cold with regular devices the tail node sat at 0.37 V, and lvt pairs lift it to about 0.45 V. The clock pair is 6 um wide so that 0.25 V of clock steers the whole tail at ff_hot, where a 3 um pair left the track pair conducting during hold and the divider decayed to its balanced state. The hold pair (3 um) is stronger than the data pair (2 um), because at ss_cold with a 1 GHz input the slow clock crossing let the slave's changing output flip the master's held state.
 
@@ -73,24 +73,25 @@ All figures are from the schematic netlists, with the committed bench through `s
 | Figure | tt, 2 / 1 GHz | ss_cold, 2 / 1 GHz | ff_hot, 2 / 1 GHz |
 |---|---|---|---|
 | flo_ghz | 1.000 / 0.500 | 1.000 / 0.500 | 1.000 / 0.500 |
-| duty_p1 to duty_p4 | 0.216 to 0.219 / 0.234 to 0.235 | 0.185 to 0.191 / 0.227 to 0.228 | 0.203 to 0.205 / 0.227 to 0.228 |
-| gap_ps | 32.3 / 30.5 | 59.7 / 43.9 | 45.1 / 44.1 |
-| gap30_ps | 7.5 / 5.9 | 24.7 / 9.4 | 16.6 / 15.6 |
-| startup_ns | 6.3 / 6.0 | 9.0 / 9.2 | 5.3 / 4.9 |
-| power_mw | 7.76 | 5.43 | 10.38 |
-| off_current_ua | 0.0004 | 0.0002 | 0.026 |
-| CPU time of the run | 88 s | 84 s | 70 s |
+| duty_p1 to duty_p4 | 0.215 to 0.218 / 0.234 to 0.235 | 0.186 to 0.191 / 0.227 to 0.229 | 0.203 to 0.206 / 0.228 |
+| gap_ps | 32.3 / 30.5 | 59.6 / 43.8 | 45.2 / 44.1 |
+| gap30_ps | 7.5 / 5.9 | 24.5 / 9.5 | 16.7 / 15.7 |
+| startup_ns | 6.0 / 5.8 | 9.5 / 8.2 | 5.3 / 4.9 |
+| power_mw | 7.87 | 5.50 | 10.53 |
+| off_current_ua | 0.0005 | 0.0003 | 0.026 |
+| CPU time of the run | 90 s | 95 s | 85 s |
 
 Every row is met at tt and ff_hot. At ss_cold the duty rows are missed at 2fLO of 2 GHz, and every other row is met.
 
-The whole receiver's power-down current at ff_hot with this block is 1.386 uA against 5 uA, from `signoff sim signoff/bukira.toml powerdown --corner ff_hot -j 1 --out build/sim_pd` (schematic, 9.3 CPU-minutes). The first cut gave 1.365 uA in the same run.
+These figures are from the block with the wide reference diode (`--out build/sim_cg_CORNER`). The whole receiver's power-down current at ff_hot with the previous block was 1.386 uA against 5 uA, from `signoff sim signoff/bukira.toml powerdown --corner ff_hot -j 1 --out build/sim_pd` (schematic, 9.3 CPU-minutes); it has not been rerun with the wide diode, which adds nothing in power-down because nbias is held at vss. The first cut gave 1.365 uA in the same run.
 
 One whole-receiver run was made with this block at tt and LO 1 GHz, on the drawn core (`signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1 --out build/sim_rx`, 47 CPU-minutes). It gave 16.55 dB of gain, an s11 of -13.15 dB, 11.68 mW and code 43. The same run with the first-cut block gave 15.99 dB, -12.5 dB and 8.97 mW (core note, section "The whole receiver on the drawn core"). The wake-up row was not reached. The output common mode still moved 5.2 mV between the last two windows against the bench's 2 mV bound, so the bench printed its 1000 us placeholder. That has not been analysed.
 
 ## Open points
 
-- The duty at ss_cold with 2fLO of 2 GHz is 0.185 to 0.191 against 0.20. Three sizes of the late NOR and two other changes are recorded in "Clock generator rebuild: attempts" (doc folder). Each one that raised the duty there dropped the gap at tt below 5 ps.
-- The gap at tt (5.85 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows. At the crossings the block fails three times: no toggling at ff, 1.62 V, 85 C with low R at 2fLO of 2 GHz, a gap of 0.1 ps at ss, 1.98 V, -40 C, and a duty of 0.189 and 0.199 at ff with high R and C and at ff, 1.98 V, -40 C (`doc/crossings.rst`).
-- The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.76 mW) leaves little room for more. In the receiver the total rose from 8.97 to 11.68 mW against 12 mW.
+- The duty at ss_cold with 2fLO of 2 GHz is 0.186 to 0.191 against 0.20. The causes are measured in "Clock generator rebuild: attempts" (doc folder, section "Causes measured at the corners and crossings"): the late NOR is slowest exactly there, the hvt pull-up doubles the rise time, and the 25% pulse is too short for the AND and driver to settle at 2 GHz, which costs 15 ps of gap against 1 GHz. Eight changes are recorded there. Each one that raised the duty there dropped the gap below 5 ps at another corner or took the power at tt over 8 mW.
+- The gap at tt (5.9 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows.
+- At the crossings the block now divides everywhere. It still misses four rows: a gap of 0.1 ps at ss, 1.98 V, -40 C, and the duty at 2fLO of 2 GHz at ff, 1.62 V, 85 C (0.172), at ff with high R and C (0.189) and at ff, 1.98 V, -40 C (0.198). Each crossing's figures are in the attempts document, section "Divider at ff, 1.62 V, 85 C".
+- The drawn core's phase wiring (about 100 fF a phase) is not in the bench. The drivers were doubled for the real switch gates, and the power at tt (7.87 mW) leaves little room for more. In the receiver the total rose from 8.97 to 11.68 mW against 12 mW.
 - The receiver run took 47 CPU-minutes, against 24.2 with the first-cut block, which matters for the CI budget. The wake-up figure of that run is not met (see above).
 - With lo_en high and no 2fLO, the divider runs free at its own frequency and the converters pass it on at nearly full swing behind phases held low. In the receiver the LO is always present while lo_en is high; the calibration bench holds lo_en low (`doc/integration_failures.rst`).
