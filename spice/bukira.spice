@@ -12,8 +12,14 @@ xen_buf enable vss vss vdd vdd en sky130_fd_sc_hd__buf_4
 
 * search logic
 xlogic clk enable mode1 mode0 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp
-+ l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_done l_short l_src l_snk l_step l_det
++ l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_done l_short l_src_early l_snk_early l_step l_det
 + l_az l_sum l_cmpclk l_lo l_mix vdd vss bukira_logic
+
+* step steering delay
+* The step drivers lag sum, which changes on the same clock edge, so the
+* detector's plate switches open before the baseband nodes start to move.
+xdly_src l_src_early l_src vdd vss step_delay
+xdly_snk l_snk_early l_snk vdd vss step_delay
 
 * kit buffers at the logic outputs
 * buf_4 where a control fans out to switches in both TIAs
@@ -45,7 +51,7 @@ xclock lo2p lo2n p1 p2 p3 p4 lo_en vdd vss clockgen
 * mixer and TIAs
 xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 ret bbcm
 + vbp vbn_buf rc_short src_p snk_n step_en en vdd vss core
-xmixer_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
+xmixer_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss vbn_buf vbp mixer_bias
 
 * g2 detector
 xdetector bbip bbin bbqp bbqn az sum cmp_clk cmp det_en vdd vss detector
@@ -75,3 +81,12 @@ cwire_ret ret vss 22f
 cwire_bbcm bbcm vss 22f
 .ends bukira
 
+* six kit delay gates, about 3 ns at tt and 2 ns at ff_hot
+.subckt step_delay in out vdd vss
+x1 in vss vss vdd vdd d1 sky130_fd_sc_hd__dlygate4sd3_1
+x2 d1 vss vss vdd vdd d2 sky130_fd_sc_hd__dlygate4sd3_1
+x3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__dlygate4sd3_1
+x4 d3 vss vss vdd vdd d4 sky130_fd_sc_hd__dlygate4sd3_1
+x5 d4 vss vss vdd vdd d5 sky130_fd_sc_hd__dlygate4sd3_1
+x6 d5 vss vss vdd vdd out sky130_fd_sc_hd__dlygate4sd3_1
+.ends step_delay

@@ -18,24 +18,7 @@ acal [d_cmp d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_m1 d_m0 d_en d_clk]
 * outputs to the kit buffers
 * 200 ps edges, close to a small kit gate's, into the buffer inputs.
 aout [d_mix d_lo d_cmpclk d_sum d_az d_det d_step d_snk d_src d_short d_done d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [mix_on lo_en cmp_clk sum az det_en step_en snk_early src_early rc_short done code5 code4 code3 code2 code1 code0]
++ [mix_on lo_en cmp_clk sum az det_en step_en snk_n src_p rc_short done code5 code4 code3 code2 code1 code0]
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
-
-* step steering delay
-* Six kit delay gates (about 3 ns at tt, 2 ns at ff_hot) hold the step back
-* behind sum, which changes on the same clock edge, so the detector's plate
-* switches open before the baseband nodes start to move.
-xdly_src1 src_early vss vss vdd vdd src_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_src2 src_d1 vss vss vdd vdd src_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_src3 src_d2 vss vss vdd vdd src_d3 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_src4 src_d3 vss vss vdd vdd src_d4 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_src5 src_d4 vss vss vdd vdd src_d5 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_src6 src_d5 vss vss vdd vdd src_p sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk1 snk_early vss vss vdd vdd snk_d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk2 snk_d1 vss vss vdd vdd snk_d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk3 snk_d2 vss vss vdd vdd snk_d3 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk4 snk_d3 vss vss vdd vdd snk_d4 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk5 snk_d4 vss vss vdd vdd snk_d5 sky130_fd_sc_hd__dlygate4sd3_1
-xdly_snk6 snk_d5 vss vss vdd vdd snk_n sky130_fd_sc_hd__dlygate4sd3_1
 .ends bukira_logic
