@@ -59,51 +59,53 @@ C {devices/lab_pin.sym} 1220 350 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1220 320 0 0 {name=l112 lab=vss}
 T {W: holds the gates at vss when off} 1240 360 0 0 0.2 0.2 {}
 T {RF-pin hold} 0 450 0 0 0.4 0.4 {}
-T {Holds the pins near the baseband DC before the mixer starts. Thevenin 2.2 kohm, so the 1 nF blocks charge with tau 2.3 us. 200 uA a pin, calibration only.} 0 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 570 0 0 {name=MHUP L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 540 0 0 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} -20 570 0 0 {name=l114 lab=hold_b}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l115 lab=hup}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l116 lab=vdd}
-T {W: 330 ohm, part of the divider} 40 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 570 0 0 {name=RHUP L=15.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 540 0 0 {name=l117 lab=hup}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l118 lab=rfp}
-C {devices/lab_pin.sym} 280 570 0 0 {name=l119 lab=vss}
-T {L: 3.7 kohm} 320 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 570 0 0 {name=RHDP L=19.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 540 0 0 {name=l120 lab=rfp}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l121 lab=hdp}
-C {devices/lab_pin.sym} 580 570 0 0 {name=l122 lab=vss}
-T {L: 4.6 kohm, ratio for 0.98 V} 620 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 570 0 0 {name=MHDP L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 540 0 0 {name=l123 lab=hdp}
-C {devices/lab_pin.sym} 880 570 0 0 {name=l124 lab=hold}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 920 570 0 0 {name=l126 lab=vss}
-T {W: 190 ohm} 940 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 570 0 0 {name=MHUN L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 540 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} 1180 570 0 0 {name=l128 lab=hold_b}
-C {devices/lab_pin.sym} 1220 600 0 0 {name=l129 lab=hun}
-C {devices/lab_pin.sym} 1220 570 0 0 {name=l130 lab=vdd}
-T {W: as MHUP} 1240 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1500 570 0 0 {name=RHUN L=15.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 540 0 0 {name=l131 lab=hun}
-C {devices/lab_pin.sym} 1500 600 0 0 {name=l132 lab=rfn}
-C {devices/lab_pin.sym} 1480 570 0 0 {name=l133 lab=vss}
-T {L: as RHUP} 1520 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 570 0 0 {name=RHDN L=19.0 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 540 0 0 {name=l134 lab=rfn}
-C {devices/lab_pin.sym} 1800 600 0 0 {name=l135 lab=hdn}
-C {devices/lab_pin.sym} 1780 570 0 0 {name=l136 lab=vss}
-T {L: as RHDP} 1820 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 570 0 0 {name=MHDN L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 540 0 0 {name=l137 lab=hdn}
-C {devices/lab_pin.sym} 2080 570 0 0 {name=l138 lab=hold}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l140 lab=vss}
-T {W: as MHDP} 2140 610 0 0 0.2 0.2 {}
+T {A quarter-size replica of one TIA branch, gates on vbn and vbp, sets rcm at the baseband DC. The pins sit there before the mixer starts, so no charge moves when the switches join them to the baseband.} 0 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 570 0 0 {name=MQT L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 540 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} -20 570 0 0 {name=l202 lab=hold_b}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l203 lab=qtop}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l204 lab=vdd}
+T {W: 6 mV at 40 uA} 40 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 570 0 0 {name=RQN L=33.2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 540 0 0 {name=l205 lab=qtop}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l206 lab=qdn}
+C {devices/lab_pin.sym} 280 570 0 0 {name=l207 lab=vss}
+T {L: four RLN} 320 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 570 0 0 {name=MQN L=1 W=54 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l208 lab=qdn}
+C {devices/lab_pin.sym} 580 570 0 0 {name=l209 lab=vbn}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l210 lab=rcm}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l211 lab=rcm}
+T {W: MN1 over four} 640 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 570 0 0 {name=MQP L=1 W=200 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 540 0 0 {name=l212 lab=rcm}
+C {devices/lab_pin.sym} 880 570 0 0 {name=l213 lab=vbp}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l214 lab=qdp}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l215 lab=rcm}
+T {W: MP1 over four} 940 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 570 0 0 {name=RQP L=42.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 540 0 0 {name=l216 lab=qdp}
+C {devices/lab_pin.sym} 1200 600 0 0 {name=l217 lab=qbot}
+C {devices/lab_pin.sym} 1180 570 0 0 {name=l218 lab=vss}
+T {L: four RLP} 1220 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 570 0 0 {name=MQB L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 540 0 0 {name=l219 lab=qbot}
+C {devices/lab_pin.sym} 1480 570 0 0 {name=l220 lab=hold}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l222 lab=vss}
+T {W: 6 mV at 40 uA} 1540 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 570 0 0 {name=MHP L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 540 0 0 {name=l223 lab=rcm}
+C {devices/lab_pin.sym} 1780 570 0 0 {name=l224 lab=hold_b}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l225 lab=rfp}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l226 lab=vdd}
+T {W: about 400 ohm at 1.1 V} 1840 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 570 0 0 {name=MHN L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 540 0 0 {name=l227 lab=rcm}
+C {devices/lab_pin.sym} 2080 570 0 0 {name=l228 lab=hold_b}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l229 lab=rfn}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l230 lab=vdd}
+T {W: as MHP} 2140 610 0 0 0.2 0.2 {}
 T {Local logic} 0 700 0 0 0.4 0.4 {}
 T {All logic devices use L = 0.18 to keep power-down leakage low.} 0 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MLA1 L=0.18 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -182,3 +184,5 @@ C {devices/ipin.sym} -400 400 0 0 {name=p9 lab=mix_on}
 C {devices/ipin.sym} -400 450 0 0 {name=p10 lab=en}
 C {devices/iopin.sym} -400 500 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 550 0 0 {name=p12 lab=vss}
+C {devices/ipin.sym} -400 600 0 0 {name=p13 lab=vbn}
+C {devices/ipin.sym} -400 650 0 0 {name=p14 lab=vbp}

@@ -179,7 +179,9 @@ module bukira_cal (
       cmp_frame <= in_frame && (count == COMPARE - 1);
       done     <= finishing || state == READY;
       lo_en    <= finishing || state == READY;
-      mix_on   <= finishing || state == READY;
+      // The switch bias comes up while the gate shorts still hold, so the
+      // charge it moves settles before the TIAs are released.
+      mix_on   <= state == FINAL || state == READY;
       // Steering for the clock that starts now: the step polarity alternates
       // from cycle to cycle, and without the step source and sink share inp.
       if (in_frame && count >= STEP_FIRST - 1 && count <= STEP_LAST - 1 && count[0]) begin
