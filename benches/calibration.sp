@@ -15,8 +15,6 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 
 .param vdd=1.8
 .param vbn_pin=1.60
-* reltol is left at 1e-3: against 1e-4 it moved the IIP3 after calibration by
-* 0.01 dB and the direct shift by 7 uV at the nominal sample at tt.
 
 * Sequence: restore at code 32 and two-tone test, then calibrate and two-tone
 * test again, then external test mode (mode 3: the on-chip injector off) with a
@@ -171,13 +169,16 @@ bgate gate_above 0 v=v(xdut.ret) - v(cm)
 .csparam t_window2={t_window2}
 .csparam t_off2={t_off2}
 .csparam n_walk={n_walk}
-* Steps of at most 2 ns. KLU is the faster solver at this size (no .noise
-* here). ngspice tightens trtol from 7 to 1 for the whole circuit when XSPICE
-* devices are present; xtrtol in the control section keeps the usual 7, which
-* at the nominal sample at tt took 14% less CPU and moved the IIP3 after
-* calibration by 0.08 dB and the direct shift by 7 uV.
-.options klu
-.tran 2n {tstop} 0 2n
+* Steps of at most 10 ns and reltol 2e-3. At the nominal sample at tt,
+* against 2 ns and 1e-3, they took 32% less CPU and moved the IIP3 before and
+* after calibration by 0.01 and 0.06 dB and the direct shift by up to 75 uV
+* (of 400 uV a code), which shifted the sweep's best code by one where the
+* shift lies half a code either side of its zero. KLU is the faster solver at
+* this size (no .noise here). ngspice tightens trtol from 7 to 1 for the
+* whole circuit when XSPICE devices are present; xtrtol in the control
+* section keeps the usual 7.
+.options klu reltol=2e-3
+.tran 2n {tstop} 0 10n
 
 .control
 set num_threads=1

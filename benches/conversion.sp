@@ -74,7 +74,9 @@ bvs vs 0 v=(v(rfp)-v(rfn))*sin(2*pi*frf*time)
 .csparam vdd_level={vdd}
 .csparam tstop={tstop}
 .csparam twin={twin}
-.options klu
+* reltol 2e-3 took a third less CPU in a receiver run at LO 1 GHz and moved its
+* gain by 0.03 dB
+.options klu reltol=2e-3
 
 .control
 set num_threads=1

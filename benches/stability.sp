@@ -121,6 +121,13 @@ Rbb_low4 bbdc bb_low4 220
 Cbb_low4 bb_low4 0 9p
 Vbbdc bbdc 0 0.9
 
+* The hold latch of each integrator is cleared by the first az pulse, which an
+* operating point never sees. Left alone it rests half-way and leaves the CF
+* switch half off (az_i near 0.6 to 0.8 V), which adds a pole to the loop. A
+* 1 kohm resistor on hold picks the cleared state and carries no current there.
+Rhold_high xint_high.hold 0 1k
+Rhold_low xint_low.hold 0 1k
+
 .control
 set num_threads=1
 
