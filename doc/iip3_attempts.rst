@@ -210,3 +210,141 @@ quadratic; the small-signal zero of g2 in the calibration state is near code
 40. The step of attempt 3 was chosen to put the search's zero on the IIP3 peak
 of the plain-ngspice runs, so the open sweep of the calibration bench uses a
 balanced step of the injector's size, and the row compares like with like.
+
+Small-signal calibration with drain shorts
+------------------------------------------
+
+Finding R16 of the design review replaces the large-signal step with a
+small-signal one. These attempts gave each TIA two switches on ``short``, one between the
+nMOS drains (pfet_01v8, 120/0.15 um) and one between the pMOS drains
+(nfet_01v8, 40/0.15 um). While the gates are held, a differential step then
+leaves the drains where they sit at rest. The differential drain voltage during
+a step is 6% of the differential input step at tt and 19% at ss_cold (at
+the zero, ``benches/tia_sweep.sp``, final sizes). Off, the two switches cost 0.001 dB of TIA
+gain at 5 MHz (``benches/tia_op.sp`` at tt, code 40, with and without the
+switches in a copy of the netlist).
+
+Every run below is ``benches/tia_sweep.sp`` on the schematic, plain ngspice
+with ``benches/.spiceinit``. The screening runs used copies of the bench and
+the netlist in ``build/`` with the sizes changed, the replica loop left out and
+IIP3 taken only at the codes next to the last zero. A zero is "rising" when
+the shift goes from negative to positive as the code rises, which is the
+orientation the search logic needs (a positive g2 raises the code). A
+"falling" zero makes the search run away from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - S0
+     - drain shorts added, sizes unchanged (MN 216/1, MP 800/1), vbn 1.50 V
+     - no zero; IIP3 peak +7.3 dBm at code 40
+     - one zero at 5.0, at the edge of triode, IIP3 there -11.1 dBm;
+       peak -0.3 dBm
+     - no zero; peak +9.5 dBm at code 62
+   * - S0'
+     - as S0, vbn 1.60 V (the receivers' pin value)
+     - one zero at 38.5, falling, stack 48 mV inside triode with the step on,
+       IIP3 -9.4 dBm; conversion gain 17.01 dB
+     - not run
+     - not run
+   * - S1
+     - screening: MN 27 to 216 um at L = 0.5 and 1 um, MP 400 to 1600 um at
+       L = 0.5 and 1 um, vbn 1.45 and 1.55 V
+     - rising zeros only with MP/MN of 11 or more; slope -0.3 to -0.6 mA/V^2
+       a code
+     - rising zero in most cases, slope -0.8 to -1.5 mA/V^2 a code, IIP3 at
+       the zero -0.2 to -7 dBm
+     - no rising zero in saturation for any size; the zeros found lie within
+       100 mV of triode and fall
+   * - S2
+     - screening: MN at L = 0.15 to 0.35 um, 24 to 54 um wide
+     - no rising zero, or one with a slope under 0.05 mA/V^2 a code
+     - not run
+     - not run
+   * - S3
+     - step current 0.5 and 0.25 times (RJS and RKS both longer)
+     - zero moves by under 1 code
+     - the same
+     - still no rising zero
+   * - S4
+     - MN 108/1, MP 1200/1, vbn 1.50 V
+     - zeros at 29.0 (falling) and 41.9 (rising, -0.40 mA/V^2 a code);
+       IIP3 +1.2 dBm at the zero, peak +8.7 dBm at code 38
+     - one rising zero at 12.9, IIP3 -1.1 dBm
+     - one falling zero at 51.3; device g2 still +1.4 mA/V^2 at code 62,
+       IIP3 peak +13.4 dBm at code 60
+   * - S5
+     - MN 144/1, MP 1600/1, vbn 1.50 V (kept for S6 and S7)
+     - zeros at 33.4 (falling) and 40.5 (rising, -0.55 mA/V^2 a code);
+       IIP3 +8.6 dBm at the zero, window 39 to 44
+     - one rising zero at 12.9 (-1.46 mA/V^2 a code), IIP3 -3.2 dBm,
+       peak -1.3 dBm
+     - one falling zero at 56.3, IIP3 -3.6 dBm, peak +9.3 dBm at code 62
+   * - S5 variants
+     - MN/MP 126/1400, 162/1800, 156/1600; Cc of the pMOS 43 pF; loads at 0.9
+     - IIP3 at the zero +4.5, +3.0, -1.9, +8.3, +6.2 dBm
+     - IIP3 at the zero -2.8 to -5.1 dBm
+     - 156/1600 with a 12 mV DAC step: rising zero at 53.2 with +12.9 dBm, but
+       a falling one 4.4 codes below it; the others have no rising zero
+   * - S6
+     - S5 with the step current 1.43 times (RJS 5.81 um, RKS 10.92 um)
+     - zeros at 33.6 (falling) and 40.3, 0.59 mV of summed shift a code,
+       IIP3 +8.4 dBm; the search's first test at code 32 lies below both
+     - zero 12.5, IIP3 -4.1 dBm, worst margin over Vdsat 99 mV with the
+       step on
+     - one falling zero at 56.8, IIP3 -2.2 dBm there, peak +9.3 dBm at
+       code 62
+
+   * - S7
+     - S6 with vbn 1.45 V
+     - zeros at 30.5 (falling) and 34.7 (rising), either side of code 32
+       where the search starts; IIP3 +6.4 dBm at the zero, window 34 to 38
+     - zero 7.1, IIP3 -3.7 dBm, peak -0.6 dBm
+     - one falling zero at 53.6, IIP3 -0.4 dBm; device g2 zero at 59.9, inside
+       the window of 56 to 62
+
+The slope target of 1 mA/V^2 a code is met at ss_cold and missed at tt, and
+ff_hot has no usable zero at all. S7 was not adopted. Its core, redrawn and
+extracted, gives 18.13, 19.63 and 14.03 dB of conversion gain at LO 1 GHz at
+tt, ss_cold and ff_hot (``signoff sim signoff/core.toml conversion``), so the
+locked core_gain row, met by the present TIA, would fail at ff_hot, and a
+search at ff_hot would run away from the falling zero to the end of the DAC
+range. The present TIA (MN 216/1, MP 800/1, drains on their loads in
+calibration) stays, and the drain shorts stay on the pending list.
+
+The runs of S0, S6 and S7 were ``make tia-sweep CORNER=...`` with a version of ``benches/tia_sweep.sp`` that measures the shift with the drains shorted,
+with the bench's vbn set as named; S0' and the screening used copies. That
+version of the bench and the copies are not kept in the project.
+
+Why the slope stays small
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Moving vbp by one code moves Vsg of the pMOS by -gmn/g1 of the step and Vgs of
+the nMOS by -gmp/g1 of it, so the slope of g2 = g'mp - g'mn is
+(g''n gmp - g''p gmn)/g1 a volt. With the third-order terms cancelled
+(g''n = -g''p) it is -g''p, so 1 mA/V^2 for a 10 mV code needs g''p of about
+100 mA/V^3 and g''n of about -100 mA/V^3. Device runs on single fingers
+(nfet_01v8_lvt 6 um, pfet_01v8_lvt 5 um, Vds 0.4 and 0.5 V, DC sweeps at the
+three corners, in ``build/``) show that the lvt nMOS reaches a negative g''
+only above about 4 to 8 uA/um, and then gives at most 0.15 to 0.3 mA/V^3 a uA
+of drain current, which is 25 to 50 mA/V^3 at 150 uA a branch. A larger g''p
+then only adds g3. At a fixed current the slope a code grows with the DAC step
+instead, which we have not changed yet.
+
+The same runs show why ff_hot has no rising zero. The lvt pMOS has a much
+larger slope factor than the lvt nMOS (gm/I of 14 to 16 against 21 to 24 at
+0.1 uA/um), so g'mn rises faster with the current than g'mp unless the nMOS is
+well into strong inversion. At 85 C and the ff corner the nMOS is never far
+enough into strong inversion within the stack's headroom, so g2 either rises
+with the code or stays positive and tends to zero at low current. With MP/MN of
+11 it stays at +0.3 to +2 mA/V^2 above code 56, and the IIP3 peak lies at the
+top of the range (+9.3 dBm at code 62). The devices' own g2, with the gate alone
+moved, does cross zero inside the IIP3 window (code 59.9 in S7), so what tips
+the shift is the drain terms that the moving sources bring in while the drains
+are held. A calibration that also moves the drains with the sources, or a
+replica that excludes those terms, would be the next thing to try.

@@ -97,6 +97,24 @@ buffer_settle.sp also prints the settled step sizes. vbp_out steps by 311 mV for
 - Each baseband node always carries the 1 pF sampling capacitor, on top of Csh.
 - No corner, mismatch or power-down run at ff_hot has been made.
 
+## Buffers that reach the supply (attempt, not adopted)
+
+Findings R19 and R24 ask for a vbn buffer that reaches within 0.1 V of a 1.62 V supply, and a vbp buffer that follows down to 0.10 V at ss_cold. We tried two-stage Miller buffers for both: for vbn a 4/1 um nMOS pair (48 uA tail) into a 384/1 um lvt pMOS mirror and a 1024/1 um lvt pMOS common-source output with a 64 uA sink, and for vbp a 40/1 um lvt pMOS pair (16 uA) into a 40/1 um lvt nMOS mirror and a 960/1 um lvt nMOS output with a 192 uA pull-up. Each output device had the mirror's L and current density, and a regular-Vt switch in series cut its leakage in power-down.
+
+On their own benches they met everything at tt, ss_cold, ff_hot and the five crossings (schematic; `stability` through `signoff sim` with vbp at 0.50 V and vbn at 1.55 V, and `benches/buffer_settle.sp` by hand):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vbp static error at 0.10 / 0.95 V | +0.64 / +0.16 mV | +0.59 / +1.52 mV | +1.06 / +0.18 mV |
+| vbn static error at 1.30 / 1.55 V | -0.34 / -0.61 mV | -0.65 / -1.54 mV | -0.07 / -0.34 mV |
+| vbp / vbn phase margin | 68.8 / 74.0 deg | 72.2 / 84.9 deg | 67.6 / 71.3 deg |
+| vbp / vbn settling, 10 mV up | 65 / 74 ns | 82 / 76 ns | 55 / 72 ns |
+| DAC and buffers, power | 0.70 mW | 0.44 mW | 1.04 mW |
+
+Power-down current of the whole chip at ff_hot fell from 1.39 to 0.64 uA (`powerdown`). Inside the receiver, however, both bias lines rang together by up to 73 mV at a period of about 200 ns while the on-chip step ran, growing after each code change and settling within 1 mV once the step stopped. The calibration at tt then read code_error_lsb = 6 (one die, `signoff sim signoff/bukira.toml calibration --corner tt --samples 0`). The equal ringing on both lines points at coupling through the TIAs, whose gates meet the same input nodes through Cc. The stability bench's fixed 220 ohm input node does not show it, so a stability bench with the transistor TIA as the load comes first, then a lower closed-loop output impedance around 5 MHz. The present five-transistor buffers stay, and R19 and R24 remain open.
+
+The same work found why the integrator showed 15.3 degrees of phase margin at ff, 1.98 V, -40 C. The stability bench holds az low, so the integrator's hold latch, which only an az pulse clears, rested half-way in the operating point (az_i at 0.84 V there, 0.56 V at tt) and left the CF switch half off, a pole near 65 MHz in the feedback path. In operation the latch is cleared at the first az. The bench now puts the latch in its cleared state with a 1 kohm resistor on hold, which carries no current there. The integrator's margin reads 67.3 degrees at tt and 63.9 degrees at ff, 1.98 V, -40 C (`signoff sim ... stability`), and the planted fault with a 0.1 pF summing capacitor still reads 42.3 degrees at tt.
+
 ## Design failures met
 
 | Failure | Cause | Fix |
