@@ -337,3 +337,332 @@ phase path with fewer stages after the split and a pull-up that is fast at 1.62 
 L = 0.15 um leakage. With the power at tt at 7.87 mW, a wider driver needs the power from somewhere else,
 for example the converters (1.14 mW at tt, drawn by inverters held at their trip point) or the AND gates
 (0.89 mW), both measured with split supplies in scratch copy `v1p`.
+
+Second round: other phase structures
+------------------------------------
+
+This round tried structures rather than sizes. Every run used a copy of the bench in `build/scratch` that
+runs one 2fLO for 22 ns with plain ngspice and the corner's model sections (`run2.sh TAG CORNER F2`), with
+the cells written by a script from the committed netlists (`var/b0.spice`). A script (`an2.py`) takes the
+same figures as the bench from the waveforms after 17 ns. Each run took about 45 CPU-seconds on one thread
+(two runs timed together took 97 s of user time). The committed cells in this copy give 7.88 mW, duty
+0.215 to 0.219 and gap30 7.5 ps at tt with 2fLO of 2 GHz, and duty 0.185 to 0.190 at ss_cold, against
+7.87 mW, 0.215 to 0.218 and 0.186 to 0.191 from the committed bench.
+
+The rows leave a narrow window. With E the edge term defined above, each corner needs a gap at 50% of at
+least E + 5 ps, and every 2 GHz case needs it at 50 ps or less. With regular output pull-ups E is 22 to
+26 ps at tt, ss, 1.98 V, -40 C and ff, 1.62 V, 85 C and 31 to 32 ps at ss_cold. The gap at 50% at ss_cold
+with 2 GHz may therefore be at most 1.6 to 1.8 times the gap at the fastest corner, with the 2 GHz penalty
+included.
+
+Attempt 10: interlocked pre-driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: the driver's first inverter became a NAND of the phase's AND output and the previous phase's
+pre-driver node, so a phase can only start once the previous one is being pulled down. Each AND gate then
+starts on the early signal and ends on the late one, so the AND outputs overlap and the interlock alone
+sets the gap. The output pull-up is pfet_01v8 at L = 0.18 um. The aim was to tie the start of each phase to
+the real end of the previous one, which removes the skew and the 2 GHz penalty by construction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Sizes (NAND pMOS, NAND nMOS stack, output p / n, um)
+     - Result
+   * - `x1`
+     - 12 and 12, 16 and 16, 48 / 20
+     - tt 1 GHz: duty 0.220 to 0.222, gap30 25.8 ps. ss_cold 2 GHz: phases swallowed, p1 peaks at 0.40 V
+   * - `x2`
+     - 20 and 4, 30 and 30, 40 / 20
+     - tt 1 GHz: gap30 7.4 ps, gap50 38.3 ps. ss_cold 2 GHz: phases peak at 1.28 to 1.37 V
+   * - `x4`
+     - 24 and 4, 48 and 48 (top device lvt), 40 / 16
+     - ss_cold 2 GHz: gap50 45.2 ps, gap30 -1.6 ps, duty 0.191 to 0.213, peak 1.32 V
+   * - `x5`
+     - as `x4`, output 64 / 20
+     - tt 2 GHz: gap30 -24.1 ps, 10.50 mW. ss_cold 2 GHz: gap30 -7.9 ps, peak 1.48 V
+
+In `x2` at ss_cold the interlock took 50 ps, the output rise 91 ps after the pre-driver fell, and the end
+path from the AND output to the pre-driver 123 ps. The NAND drives the output stage, so it has to be nearly
+as large as the output stage's input, and the power at tt went to 10.5 mW before the gap was right.
+
+Attempt 11: interlock at the AND gates
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: each AND became a NAND3 and an inverter, with the third input taken from the previous phase's
+NAND output, and the driver got a regular 60 um pull-up (L = 0.18 um) with a 20/12 um pre-driver. The
+interlock then sits on small nodes.
+
+Figures: with 4 um stacks (`z1`) the gap at 50% was 74.9 ps at tt with 2fLO of 1 GHz; with 8 um stacks and
+a 12/6 um inverter (`z2`) it was 54.6 ps (gap30 32.0 ps, duty 0.222 to 0.224), and at ss_cold with 2 GHz
+no phase toggled in either. At tt the AND outputs alone were 72 ps apart (NAND3 fall 58 ps, inverter rise
+64 ps against a fall of 50 ps). An interlock costs a full gate delay on top of the edges, which is too much
+gap at tt already.
+
+Attempt 12: late inverter and regular driver
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: the late NOR became a plain inverter with one pMOS, so its delay no longer depends on a stacked
+pMOS at 1.62 V. The settle signal now pulls the second converter stage low instead, which holds early high
+and late low exactly as the NOR did. The driver got a regular 60 um pull-up at L = 0.18 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Change on top
+     - gap at 50%, ps
+     - gap30, ps
+   * - `y1`
+     - late inverter 6/2 um, pre-driver as committed
+     - tt 1 GHz 16.0, ss_cold 2 GHz 24.8
+     - -8.2, -7.3
+   * - `y2`
+     - late inverter 3/2 um
+     - tt 1 GHz 34.1, ss_cold 2 GHz 55.7
+     - 9.8, 23.2
+   * - `y3`
+     - late 3.5/2 um, pre-driver nMOS 12/0.15 um
+     - tt 1 GHz 3.9, ss_cold 2 / 1 GHz 21.0 / 7.7, ss, 1.98 V, -40 C 0.5, ff, 1.62 V, 85 C 6.7
+     - all negative
+   * - `y12`
+     - `y3` with a 90/36 um output and 30/18 um pre-driver
+     - tt 2 GHz 20.0, ss_cold 2 GHz 64.8
+     - 2.0, 39.6
+
+The extra delay of a weaker late inverter grows 1.7 times from tt to ss_cold (18 ps against 31 ps from `y1`
+to `y2`). In `y3` the 2 GHz penalty at ss_cold is still 13 ps. A copy that saved the inner nodes (`y3d`)
+puts most of it in the AND gate, whose end path is faster at 2 GHz by 9 ps in the NAND rise (hvt pull-up,
+118 against 127 ps) and by 7 ps in the inverter fall. The larger driver of `y12` took 9.48 mW at tt.
+
+`y11` is `y3` with the AND's end-path pMOS regular (it has no voltage across it in power-down) and the AND
+inverter's pull-up regular at L = 0.18 um. It was run at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 2fLO
+     - duty
+     - gap at 50%
+     - gap30
+     - power
+   * - tt, 2 GHz
+     - 0.226 to 0.229
+     - 21.9 ps
+     - -1.0 ps
+     - 8.13 mW
+   * - tt, 1 GHz
+     - 0.239 to 0.240
+     - 20.2 ps
+     - -2.7 ps
+     - 4.90 mW
+   * - ss_cold, 2 GHz
+     - 0.193 to 0.199
+     - 51.6 ps
+     - 20.2 ps
+     - 5.71 mW
+   * - ss_cold, 1 GHz
+     - 0.231 to 0.232
+     - 35.6 ps
+     - 4.8 ps
+     - 3.43 mW
+   * - ff_hot, 1 GHz
+     - 0.245 to 0.246
+     - 9.2 ps
+     - -10.1 ps
+     - 6.85 mW
+   * - ss, 1.98 V, -40 C, 1 GHz
+     - 0.243
+     - 13.6 ps
+     - -8.1 ps
+     - 5.75 mW
+   * - ff, 1.62 V, 85 C, 2 GHz
+     - 0.222 to 0.225
+     - 26.4 ps
+     - 2.4 ps
+     - 6.76 mW
+   * - ff, 1.98 V, -40 C, 2 GHz
+     - 0.242 to 0.244
+     - 6.6 ps
+     - -10.6 ps
+     - 10.36 mW
+   * - ss, 1.8 V, 27 C, low R and C, 1 GHz
+     - 0.238 to 0.239
+     - 22.6 ps
+     - -1.7 ps
+     - 4.81 mW
+   * - ff, 1.8 V, 27 C, high R and C, 2 GHz
+     - 0.234 to 0.235
+     - 14.8 ps
+     - -6.5 ps
+     - 8.34 mW
+
+With every hvt device out of the phase path the gap at 50% spreads from 6.6 to 51.6 ps, against 24 to
+78 ps in the committed block. The committed block's slow hvt rise at the ff corners and at 1.62 V had
+been hiding part of the spread.
+
+Attempt 13: resistor in the late path
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: part of the gap made an RC delay of res_high_po_0p35 and, in some copies, a MIM capacitor, which
+moves with the resistor and capacitor corners instead of the transistors. Two placements were run, both on
+`y3`'s driver.
+
+Resistor between the late gate and the AND input, read by the AND's NAND. L = 2 um alone (`y4`) added
+7.7 ps at tt and 6.8 ps at ss_cold, but L = 5 um (`y6`) gave 33.7 ps at tt against 67.3 ps at ss_cold, so
+the larger delay grew 1.8 times. With the committed NOR and regular drivers (`q4`), L = 5 um added 65 ps at
+ss_cold with 2 GHz and 43 ps at ss, 1.98 V, -40 C. With a MIM capacitor of 3 um a side as well (`y5`) the
+gap at tt was 76.8 ps and ss_cold with 2 GHz gave no phases.
+
+Resistor from the early signal into a MIM capacitor, read by a 2/1 um late inverter near half the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - R length, MIM side
+     - tt, 1 GHz
+     - ss, 1.98 V, -40 C, 1 GHz
+     - ss_cold, 1 GHz
+     - ss_cold, 2 GHz
+   * - `y7`, `y8`
+     - 3 and 6 um, 2 um
+     - gap50 74.0 and 120.3 ps
+     - not run
+     - not run
+     - no phases
+   * - `y9`
+     - 2 um, 1 um
+     - gap50 38.7 ps
+     - 40.7 ps
+     - 56.7 ps
+     - 115.7 ps, peak 1.32 V
+   * - `y13`
+     - 1 um, 1 um
+     - 31.3 ps, gap30 8.5 ps
+     - 31.0 ps, gap30 9.3 ps
+     - 46.3 ps, gap30 15.3 ps
+     - 82.5 ps, duty 0.160 to 0.171
+
+Read this way, the delay tracks the supply far better: at 1 GHz the gap at ss_cold is only 1.39 to 1.48
+times that at ss, 1.98 V, -40 C and at tt. At ss_cold with 2 GHz, however, the penalty grew to 36 ps in
+`y13` and 59 ps in `y9`. A copy that saved the inner nodes (`y13d`) shows the end path 39 ps faster at
+2 GHz than at 1 GHz, mostly in the AND gate: its output fell in 52 ps against 72 ps and its NAND rose in
+120 ps against 130 ps. At 2 GHz the AND output is high for only 165 ps, and its hvt pull-up takes 105 ps,
+so the output has not settled when the end edge arrives. A larger gap narrows that pulse further, so the
+penalty grows with the gap. A faster AND gate (`y14`: regular 4 um end pMOS, 12 um pull-up at L = 0.18 um,
+6 um pull-down, 5 um NAND nMOS) still left 29 ps of penalty, duty 0.152 to 0.162 at ss_cold with 2 GHz,
+and took 8.39 mW at tt.
+
+Attempt 14: hvt in the end path instead of the start path
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the committed block two hvt pull-ups are in the path that starts a phase and one is in the path that
+ends it, so the gap grows where hvt devices are slow. Swapping them was meant to shrink the gap at 1.62 V
+and grow it at 1.98 V.
+
+Change: the AND inverter's pull-up regular (8 um, L = 0.18 um), the pre-driver pull-up hvt, the output
+pull-up regular (60 um, L = 0.18 um), committed NOR (`q1`); then the pre-driver pull-up regular too
+(`q2`), and `q2` with a 3 and 5 um NOR (`q3`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - tt, 1 GHz
+     - ss_cold, 2 GHz
+     - ss, 1.98 V, -40 C, 1 GHz
+     - ff, 1.62 V, 85 C, 2 GHz
+   * - `q1`, gap at 50%
+     - 1.3 ps
+     - -10.6 ps
+     - -7.3 ps
+     - -70.3 ps (duty 0.32)
+   * - `q2`, gap at 50%
+     - 20.5 ps
+     - 29.2 ps
+     - 10.2 ps
+     - 20.0 ps
+   * - `q2`, E
+     - 24.3 ps
+     - 32.1 ps
+     - 22.5 ps
+     - 26.0 ps
+   * - `q3`, gap at 50%
+     - not run
+     - 80.8 ps
+     - 34.0 ps
+     - not run
+
+`q1` holds the spread between tt, ss_cold and ss at 1.98 V to 12 ps, but the hvt pull-up is so slow at
+ff, 1.62 V, 85 C that the phases overlap there. In `q2` the slower NOR adds 51.6 ps at ss_cold and
+23.8 ps at ss, 1.98 V, -40 C. Sized for 5 ps at the latter it would give about 67 ps at ss_cold, duty 0.18.
+
+The phase wiring of the drawn core
+----------------------------------
+
+The same copy was run with the committed cells and 121 fF of wire a phase (the top level's 21 fF and the
+drawn core's 100 fF) in place of 21 fF (`w0wire`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 2fLO
+     - duty
+     - gap30
+     - power
+     - phase peak
+   * - tt, 2 GHz
+     - 0.210 to 0.213
+     - 4.6 ps
+     - 9.15 mW
+     - 1.85 V
+   * - tt, 1 GHz
+     - 0.232 to 0.233
+     - 1.9 ps
+     - 5.44 mW
+     - 1.86 V
+   * - ss_cold, 2 GHz
+     - 0.163 to 0.169
+     - 32.4 ps
+     - 6.13 mW
+     - 1.45 V
+   * - ss_cold, 1 GHz
+     - 0.221 to 0.222
+     - 8.7 ps
+     - 3.86 mW
+     - 1.67 V
+   * - ff_hot, 2 GHz
+     - 0.190 to 0.192
+     - 19.5 ps
+     - 11.88 mW
+     - 1.95 V
+   * - ss, 1.98 V, -40 C, 1 GHz
+     - 0.236
+     - -3.0 ps
+     - 6.40 mW
+     - 2.04 V
+
+With that load the committed block misses the power and the gap at tt, the duty at ff_hot, and at
+ss_cold with 2 GHz its phases no longer reach 90% of the supply, so the bench would print no figures there.
+The wire alone adds 4 x 0.1 pF x (1.8 V)^2 x 1 GHz = 1.3 mW at tt. The committed bench still carries 21 fF.
+
+What the second round shows
+---------------------------
+
+Two effects have to be beaten at once. A delay read by a transistor threshold grows too much towards
+ss_cold: added delay grew 2.2 times for the NOR and 1.5 times for a resistor read by the NAND from ss,
+1.98 V, -40 C to ss_cold with 2 GHz, and 1.7 times for an inverter from tt, against the 1.6 to 1.8 that
+the window allows for everything. An RC read near half the supply tracks within 1.4 to 1.5 times at 1 GHz,
+but then the 2 GHz penalty at ss_cold takes over. The AND gate and driver do not settle within a 25% pulse
+at 1.62 V and -40 C, and the narrower the pulse, the faster its end edge. The interlocks remove the skew
+and the penalty but add a full gate delay, and the one at the pre-driver took 10.5 mW at tt. Faster gates
+after the split shrink both the penalty and E, but the 60 um regular pull-up already takes the power at tt
+to 8.13 mW and the 90 um one to 9.48 mW, before the 1.3 mW of the core's wiring.
+
+No copy was better than the committed block at every corner and crossing, so the cells are unchanged.
+The most promising pairing, not yet run, is `y13`'s RC read by an inverter with an AND gate and pre-driver
+that settle within about 150 ps at ss_cold. That needs power from elsewhere, for example from the
+converters (1.14 mW at tt) or the present AND gates (0.89 mW, both from scratch copy `v1p` of the first
+round).
