@@ -554,6 +554,10 @@ so the output has not settled when the end edge arrives. A larger gap narrows th
 penalty grows with the gap. A faster AND gate (`y14`: regular 4 um end pMOS, 12 um pull-up at L = 0.18 um,
 6 um pull-down, 5 um NAND nMOS) still left 29 ps of penalty, duty 0.152 to 0.162 at ss_cold with 2 GHz,
 and took 8.39 mW at tt.
+With only the AND inverter's pull-up made regular (12 um, L = 0.18 um, `y15`), the path that starts a
+phase became faster everywhere and most of all at ss_cold. The gap at 50% fell to -7.5 ps at tt with
+2 GHz, -11.8 ps at ss, 1.98 V, -40 C, -29.0 ps at ss_cold with 1 GHz and -3.9 ps with 2 GHz. The 2 GHz
+penalty stayed at 25 ps, and ss_cold with 1 GHz became the case with the least gap.
 
 Attempt 14: hvt in the end path instead of the start path
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
