@@ -1,7 +1,8 @@
 Mixer LTI equivalent: ideal-switch extraction of the eight-switch mixer
 
-* Rsw is the tt value of the rsw bench. Rerun with another corner's Rsw to move
-* the equivalent to that corner. g1 and zb_node are the core's tt values.
+* Rsw is the tt value of the rsw bench, with ideal 25% phases. The noise bench
+* extracts its own corner's equivalent in the run; set rsw, duty and csh here to
+* check one by hand. g1 and zb_node are the core's tt values.
 .param rsw=14.2
 .param duty=0.25
 .param drsw=4

@@ -8,16 +8,22 @@ Bukira noise figure estimate: .noise on the TIA in the mixer's LTI equivalent
 .param vbn_pin=1.60
 .param fif=5e6
 
-* equivalent from extract_equivalent.sp at tt, with its slope against Rsw
-.param rsw_extracted=14.2
-.param heq=0.9041
-.param req_node=130.9
-.param ceq_node=8.13p
-.param dreq_drsw=2.0
-
-* switch gate drive at the top of its phase and body offset, from the rsw bench
-.param vgs_on=1.41
+* The equivalent is extracted in the same run at the corner (ideal switches,
+* the corner's Rsw, Csh and phase duty), so no tt figures are carried over.
+* The duty and the switch's gate drive at the top of its phase come from the
+* clock generator and rsw benches at LO 1 GHz, keyed by the kit's process
+* corner, because neither block runs here.
+.param duty_tt=0.2165
+.param duty_ss=0.1885
+.param duty_ff=0.2045
+.param vgs_on_tt=1.41
+.param vgs_on_ss=1.28
+.param vgs_on_ff=1.83
 .param vbody=0.05
+.param flo=1e9
+
+* Csh is five 30 x 30 um cap_mim_m3_1 units, at the corner's MIM figures
+.param csh_kit={5*sw_cap_mim_ca*(30 + sw_cap_mim_dw*1e6)*(30 + sw_cap_mim_dw*1e6)}
 
 * Default solver, because KLU breaks .noise. The step's common-mode shift is a
 * few uV on 1 V, and default tolerances move its zero by 0.3 code.
@@ -47,11 +53,12 @@ cln outn 0 2p
 iin inn inp dc 0 ac 1
 rsource inp inn 1k temp=-10.15
 rrest inp inn 1k temp=-10.15
-ceqp inp 0 {ceq_node}
-ceqn inn 0 {ceq_node}
+ceqp inp 0 8p
+ceqn inn 0 8p
 
 * mixer switch at its on-state drive, sensing the TIA input DC without loading it
-bswg swg 0 v=v(inp) + vgs_on
+vgsdrive vgs_on 0 1.41
+bswg swg 0 v=v(inp) + v(vgs_on)
 bsws sws 0 v=v(inp)
 bswb swb 0 v=v(inp) + vbody
 bswd swd_s 0 v=v(inp) + 1m
@@ -63,17 +70,41 @@ xsw swd swg sws swb sky130_fd_pr__nfet_01v8 L=0.15 W=76 nf=8
 
 .csparam vdd_level={vdd}
 .csparam fif={fif}
-.csparam rsw_extracted={rsw_extracted}
-.csparam heq={heq}
-.csparam req_node={req_node}
-.csparam ceq_node={ceq_node}
-.csparam dreq_drsw={dreq_drsw}
+.csparam flo={flo}
+.csparam csh_kit={csh_kit}
+.csparam tox_lv={sw_tox_lv_corner}
+.csparam duty_tt={duty_tt}
+.csparam duty_ss={duty_ss}
+.csparam duty_ff={duty_ff}
+.csparam vgs_on_tt={vgs_on_tt}
+.csparam vgs_on_ss={vgs_on_ss}
+.csparam vgs_on_ff={vgs_on_ff}
 
 .control
 set num_threads=1
 
 * figures kept across plots, made before the first analysis
 let keep = vector(6)
+let equivalent = vector(6)
+let window = vector(2)
+let rload = vector(2)
+
+* clock-side figures of this process corner (thin oxide: tt 4.148 nm)
+let process_ss = tox_lv gt 4.2e-9
+let process_ff = tox_lv lt 4.1e-9
+let duty = duty_tt
+let vgs_top = vgs_on_tt
+if process_ss
+  let duty = duty_ss
+  let vgs_top = vgs_on_ss
+end
+if process_ff
+  let duty = duty_ff
+  let vgs_top = vgs_on_ff
+end
+alter vgsdrive dc = $&vgs_top
+let equivalent[0] = duty
+let equivalent[1] = csh_kit
 
 * g2 zero: common-mode shift of the inputs between step on and step off, with
 * the gates held and the mixer side open, against the DAC code
@@ -128,19 +159,80 @@ op
 let rsw = 1m/i(vswsense)
 let vin_dc = v(inp)
 
-* equivalent moved to the measured Rsw, then split
-let w = 2*pi*fif
-let req_now = req_node + dreq_drsw*(rsw - rsw_extracted)
-let gdiff = 1/(2*req_now)
-let bdiff = w*ceq_node/2
-let zdiff_re = gdiff/(gdiff^2 + bdiff^2)
-let source_share = 2*heq^2*100/zdiff_re
+let keep[2] = rsw
+let keep[3] = vin_dc
+
+* Equivalent at this Rsw, Csh and duty, from a second circuit of one baseband
+* node under two loads. Only one switch on each RF pin conducts at a time, so
+* the nodes do not interact and the differential pair is twice one node.
+let rlow = 0.5/(2*4.4e-3)
+let rhigh = 2/(2*4.4e-3)
+let rload[0] = rlow
+let rload[1] = rhigh
+let frf = flo + fif
+let ton = duty/flo - 2p
+let delay1 = (1 - duty/2)/flo - 1p
+let delay3 = (0.5 - duty/2)/flo - 1p
+let period = 1/flo
+let window[0] = 20n
+let window[1] = 20n + 1/fif
+let tstop = window[1]
+circbyline mixer equivalent at the corner
+circbyline .model ideal_switch sw vt=0.5 vh=0 ron=$&rsw roff=1e9
+circbyline vp1 p1 0 pulse(0 1 $&delay1 2p 2p $&ton $&period)
+circbyline vp3 p3 0 pulse(0 1 $&delay3 2p 2p $&ton $&period)
+circbyline bsp srcp 0 v=0.05*cos(2*pi*$&frf*time)
+circbyline bsn srcn 0 v=-0.05*cos(2*pi*$&frf*time)
+circbyline rlp srcp rflp 50
+circbyline rln srcn rfln 50
+circbyline rhp srcp rfhp 50
+circbyline rhn srcn rfhn 50
+circbyline s1l rflp low p1 0 ideal_switch
+circbyline s6l rfln low p3 0 ideal_switch
+circbyline s1h rfhp high p1 0 ideal_switch
+circbyline s6h rfhn high p3 0 ideal_switch
+circbyline cl low 0 $&csh_kit
+circbyline ch high 0 $&csh_kit
+circbyline rl low 0 $&rlow
+circbyline rh high 0 $&rhigh
+circbyline blc blc 0 v=v(low)*cos(2*pi*$&fif*time)
+circbyline bls bls 0 v=v(low)*sin(2*pi*$&fif*time)
+circbyline bhc bhc 0 v=v(high)*cos(2*pi*$&fif*time)
+circbyline bhs bhs 0 v=v(high)*sin(2*pi*$&fif*time)
+circbyline .options reltol=1e-5 abstol=1e-12 vntol=1e-8
+circbyline .tran 5p $&tstop 0 5p
+circbyline .save v(blc) v(bls) v(bhc) v(bhs)
+circbyline .end
+run
+let t1 = window[0]
+let t2 = window[1]
+meas tran blc_i integ v(blc) from=$&t1 to=$&t2
+meas tran bls_i integ v(bls) from=$&t1 to=$&t2
+meas tran bhc_i integ v(bhc) from=$&t1 to=$&t2
+meas tran bhs_i integ v(bhs) from=$&t1 to=$&t2
+let scale = 4/(t2 - t1)
+let vbb_low = scale*(blc_i - j(bls_i))
+let vbb_high = scale*(bhc_i - j(bhs_i))
+let iload_low = vbb_low/(2*rload[0])
+let iload_high = vbb_high/(2*rload[1])
+let zeq = (vbb_low - vbb_high)/(iload_high - iload_low)
+let heq_c = (vbb_low + zeq*iload_low)/0.1
+let equivalent[2] = mag(heq_c)
+let equivalent[3] = 0.5/real(1/zeq)
+let equivalent[4] = 2*imag(1/zeq)/(2*pi/(t2 - t1))
+let equivalent[5] = 2*mag(heq_c)^2*100/real(zeq)
+remcirc
+
+* split into the source's share and the rest
+let ceq_node = equivalent[4]
+alter ceqp = $&ceq_node
+alter ceqn = $&ceq_node
+let source_share = equivalent[5]
+let gdiff = 0.5/equivalent[3]
 let rsource_now = 1/(source_share*gdiff)
 let rrest_now = 1/((1 - source_share)*gdiff)
 alter rsource = $&rsource_now
 alter rrest = $&rrest_now
-let keep[2] = rsw
-let keep[3] = vin_dc
 let keep[4] = source_share
 let keep[5] = rsource_now
 
@@ -161,10 +253,20 @@ let vbp_zero = keep[1]
 let rsw = keep[2]
 let vin_dc = keep[3]
 let source_share = keep[4]
+let duty = equivalent[0]
+let csh = equivalent[1]
+let heq = equivalent[2]
+let req_node = equivalent[3]
+let ceq_node = equivalent[4]
 print code
 print vbp_zero
 print rsw
 print vin_dc
+print duty
+print csh
+print heq
+print req_node
+print ceq_node
 print source_share
 print teq_kelvin
 print tia_share

@@ -11,7 +11,7 @@ For one baseband pair the deck fits a linear two-port at 5 MHz:
 - baseband side, `vbb = H vs - Z iload` (differential Thevenin, vs is the source EMF),
 - RF side, `irf = Y0 vs + K iload`.
 
-Two loads fix all four complex numbers. H and Z are the equivalent. Y0 and K give the port impedance for any other load, and the deck prints it for G = 2 g1 a node and for the core's Z_B of 137 ohm a node. Rsw is a `.param`, and a second pass at Rsw + 4 ohm gives the slopes that the noise bench uses to move the equivalent to its own Rsw.
+Two loads fix all four complex numbers. H and Z are the equivalent. Y0 and K give the port impedance for any other load, and the deck prints it for G = 2 g1 a node and for the core's Z_B of 137 ohm a node. Rsw, the duty and Csh are `.param`s, and a second pass at Rsw + 4 ohm gives the slopes against Rsw.
 
 Results at tt, Rsw = 14.2 ohm (the rsw bench), g1 = 4.4 mS, all from `benches/extract_equivalent.sp`:
 
@@ -59,24 +59,27 @@ The closed form is the paper's Eq. 12 with g2 = 0 at the source of the equivalen
 
 ## Noise estimate
 
-`benches/noise.sp` is an estimate from .noise on the transistor TIA in the mixer's LTI equivalent, because ngspice has no periodic noise analysis. One tia instance sits between two floating resistors and 8.13 pF a node, with ideal sources for vbn (1.65 V) and vbp. In the same run:
+`benches/noise.sp` is an estimate from .noise on the transistor TIA in the mixer's LTI equivalent, because ngspice has no periodic noise analysis. One tia instance sits between two floating resistors and the equivalent's capacitance on each node, with ideal sources for vbn (1.60 V) and vbp. In the same run:
 
 1. the code of the g2 zero is found by the calibration's rule (common-mode shift of the inputs between step on and step off, gates held, equivalent disconnected), from DC sweeps of vbp over the 64 codes, taking the code on the nearer side of the sign change,
-2. Rsw is read at DC from a kit nfet_01v8 of the switch's size (76/0.15, nf = 8) with its gate 1.41 V above the TIA input DC and its body 0.05 V above it, the top-of-phase drive of the rsw bench,
-3. the equivalent's resistance is moved to that Rsw with dR/dRsw = 2.0, and split into the source's share and the rest.
+2. Rsw is read at DC from a kit nfet_01v8 of the switch's size (76/0.15, nf = 8) with its gate at the corner's top-of-phase drive above the TIA input DC and its body 0.05 V above it,
+3. the equivalent is extracted at that Rsw, the corner's Csh and the corner's phase duty by a second, ideal-switch circuit (section "At the corners"), and its resistance is split into the source's share and the rest.
 
 The source's share counts the 100 ohm source in both sidebands of the LO, 2 |H|^2 x 100 / Re(Z_eq), which is the single-sideband figure of the I/Q receiver. The rest of Re(Z_eq) is Rsw and the source's noise folded from the LO harmonics. Both parts sit at 290 K. NF is the total output noise over the output noise of the source's share, at 5 MHz.
 
-| Figure (tt, `benches/noise.sp`) | Value |
-|---|---|
-| Code used, g2 zero | 34 (vbp 0.44 V), zero at 34.2 |
-| Rsw, DC replica | 14.3 ohm |
-| TIA input DC | 0.997 V |
-| Noise temperature of the equivalent, read back | 290.0 K |
-| Share of output noise: TIA, its four RL | 0.55, 0.15 |
-| NF | 5.52 dB |
+| Figure (schematic TIA, `signoff sim signoff/bukira.toml noise --corner C -j 1`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code used, g2 zero | 47 | 24 | 58 |
+| Rsw, DC replica | 14.30 ohm | 15.42 ohm | 13.13 ohm |
+| Duty, Csh | 0.2165, 9.09 pF | 0.1885, 10.20 pF | 0.2045, 8.04 pF |
+| H, R a node | 0.929, 151.7 ohm | 0.947, 176.7 ohm | 0.940, 158.8 ohm |
+| Source's share of the equivalent's noise | 0.571 | 0.509 | 0.557 |
+| Noise temperature of the equivalent, read back | 290.0 K | 290.0 K | 290.0 K |
+| Share of output noise: TIA, its four RL | 0.48, 0.17 | 0.40, 0.16 | 0.49, 0.17 |
+| NF | 5.32 dB | 5.15 dB | 5.43 dB |
+| CPU time of the run (user + sys) | 2.8 s | 3.6 s | 3.0 s |
 
-The NF meets the 7 dB row and misses the 5.5 dB stretch by 0.02 dB. The gate drive is a fixed 1.41 V, so at other corners Rsw follows the device but not the clock swing.
+Every corner meets the 7 dB row and the 5.5 dB stretch.
 
 ## TIA sweep
 
@@ -87,6 +90,45 @@ The NF meets the 7 dB row and misses the 5.5 dB stretch by 0.02 dB. The gate dri
 - The core's g2 zero moves with solver tolerance. tia_op.sp at default tolerances reads 34.5, and both benches here read 34.2 with reltol = 1e-6 (1e-5 in the sweep). The shift is a few uV on 1 V.
 - In the receive state (drains on RL) the devices' own g2 = g'mp - g'mn has no zero. It comes closest near codes 29 and 30 (-0.07 mA/V^2) and is -0.9 mA/V^2 at code 34. A side run with the replicas' drains on the rails, as in the calibration state, puts the device zero at code 31. The calibration therefore nulls g2 at drain voltages that the receive state does not have.
 - The calibration bench sets `vtone = sqrt(800*10^(ptone/10))`, which treats dBm as watts. Its tones are 30 dB above the intended -25 dBm (EMF 1.59 V instead of 50 mV). The factor 1e-3 is missing.
+
+## At the corners
+
+The tt equivalent assumes exactly 25% phases. The clock generator gives less at LO 1 GHz (2fLO of 2 GHz, mean of the four phases at half the supply): 0.2165 at tt, 0.1885 at ss_cold and 0.2045 at ff_hot ("Clock generator", section "Results"). Csh is the kit's MIM, 9.09 pF at tt, 10.20 pF with the high cap corner and 8.04 pF with the low one. Rsw from the rsw bench is 14.2 ohm at tt, 15.51 ohm at ss_cold and 12.94 ohm at ff_hot (`signoff sim signoff/bukira.toml rsw --corner C -j 1 --out build/sim_rsw`). A shorter on time lets each node see the source for less of the period, so R a node grows much as (50 + Rsw)/(2 d), and H grows towards sin(pi d)/(pi d).
+
+Extraction with `benches/extract_equivalent.sp`, its `rsw`, `duty` and `csh` parameters set on a copy (plain ngspice, 4 to 7 s of CPU a run):
+
+| Case | Rsw, duty, Csh | H | R a node | C a node | gn | Source's share |
+|---|---|---|---|---|---|---|
+| tt equivalent in use | 14.2, 0.25, 9.0 pF | 0.904 | 130.9 ohm | 8.13 pF | 3.455 mS | 0.625 |
+| tt, real duty | 14.2, 0.2165, 9.09 pF | 0.929 | 151.4 ohm | 8.47 pF | 3.071 mS | 0.571 |
+| ss_cold | 15.51, 0.1885, 10.20 pF | 0.947 | 176.9 ohm | 9.83 pF | 2.679 mS | 0.508 |
+| ff_hot | 12.94, 0.2045, 8.04 pF | 0.940 | 158.3 ohm | 7.28 pF | 2.970 mS | 0.559 |
+
+With these on the core's Z_B of 137 ohm a node, the port S11 moves from -18.8 dB to -13.4 dB at tt, -10.3 dB at ss_cold and -12.3 dB at ff_hot. That is the ideal-switch figure only. The s11 row is judged on the transistor receiver.
+
+### Effect on the two figures
+
+The NF is from the noise bench before and after the change (tt equivalent moved by its Rsw slope, against the equivalent extracted in the run). The IIP3 is from a copy of `benches/tia_sweep.sp` cut down to one code, with the corner files that `make tia-sweep CORNER=C` writes, at the calibration's codes 45, 20 and 52. The tt equivalent there is the model's defaults as the calibration bench uses them (csh stays 9.09 pF while the MIM beside it is the corner's). The corner's equivalent has the gn, req and ceq of the table above and csh set to the corner's MIM.
+
+| Corner | NF, tt equivalent | NF, corner's | Error | IIP3, tt equivalent | IIP3, corner's | Error |
+|---|---|---|---|---|---|---|
+| tt | 5.08 dB | 5.32 dB | 0.24 dB | -4.43 dBm | -3.36 dBm | 1.08 dB |
+| ss_cold | 4.46 dB | 5.15 dB | 0.69 dB | -8.37 dBm | -6.70 dBm | 1.67 dB |
+| ff_hot | 5.18 dB | 5.43 dB | 0.25 dB | -3.51 dBm | -3.27 dBm | 0.24 dB |
+
+Each one-code sweep took about 2 s of CPU. The IIP3 at those codes in this sweep (vbn of 1.60 V from an ideal source) is far from the calibration bench's, so only the difference counts here. Both errors pass 0.2 dB at both extremes. At ss_cold part of the NF error is the old Rsw replica, whose fixed 1.41 V of gate drive read 13.3 ohm there instead of 15.5 ohm, and 15.8 ohm at ff_hot instead of 12.9 ohm.
+
+### Derived in the run
+
+The benches therefore extract the equivalent at their own corner. The extraction is a second circuit built with `circbyline` in the control section, of one baseband node under two loads (about 1 s of CPU). While one switch on an RF pin conducts the others on that pin are off, so each baseband node meets the source alone, and the differential pair is twice one node. Against the full two-copy deck it agrees within 1e-5 in H and R and 0.01% in C. It needs:
+
+- Csh from the kit's MIM figures of the run (`sw_cap_mim_ca` and `sw_cap_mim_dw` for five 30 x 30 um units),
+- the duty and the switch's top-of-phase Vgs (1.41, 1.28 and 1.83 V from the rsw bench) from a short table keyed by the kit's thin-oxide thickness (`sw_tox_lv_corner`), which names the process corner, because neither the clock generator nor the mixer runs in these benches,
+- Rsw from the DC replica (noise bench) or from the rsw bench's figure in the same table (calibration bench).
+
+The table must follow the clock generator. At a crossing it gives the figures of the sign-off corner with the same process, whatever the supply and temperature. The effective on time of a real switch is also not its duty at half the supply, because the switch conducts from about 37% of the swing at tt and lower at ff_hot.
+
+The calibration bench takes the same extraction before its first analysis and passes gn, req and ceq to both `mixer_equivalent` instances by `alterparam` and `reset`, with csh set to the kit's MIM. That was tried on the cut-down sweep at ss_cold, where it gave the same IIP3 as the hand-set corner's values (-6.70 dBm, 1.8 s of CPU with the TIA run). It has not been run in the calibration bench itself.
 
 ## Design failures met
 
@@ -101,3 +143,5 @@ The NF meets the 7 dB row and misses the 5.5 dB stretch by 0.02 dB. The gate dri
 | A measure past the end of the run gave 0 with no error | `meas integ` reports from=nan and no failure | the runner rejects nan, and `kat_garbled.sp` covers it |
 | g2 zero at 34.5 in one deck and 34.2 in another | default DC tolerances against a uV shift | reltol 1e-6 (noise) and 1e-5 (sweep) |
 | Negative extra capacitance in the bench model | Csh of the core exceeds the extracted ceq | gated current on the core side, not a capacitor on the open internal nodes |
+| Figures of the in-run extraction were unknown after its run | the `let` values lived in the op plot, hidden by the extraction's plot | inputs held in vectors made before the first analysis |
+| Noise bench's Rsw moved the wrong way at the corners | the replica's gate drive was a fixed 1.41 V | top-of-phase Vgs of the rsw bench for each process |
