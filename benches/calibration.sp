@@ -117,8 +117,13 @@ cloqn outqn 0 2p
 * two-tone source through the mixer's LTI equivalent, reaching the baseband
 * nodes through bench switches that are closed only in the two-tone windows
 btone tone 0 v=vtone*(sin(2*pi*3e6*time) + sin(2*pi*4e6*time))
-xeqi tone bbip bbin twotone_on mixer_equivalent
-xeqq tone bbqp bbqn twotone_on mixer_equivalent
+* The equivalent's values are set at this corner by the control section.
+.param eq_gn=3.455m
+.param eq_req=130.9
+.param eq_ceq=8.13p
+.param csh_kit={5*sw_cap_mim_ca*(30 + sw_cap_mim_dw*1e6)*(30 + sw_cap_mim_dw*1e6)}
+xeqi tone bbip bbin twotone_on mixer_equivalent gn={eq_gn} req={eq_req} ceq={eq_ceq} csh={csh_kit}
+xeqq tone bbqp bbqn twotone_on mixer_equivalent gn={eq_gn} req={eq_req} ceq={eq_ceq} csh={csh_kit}
 vtwotone twotone_on 0 pwl(0 0 2.5u 0 {2.5u + 1n} 1 {t_off1} 1 {t_off1 + 1n} 0
 + {t_calibrate + 16.3u} 0 {t_calibrate + 16.3u + 1n} 1 {t_off2} 1 {t_off2 + 1n} 0)
 
@@ -169,6 +174,22 @@ bgate gate_above 0 v=v(xdut.ret) - v(cm)
 .csparam t_window2={t_window2}
 .csparam t_off2={t_off2}
 .csparam n_walk={n_walk}
+* duty of the clock generator's phases at LO 1 GHz and the switch's Rsw at
+* each process corner, from the clockgen and rsw benches (doc/blocks/equivalent.md)
+.param duty_tt=0.2165
+.param duty_ss=0.1885
+.param duty_ff=0.2045
+.param rsw_tt=14.2
+.param rsw_ss=15.51
+.param rsw_ff=12.94
+.csparam csh_kit={csh_kit}
+.csparam tox_lv={sw_tox_lv_corner}
+.csparam duty_tt={duty_tt}
+.csparam duty_ss={duty_ss}
+.csparam duty_ff={duty_ff}
+.csparam rsw_tt={rsw_tt}
+.csparam rsw_ss={rsw_ss}
+.csparam rsw_ff={rsw_ff}
 * Steps of at most 10 ns and reltol 2e-3. At the nominal sample at tt,
 * against 2 ns and 1e-3, they took 32% less CPU and moved the IIP3 before and
 * after calibration by 0.01 and 0.06 dB and the direct shift by up to 75 uV
@@ -183,6 +204,89 @@ bgate gate_above 0 v=v(xdut.ret) - v(cm)
 .control
 set num_threads=1
 set xtrtol=7
+
+* mixer equivalent at this corner, from an ideal-switch run of one baseband
+* node under two loads, before the first analysis
+let equivalent = vector(3)
+let window = vector(2)
+let rload = vector(2)
+let fif = 5e6
+let flo = 1e9
+let duty = duty_tt
+let rsw = rsw_tt
+if tox_lv gt 4.2e-9
+  let duty = duty_ss
+  let rsw = rsw_ss
+end
+if tox_lv lt 4.1e-9
+  let duty = duty_ff
+  let rsw = rsw_ff
+end
+let rlow = 0.5/(2*4.4e-3)
+let rhigh = 2/(2*4.4e-3)
+let rload[0] = rlow
+let rload[1] = rhigh
+let frf = flo + fif
+let ton = duty/flo - 2p
+let delay1 = (1 - duty/2)/flo - 1p
+let delay3 = (0.5 - duty/2)/flo - 1p
+let period = 1/flo
+let window[0] = 20n
+let window[1] = 20n + 1/fif
+let tstop = window[1]
+circbyline mixer equivalent at the corner
+circbyline .model ideal_switch sw vt=0.5 vh=0 ron=$&rsw roff=1e9
+circbyline vp1 p1 0 pulse(0 1 $&delay1 2p 2p $&ton $&period)
+circbyline vp3 p3 0 pulse(0 1 $&delay3 2p 2p $&ton $&period)
+circbyline bsp srcp 0 v=0.05*cos(2*pi*$&frf*time)
+circbyline bsn srcn 0 v=-0.05*cos(2*pi*$&frf*time)
+circbyline rlp srcp rflp 50
+circbyline rln srcn rfln 50
+circbyline rhp srcp rfhp 50
+circbyline rhn srcn rfhn 50
+circbyline s1l rflp low p1 0 ideal_switch
+circbyline s6l rfln low p3 0 ideal_switch
+circbyline s1h rfhp high p1 0 ideal_switch
+circbyline s6h rfhn high p3 0 ideal_switch
+circbyline cl low 0 $&csh_kit
+circbyline ch high 0 $&csh_kit
+circbyline rl low 0 $&rlow
+circbyline rh high 0 $&rhigh
+circbyline blc blc 0 v=v(low)*cos(2*pi*$&fif*time)
+circbyline bls bls 0 v=v(low)*sin(2*pi*$&fif*time)
+circbyline bhc bhc 0 v=v(high)*cos(2*pi*$&fif*time)
+circbyline bhs bhs 0 v=v(high)*sin(2*pi*$&fif*time)
+circbyline .options reltol=1e-5 abstol=1e-12 vntol=1e-8
+circbyline .tran 5p $&tstop 0 5p
+circbyline .save v(blc) v(bls) v(bhc) v(bhs)
+circbyline .end
+run
+let t1 = window[0]
+let t2 = window[1]
+meas tran blc_i integ v(blc) from=$&t1 to=$&t2
+meas tran bls_i integ v(bls) from=$&t1 to=$&t2
+meas tran bhc_i integ v(bhc) from=$&t1 to=$&t2
+meas tran bhs_i integ v(bhs) from=$&t1 to=$&t2
+let scale = 4/(t2 - t1)
+let vbb_low = scale*(blc_i - j(bls_i))
+let vbb_high = scale*(bhc_i - j(bhs_i))
+let iload_low = vbb_low/(2*rload[0])
+let iload_high = vbb_high/(2*rload[1])
+let zeq = (vbb_low - vbb_high)/(iload_high - iload_low)
+let heq_c = (vbb_low + zeq*iload_low)/0.1
+let equivalent[0] = mag(heq_c/zeq)
+let equivalent[1] = 0.5/real(1/zeq)
+let equivalent[2] = 2*imag(1/zeq)/(2*pi/(t2 - t1))
+destroy all
+remcirc
+let eq_gn = equivalent[0]
+let eq_req = equivalent[1]
+let eq_ceq = equivalent[2]
+alterparam eq_gn = $&eq_gn
+alterparam eq_req = $&eq_req
+alterparam eq_ceq = $&eq_ceq
+reset
+print eq_gn eq_req eq_ceq
 * run to the end of the search, read the found code and set it for frame 0
 let t_found = t_off2 - 0.05u
 stop when time > $&t_found
@@ -312,13 +416,11 @@ while frame lt n_walk
   end
   let shift_uv = 1e6*total/8
 
-  * detector error terms: the shift read at the plate switches' edges and
-  * once settled, the shift against delay after the steering edge, and the
-  * integrator's own difference at its start and before the compare
+  * detector error terms: the shift read at the plate switches' edges, and
+  * the integrator's own difference at its start and before the compare
   let t_first = tf + 6*100n
   meas tran sum_edge when v(xdut.sum)=0.9 rise=1 from=$&t_first
   let sampled = 0
-  let settled = 0
   let k = 0
   while k lt 8
     let ta = sum_edge + k*200n - 1n
@@ -326,33 +428,9 @@ while frame lt n_walk
     meas tran cm_a find v(cm) at=$&ta
     meas tran cm_b find v(cm) at=$&tb
     let sampled = sampled + cm_b - cm_a
-    let ts1 = tf + (6 + 2*k)*100n + 85n
-    let ts2 = ts1 + 10n
-    let tn1 = ts1 + 100n
-    let tn2 = ts2 + 100n
-    meas tran cm_step avg v(cm) from=$&ts1 to=$&ts2
-    meas tran cm_nostep avg v(cm) from=$&tn1 to=$&tn2
-    let settled = settled + cm_nostep - cm_step
     let k = k + 1
   end
   let sampled_uv = 1e6*sampled/8
-  let settled_uv = 1e6*settled/8
-  let delay_ns = 10
-  while delay_ns le 90
-    let partial = 0
-    let k = 0
-    while k lt 8
-      let ta = tf + (6 + 2*k)*100n + delay_ns*1n
-      let tb = ta + 100n
-      meas tran cm_a find v(cm) at=$&ta
-      meas tran cm_b find v(cm) at=$&tb
-      let partial = partial + cm_b - cm_a
-      let k = k + 1
-    end
-    let partial_uv = 1e6*partial/8
-    echo "shift at delay: code $&code_now $&delay_ns ns $&partial_uv uV"
-    let delay_ns = delay_ns + 10
-  end
   let ti1 = t_first - 5n
   let ti2 = tf + 22*100n + 40n
   meas tran signal_start find v(xdut.xdetector.out_signal) at=$&ti1
@@ -362,7 +440,7 @@ while frame lt n_walk
   let difference_start_mv = 1000*(replica_start - signal_start)
   let difference_end_mv = 1000*(replica_end - signal_end)
   let sum_delay_ns = 1e9*(sum_edge - t_first)
-  echo "detector terms: code $&code_now first sum edge at $&sum_delay_ns ns, shift at the switch edges $&sampled_uv uV, settled $&settled_uv uV, integrator difference $&difference_start_mv mV at start, $&difference_end_mv mV before compare"
+  echo "detector terms: code $&code_now first sum edge at $&sum_delay_ns ns, shift at the switch edges $&sampled_uv uV, integrator difference $&difference_start_mv mV at start, $&difference_end_mv mV before compare"
   let codes[frame] = code_now
   let shifts[frame] = shift_uv
   let visited = frame + 1

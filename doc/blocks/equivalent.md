@@ -116,7 +116,7 @@ The NF is from the noise bench before and after the change (tt equivalent moved 
 | ss_cold | 4.46 dB | 5.15 dB | 0.69 dB | -8.37 dBm | -6.70 dBm | 1.67 dB |
 | ff_hot | 5.18 dB | 5.43 dB | 0.25 dB | -3.51 dBm | -3.27 dBm | 0.24 dB |
 
-Each one-code sweep took about 2 s of CPU. The IIP3 at those codes in this sweep (vbn of 1.60 V from an ideal source) is far from the calibration bench's, so only the difference counts here. Both errors pass 0.2 dB at both extremes. At ss_cold part of the NF error is the old Rsw replica, whose fixed 1.41 V of gate drive read 13.3 ohm there instead of 15.5 ohm, and 15.8 ohm at ff_hot instead of 12.9 ohm.
+Each one-code sweep took about 2 s of CPU. The IIP3 at those codes in this sweep (vbn of 1.60 V from an ideal source) is far from the calibration bench's, so only the difference counts here. Both errors exceed 0.2 dB at both extremes, so the equivalent has to be derived at the corner. At ss_cold part of the NF error is the old Rsw replica, whose fixed 1.41 V of gate drive read 13.3 ohm there instead of 15.5 ohm, and 15.8 ohm at ff_hot instead of 12.9 ohm.
 
 ### Derived in the run
 
@@ -128,7 +128,7 @@ The benches therefore extract the equivalent at their own corner. The extraction
 
 The table must follow the clock generator. At a crossing it gives the figures of the sign-off corner with the same process, whatever the supply and temperature. The effective on time of a real switch is also not its duty at half the supply, because the switch conducts from about 37% of the swing at tt and lower at ff_hot.
 
-The calibration bench takes the same extraction before its first analysis and passes gn, req and ceq to both `mixer_equivalent` instances by `alterparam` and `reset`, with csh set to the kit's MIM. That was tried on the cut-down sweep at ss_cold, where it gave the same IIP3 as the hand-set corner's values (-6.70 dBm, 1.8 s of CPU with the TIA run). It has not been run in the calibration bench itself.
+The calibration bench takes the same extraction before its first analysis and passes gn, req and ceq to both `mixer_equivalent` instances by `alterparam` and `reset`, with csh set to the kit's MIM. That was tried first on the cut-down sweep at ss_cold, where it gave the same IIP3 as the hand-set corner's values (-6.70 dBm, 1.8 s of CPU with the TIA run). In the calibration bench itself at tt (`signoff sim signoff/bukira.toml calibration --corner tt --samples 0 -j 1 --out build/sim_cal_tt`, nominal die, extracted core) it printed gn 3.071 mS, R 151.4 ohm and C 8.47 pF a node, as in the table, and gave an IIP3 of -9.40 dBm before and -1.63 dBm after calibration, found code 45 against a best code of 46. The same command at ss_cold and ff_hot (`--out build/sim_cal_ss_cold`, `build/sim_cal_ff_hot`) printed 2.679 mS, 176.9 ohm, 9.83 pF and 2.970 mS, 158.3 ohm, 7.28 pF, again as in the table, with an IIP3 of -5.73 and -0.28 dBm before and after calibration at ss_cold (code error 0) and -10.65 and -7.56 dBm at ff_hot (code error 3).
 
 ## Design failures met
 
