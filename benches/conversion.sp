@@ -55,7 +55,7 @@ cblkn rfn_a rfn 1n
 
 xcore rfp rfn bbip bbin bbqp bbqn outip outin outqp outqn p1 p2 p3 p4 ret bbcm
 + vbp vbn short src_p snk_n step_en en vdd vss core
-xbias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
+xbias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss vbn vbp mixer_bias
 
 cloip outip 0 2p
 cloin outin 0 2p
@@ -74,9 +74,9 @@ bvs vs 0 v=(v(rfp)-v(rfn))*sin(2*pi*frf*time)
 .csparam vdd_level={vdd}
 .csparam tstop={tstop}
 .csparam twin={twin}
-* reltol 2e-3 took a third less CPU in a receiver run at LO 1 GHz and moved its
-* gain by 0.03 dB
-.options klu reltol=2e-3
+* reltol stays at its default: with 2e-3 the run at LO 0.5 GHz stopped at
+* 130 ns with a timestep too small
+.options klu
 
 .control
 set num_threads=1

@@ -96,8 +96,9 @@ bjs js 0 v=((v(rfp_s)-v(rfp_a))-(v(rfn_s)-v(rfn_a)))/100*sin(2*pi*frf*time)
 * no .noise here). ngspice tightens trtol from 7 to 1 for the whole circuit
 * when XSPICE devices are present; xtrtol keeps the usual 7. In a 0.35 us
 * receive run from restore mode that took 2.6 times less CPU and moved the
-* gain by 0.01 dB and S11 by 0.11 dB.
-.options klu
+* gain by 0.01 dB and S11 by 0.11 dB. reltol 2e-3 against 1e-3 took 29% less
+* CPU in a 0.4 us receive run at LO 1 GHz and moved the gain and S11 by 0.03 dB.
+.options klu reltol=2e-3
 .tran 0.5n {tstop} 0 2n
 
 .control
@@ -106,6 +107,21 @@ set xtrtol=7
 run
 let t2 = tstop
 let t1 = tstop - twin
+
+* common mode and gain in each window after done
+let tw = tdone
+while tw lt t2 - twin/2
+  let tx = tw + twin
+  meas tran cm_window avg v(cm) from=$&tw to=$&tx
+  meas tran wi_c integ v(ic) from=$&tw to=$&tx
+  meas tran wi_s integ v(is) from=$&tw to=$&tx
+  meas tran wv_c integ v(vc) from=$&tw to=$&tx
+  meas tran wv_s integ v(vs) from=$&tw to=$&tx
+  let window_gain_db = 20*log10(sqrt(wi_c^2 + wi_s^2)/sqrt(wv_c^2 + wv_s^2))
+  let window_us = 1e6*(tw - tdone)
+  echo "window from done + $&window_us us: common mode $&cm_window V, I gain $&window_gain_db dB"
+  let tw = tx
+end
 
 * receive window phasors
 meas tran ic_i integ v(ic) from=$&t1 to=$&t2
@@ -133,11 +149,9 @@ meas tran ivbn avg i(vvbn) from=$&t1 to=$&t2
 let power_mw = -1000*(vdd_level*idd + vbn_level*ivbn)
 
 * wake-up: done, and the output common mode within 10 mV of its final value
-* The output common mode rings after done and was still 5 mV from settled
-* 2 us past done at tt (doc/integration_failures.rst), longer than a receive
-* window that CI can afford. Its final value is the mean of the last window,
-* and a drift of more than 2 mV between the last two windows fails the figure
-* instead of reading a settling time from an unsettled run.
+* The final value is the mean of the last window. A drift of more than 2 mV
+* between the last two windows fails the figure rather than reading a
+* settling time from a run too short for it.
 let tb = t1 - twin
 meas tran cm_b avg v(cm) from=$&tb to=$&t1
 meas tran cm_final avg v(cm) from=$&t1 to=$&t2

@@ -5,11 +5,15 @@ Mixer switch on-resistance with inverter gate drive, and RF-pin hold charging
 
 .param vdd=1.8
 .param bbdc=0.99
+.param vbn_pin=1.60
+.param vbp_mid=0.50
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vmix mix_on 0 {vdd}
+vvbn vbn 0 {vbn_pin}
+vvbp vbp 0 {vbp_mid}
 
 * 25% phases at 1 GHz, 50 ps edges, through kit inverters like the clock drivers
 vph1 ph1 0 pulse({vdd} 0 0.20n 50p 50p 190p 1n)
@@ -37,7 +41,7 @@ rrfp rfsrcp rfp 20
 rrfn rfsrcn rfn 20
 
 xmix rfp rfn bbip bbin bbqp bbqn p1 p2 p3 p4 ret bbcm vss mixer
-xmix_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss mixer_bias
+xmix_bias rfp rfn bbip bbin bbqp bbqn ret bbcm mix_on en vdd vss vbn vbp mixer_bias
 
 * second copy in calibration: mixer off, RF pins held, 1 nF blocks start discharged
 vmixoff mix_off 0 0
@@ -51,7 +55,7 @@ rsn2 rsrc rs2n 50
 cblkp rs2p rfhp 1n
 cblkn rs2n rfhn 1n
 xhold rfhp rfhn bbh1 bbh2 bbh3 bbh4 0 0 0 0 ret_h bbcm_h vss mixer
-xhold_bias rfhp rfhn bbh1 bbh2 bbh3 bbh4 ret_h bbcm_h mix_off en vdd vss mixer_bias
+xhold_bias rfhp rfhn bbh1 bbh2 bbh3 bbh4 ret_h bbcm_h mix_off en vdd vss vbn vbp mixer_bias
 .ic v(rfhp)=0 v(rfhn)=0
 
 * phases start at their mean, so the gates start at their steady bias
@@ -105,7 +109,8 @@ tran 10n 20u
 meas tran rf_14us find v(rfhp) at=14u
 meas tran rf_20us find v(rfhp) at=20u
 meas tran rfn_20us find v(rfhn) at=20u
-meas tran t_half when v(rfhp)=0.49
+let rf_half = rf_20us/2
+meas tran t_half when v(rfhp)=$&rf_half
 let hold_tau_us = 1e6 * t_half / 0.6931
 let error_14us_mv = 1e3 * (rf_20us - rf_14us)
 print hold_tau_us rf_20us rfn_20us error_14us_mv

@@ -60,23 +60,18 @@ C {devices/lab_pin.sym} 1220 320 0 0 {name=l112 lab=vss}
 T {W: holds the gates at vss when off} 1240 360 0 0 0.2 0.2 {}
 T {RF-pin hold} 0 450 0 0 0.4 0.4 {}
 T {A quarter-size replica of one TIA branch, gates on vbn and vbp, sets rcm at the baseband DC. The pins sit there before the mixer starts, so no charge moves when the switches join them to the baseband.} 0 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 570 0 0 {name=MQT L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 570 0 0 {name=MQT L=0.18 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 540 0 0 {name=l201 lab=vdd}
 C {devices/lab_pin.sym} -20 570 0 0 {name=l202 lab=hold_b}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l203 lab=qtop}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l204 lab=vdd}
-T {W: 6 mV at 40 uA} 40 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 300 570 0 0 {name=RQN L=33.2 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 540 0 0 {name=l205 lab=qtop}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l206 lab=qdn}
-C {devices/lab_pin.sym} 280 570 0 0 {name=l207 lab=vss}
-T {L: four RLN} 320 600 0 0 0.2 0.2 {}
+T {W: 3 mV at 40 uA} 40 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 570 0 0 {name=MQN L=1 W=54 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 540 0 0 {name=l208 lab=qdn}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l208 lab=qtop}
 C {devices/lab_pin.sym} 580 570 0 0 {name=l209 lab=vbn}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l210 lab=rcm}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l211 lab=rcm}
-T {W: MN1 over four} 640 610 0 0 0.2 0.2 {}
+T {W: MN1 over four, drain on the supply so that it can charge the pins fast; its Vds is 0.3 V more than MN1's, which moves rcm by under 1 mV} 640 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 570 0 0 {name=MQP L=1 W=200 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 540 0 0 {name=l212 lab=rcm}
 C {devices/lab_pin.sym} 880 570 0 0 {name=l213 lab=vbp}
@@ -88,23 +83,23 @@ C {devices/lab_pin.sym} 1200 540 0 0 {name=l216 lab=qdp}
 C {devices/lab_pin.sym} 1200 600 0 0 {name=l217 lab=qbot}
 C {devices/lab_pin.sym} 1180 570 0 0 {name=l218 lab=vss}
 T {L: four RLP} 1220 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 570 0 0 {name=MQB L=0.18 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 570 0 0 {name=MQB L=0.18 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 540 0 0 {name=l219 lab=qbot}
 C {devices/lab_pin.sym} 1480 570 0 0 {name=l220 lab=hold}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l221 lab=vss}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l222 lab=vss}
-T {W: 6 mV at 40 uA} 1540 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 570 0 0 {name=MHP L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W: 3 mV at 40 uA} 1540 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 570 0 0 {name=MHP L=0.35 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 540 0 0 {name=l223 lab=rcm}
 C {devices/lab_pin.sym} 1780 570 0 0 {name=l224 lab=hold_b}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l225 lab=rfp}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l226 lab=vdd}
-T {W: about 400 ohm at 1.1 V} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 570 0 0 {name=MHN L=0.18 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l226 lab=rcm}
+T {lvt, body on its source in its own well: a regular pMOS with 1 V of Vsg, or any with its body on vdd, charged the pins in tens of us} 1840 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 570 0 0 {name=MHN L=0.35 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 540 0 0 {name=l227 lab=rcm}
 C {devices/lab_pin.sym} 2080 570 0 0 {name=l228 lab=hold_b}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l229 lab=rfn}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l230 lab=rcm}
 T {W: as MHP} 2140 610 0 0 0.2 0.2 {}
 T {Local logic} 0 700 0 0 0.4 0.4 {}
 T {All logic devices use L = 0.18 to keep power-down leakage low.} 0 730 0 0 0.2 0.2 {}

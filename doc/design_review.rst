@@ -253,10 +253,14 @@ otherwise.
        of a device near triode, not g2, so its zero misses the IIP3 window
        at the extremes.
      - blocking
-     - Open. The drain shorts during the step cycles are not built. The TIA's
-       nMOS was widened to 216/1 um for gain (R22), which moves the shift's
-       zero at tt from code 44.4 to 46.9, two codes below the IIP3 window
-       (49 to 52), and at ff_hot leaves no code above +2 dBm.
+     - Open. The TIA's nMOS was widened to 216/1 um for gain (R22), which
+       moves the shift's zero at tt from code 44.4 to 46.9, two codes below
+       the IIP3 window (49 to 52), and at ff_hot leaves no code above
+       +2 dBm. Drain shorts during the step cycles were tried with eight sets
+       of sizes, step currents and vbn (S0 to S7 in
+       ``doc/iip3_attempts.rst``). None gave a rising zero at ff_hot, and the
+       best, S7, would drop the extracted core's gain at ff_hot to 14.03 dB
+       against the locked 16 dB, so they were not adopted.
      - ``make tia-sweep CORNER=...`` at tt, ss_cold and ff_hot, recorded in
        ``doc/tia_sweep.rst``; iip3 and cal_code rows (on ``signoff/pending``)
    * - R17
@@ -264,7 +268,8 @@ otherwise.
        +4.3 dBm.
      - blocking
      - Open. With MN 216/1 um the peak at ss_cold is +2.6 dBm at code 26
-       alone (TIA sweep).
+       alone (TIA sweep), and none of the drain-short sizes S0 to S7 raised
+       it above -0.3 dBm (``doc/iip3_attempts.rst``).
      - ``make tia-sweep CORNER=ss_cold``; iip3 row at ss_cold (pending)
    * - R18
      - The detector decides 1 to 2 codes low at tt and alternates at
@@ -289,18 +294,23 @@ otherwise.
      - serious
      - Open. The stability bench shows the vbn buffer's loop gain at
        ss_cold at 1.7 dB against 14.8 dB at tt, which is the same cause.
+       Two-stage buffers that reach the supply met every block figure at
+       the corners and crossings, but inside the receiver both bias lines
+       rang by up to 73 mV during the step and the calibration at tt missed
+       by 6 codes, so they were not adopted (``doc/blocks/bias.md``, section
+       "Buffers that reach the supply").
      - ``calibration`` prints both buffers' errors at every bit;
        ``stability`` prints the loop gain
    * - R20
      - The noise and calibration benches use the tt mixer equivalent at
        every corner.
      - serious
-     - Open. An ideal-switch extraction at the corners (a scratch copy of
-       ``benches/extract_equivalent.sp``) moved the source impedance by
-       127.5 to 133 ohm, which is about 0.12 dB of IIP3 and 0.02 dB of NF,
-       but the phases' duty moves it far more (149 ohm at a duty of 0.22).
-       The equivalent is not yet derived in the same run.
-     - ``noise`` and ``calibration``; listed in ``signoff/pending``
+     - Both benches now extract the equivalent in their own run, from an
+       ideal-switch circuit with the corner's MIM, Rsw and phase duty
+       (``doc/blocks/equivalent.md``, section "At the corners"). The tt
+       equivalent had been off by 0.24 to 0.69 dB of NF and 0.24 to 1.67 dB
+       of IIP3, mostly through the duty of 0.19 to 0.22.
+     - ``noise`` and ``calibration`` at every corner
    * - R21
      - No schematic carried estimated wire loads.
      - serious
@@ -327,14 +337,18 @@ otherwise.
      - vbn 0.2 V below the lowest supply leaves no room for the pMOS gate at
        ss_cold.
      - blocking
-     - Open, with R19. vbn stays at 1.60 V at every corner.
+     - Open, with R19. vbn stays at 1.60 V at every corner, and no trim
+       rule is written.
      - calibration bench (both buffers' errors)
    * - R25
      - Sizing for exact g3 cancellation at the g2 zero leaves g2 without
        slope.
      - blocking
      - Open. The slope at the shift's zero is 0.28 (tt), 0.50 (ss_cold) and
-       0.82 (ff_hot) mA/V^2 a code, below the plan's 1 mA/V^2.
+       0.82 (ff_hot) mA/V^2 a code, below the plan's 1 mA/V^2. With the
+       drain shorts it reached 1.46 mA/V^2 a code at ss_cold but stayed
+       below 0.6 at tt (S5 to S7 in ``doc/iip3_attempts.rst``, section "Why
+       the slope stays small").
      - TIA sweep (slope at the zero)
    * - R26
      - Forcing a latch state in power-down draws 0.73 mA at ff_hot.
@@ -366,12 +380,17 @@ otherwise.
        still drifts.
      - serious
      - The figure is failed (printed as 1000 us) when the common mode moves
-       by more than 2 mV between the last two 200 ns windows. At tt it moved
-       5.3 mV with 2 us of reception, so the row is on
-       ``signoff/pending``; the common mode rings after done with a period of
-       about 2 us (``doc/integration_failures.rst``).
-     - wakeup row of ``receiver``; the 2 us and 3.6 us runs in
-       ``doc/integration_failures.rst``
+       by more than 2 mV between the last two 200 ns windows, and the bench
+       prints the common mode of every window after done. The ring after
+       done came from the RF-pin hold, which held the pins 80 mV below the
+       baseband. The hold is now a replica of a TIA branch, and at tt the
+       common mode stays within 2.1 mV over 1.2 us after done (15.98 us,
+       the same final value within 2 mV from a 0.6 us window). At ss_cold
+       the 1.2 us run fails the guard by 0.1 mV, while a 2.4 us run gives
+       15.98 us there, so the row stays on ``signoff/pending``.
+     - wakeup row of ``receiver``; the runs in
+       ``doc/integration_failures.rst``, section "Output common mode still
+       ringing when the wake-up figure is read"
    * - R30
      - The IIP3 takes the mean of the two IM3 products.
      - minor

@@ -149,9 +149,45 @@ Output common mode still ringing when the wake-up figure is read
   with the first-cut TIA, which settled within 10 mV at 17.55 us after
   enable, the best figure so far and within the specification's 20 us). The bench now fails the figure (prints
   1000 us) whenever the common mode drifts by more than 2 mV between its last
-  two windows, and the receive window is back to 1.2 us at both LOs. The
-  wake-up row stays on ``signoff/pending`` until the common-mode path after
-  done is damped in the design.
+  two windows, and the receive window is back to 1.2 us at both LOs.
+
+  The ring came from the RF-pin hold. Its divider held the pins at 0.978 V
+  while the baseband sat at 1.058 V, so when the switches joined them the
+  2 nF of blocks charged from the baseband nodes, whose common mode has a
+  high impedance at low frequency (the gate network's 100 kohm and 20 pF).
+  The hold is now a quarter-size replica of one TIA branch on vbn and vbp,
+  which puts the pins at the baseband DC before the mixer starts. Its first
+  form still left the pins short of it: the pMOS switches to the pins, with
+  their body on vdd and about 1 V of Vsg, charged the blocks over tens of
+  microseconds (1.0655 V at 15.8 us against a baseband of 1.058 V in a scratch
+  run with the LO quiet). They are now lvt with their body on the replica's
+  output, and the replica's nMOS drain goes to the supply switch directly.
+  A 1.2 us receive run at LO 1 GHz (``signoff sim signoff/bukira.toml
+  receiver --corner tt --at flo=1e9 -j 1 --out build/sim_rx_tt``, extracted
+  core) then read the output common mode at 0.9677, 0.9690, 0.9689, 0.9682,
+  0.9674 and 0.9669 V in the six 200 ns windows after done, a drift of
+  0.5 mV between the last two, and a wake-up time of 15.98 us, set by done.
+  A 0.6 us run would read 0.9682 V as final and give the same figure, so at
+  tt the figure no longer depends on the run's length. The window stays at
+  1.2 us, because 0.6 us runs at ss_cold and ff_hot (same command with
+  ``--corner`` and ``--out``) were not settled: at ss_cold the gain was
+  still rising (0.7, 10.9 and 13.0 dB in the three windows after done) with
+  the common mode flat within 0.1 mV, and at ff_hot the common mode moved
+  3.2 mV between the last two windows.
+
+  At ss_cold the 1.2 us run still fails the figure, by a drift of 2.1 mV
+  between its last two windows. A 2.4 us run at ss_cold and LO 1 GHz (a
+  scratch copy of the sign-off's deck with the receive window doubled and
+  more nodes saved, not kept in the project, about 25 CPU-minutes) shows a
+  slow wander rather than a ring: 0.8735 V just after done, 0.8636 V at
+  1.2 us and 0.8666 V at the end, so every window after done lies within
+  6.9 mV of the final value and the wake-up time is 15.98 us, set by done.
+  The pins sat 6 mV above the baseband nodes at the end of the hold
+  (0.9765 V against 0.9703 V). When ``mix_on`` rises, ``ret`` takes about
+  0.6 us to climb to 1.33 V at ss_cold, and the output common mode moves
+  from 0.836 V in calibration to about 0.867 V receiving. Which path sets
+  the slow part of that move was not measured. The wake-up row stays on
+  ``signoff/pending`` at ss_cold.
 
 Calibration bench without an operating point on the drawn core
   Once the benches took the extracted core, every calibration run stopped at

@@ -18,32 +18,32 @@ The figures below come from the runs named under the table, all on 2026-12-22. T
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench, run |
 |---|---|---|---|---|---|---|
-| core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.11, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, A |
-| receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.32 dB (code 45) | | | yes | `receiver`, B |
-| receive, the same at every corner | >= 16 dB | 17.32 dB | 14.47 dB (code 20) | 16.58 dB (code 52) | no | `receiver`, B |
-| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.32, 17.97 dB | 14.47, 16.89 dB | 16.58, 17.29 dB | no | `receiver`, B |
-| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.1, -17.0 dB | -8.28, -12.9 dB | -14.8, -17.6 dB | no | `receiver`, B |
-| wakeup, LO 1 GHz | <= 20 us | failed, common mode drifting | failed, common mode drifting | 16.37 us | no | `receiver`, B |
-| power, receiving at LO 1 GHz | <= 12 mW | 11.72 mW | | | yes | `receiver`, B |
-| iip3 after calibration, 8 samples | >= +2 dBm | -3.47 to -1.96 dBm | -3.96 to -0.87 dBm | -8.44 to -8.22 dBm | no | `calibration`, B |
-| iip3 at tt, nominal sample (stretch) | >= +6 dBm | -2.78 dBm | | | no, printed only | `calibration`, B |
-| iip3 before calibration, 8 samples (printed only) | | -10.56 to -8.67 dBm | -7.04 to -6.44 dBm | -11.48 to -10.60 dBm | | `calibration`, B |
+| core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.10, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, A |
+| receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.55 dB (code 45) | | | yes | `receiver`, B |
+| receive, the same at every corner | >= 16 dB | 17.55 dB | 13.67 dB (code 20) | 16.63 dB (code 52) | no | `receiver`, B |
+| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.55, 18.18 dB | 13.67, 17.17 dB | 16.63, 17.30 dB | no | `receiver`, B |
+| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.4, -17.4 dB | -7.59, -13.5 dB | -14.9, -17.8 dB | no | `receiver`, B |
+| wakeup, LO 1 GHz | <= 20 us | 15.98 us | failed, common mode drifting | 16.28 us | no | `receiver`, B |
+| power, receiving at LO 1 GHz | <= 12 mW | 11.95 mW | | | yes | `receiver`, B |
+| iip3 after calibration, 8 samples | >= +2 dBm | -2.13 to -0.63 dBm | -2.75 to +2.36 dBm | -7.70 to -7.44 dBm | no | `calibration`, B |
+| iip3 at tt, nominal sample (stretch) | >= +6 dBm | -1.63 dBm | | | no, printed only | `calibration`, B |
+| iip3 before calibration, 8 samples (printed only) | | -10.91 to -9.07 dBm | -6.04 to -5.51 dBm | -11.30 to -10.48 dBm | | `calibration`, B |
 | cal_code, 8 samples | <= 2 LSB | 0 to 1 LSB | 0 to 1 LSB | 3 to 4 LSB | no | `calibration`, B |
-| nf, estimate from .noise in the mixer's LTI equivalent | <= 7 dB | 5.08 dB | 4.46 dB | 5.18 dB | yes | `noise`, B |
+| nf, estimate from .noise in the mixer's LTI equivalent at the corner | <= 7 dB | 5.32 dB | 5.15 dB | 5.43 dB | yes | `noise`, B |
 | powerdown at ff_hot | <= 5 uA | | | 1.39 uA | yes | `powerdown`, B |
-| stability_integrator | >= 60 deg | 66.2 deg | 63.8 deg | 63.0 deg | yes | `stability`, B |
+| stability_integrator | >= 60 deg | 67.3 deg | 66.3 deg | 64.1 deg | yes | `stability`, B |
 | stability_vbp_buffer | >= 60 deg | 72.7 deg | 79.8 deg | 68.2 deg | yes | `stability`, B |
 | stability_vbn_buffer | >= 60 deg | 95.9 deg | 127.5 deg | 92.4 deg | yes | `stability`, B |
 | switch_resistance (own row) | <= 20 ohm | 12.5 ohm | 15.5 ohm | 12.9 ohm | yes | `rsw`, B |
-| phase_gap at 30% of the supply, 2fLO 2 and 1 GHz (own row) | >= 5 ps | 7.5, 5.9 ps | 24.7, 9.4 ps | 16.6, 15.6 ps | yes | `clockgen`, B |
-| duty_p1 to duty_p4, 2fLO 2 and 1 GHz (own rows) | 0.20 to 0.25 | 0.216 to 0.235 | 0.185 to 0.228 | 0.203 to 0.228 | no | `clockgen`, B |
-| clock_startup (own row) | <= 20 ns | 6.0 to 6.3 ns | 9.0 to 9.2 ns | 4.9 to 5.3 ns | yes | `clockgen`, B |
-| clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.76 mW | | | yes | `clockgen`, B |
+| phase_gap at 30% of the supply, 2fLO 2 and 1 GHz (own row) | >= 5 ps | 7.5, 5.9 ps | 24.5, 9.5 ps | 16.7, 15.7 ps | yes | `clockgen`, B |
+| duty_p1 to duty_p4, 2fLO 2 and 1 GHz (own rows) | 0.20 to 0.25 | 0.215 to 0.235 | 0.186 to 0.229 | 0.203 to 0.228 | no | `clockgen`, B |
+| clock_startup (own row) | <= 20 ns | 5.8 to 6.0 ns | 8.2 to 9.5 ns | 4.9 to 5.3 ns | yes | `clockgen`, B |
+| clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.87 mW | | | yes | `clockgen`, B |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
 
 Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone with an empty HOME on 2026-12-22 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 60.6 minutes of wall time on eight cores and printed a CPU total of 467.4 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot.
 
-The receiver now receives at every corner: the rebuilt clock generator gives phases at ss_cold and ff_hot, and the wider TIA nMOS holds the core's gain at 18 dB at every corner. It still misses at ss_cold, where the phases at LO 1 GHz are only 0.185 to 0.191 of the period, which costs about 3.6 dB of gain against the core alone and the port match. The wake-up figure is failed by the bench whenever the output common mode still drifts at the end of the run, which it does at tt and ss_cold (`doc/integration_failures.rst`). The calibration's zero sits two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's; the step still reads large-signal bending, and the drain shorts that make it read small-signal g2 are the next change. Everything not met or not built is in `signoff/pending`, which CI prints.
+The receiver receives at every corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold and LO 1 GHz the clock generator's phases are only 0.186 to 0.191 of the period, which costs about 4.4 dB of gain against the core alone and the port match. The RF pins are now held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done: the wake-up figure is 15.98 us at tt and 16.28 us at ff_hot, and at ss_cold the bench still fails it because the common mode wanders by a few mV within the 1.2 us window (`doc/integration_failures.rst`). The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
 
 ## Layout
 

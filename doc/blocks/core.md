@@ -39,13 +39,13 @@ Eight nfet_01v8 switches (76/0.15, nf = 8) connect rfp and rfn to the four baseb
 
 While receiving, `ret` is `bbcm` plus about 0.4 V from a 33 kohm and 25 kohm divider to vdd, of which gate charge pumping takes back about 0.1 V once the clocks run. That network draws about 12 uA and returns it into the baseband nodes. The first cut used 75 and 183 kohm with 100 kohm to each baseband node, and in the whole receiver `ret` then took well over a microsecond to climb from vss after the mixer started, so the gain window saw underdriven switches (12 to 14 dB of conversion gain). The divider is now four times stiffer, `bbcm` is taken through 25 kohm from each node, and the pull-up switches are 4 um wide, so `ret` is within 0.1 V after about 0.3 us. While `mix_on` or `en` is low, the divider is opened and `ret` is pulled to vss, so the gates sit below the baseband DC and no current reaches the baseband nodes.
 
-The RF-pin hold is a divider from vdd to vss on each pin (3.7 kohm up, 4.6 kohm down, with switches), on only while `en` is high and `mix_on` is low. It costs about 200 uA a pin during calibration and nothing otherwise.
+The RF-pin hold puts both pins at the baseband DC while `en` is high and `mix_on` is low, so that no charge moves into the 1 nF blocks when the switches join the pins to the baseband nodes. It is a quarter-size replica of one TIA branch (lvt nMOS 54/1 um on vbn, lvt pMOS 200/1 um on vbp, a quarter of the load) with its output `rcm` on the pins through two lvt pMOS switches of 64/0.35 um. The switches have their body on `rcm` in their own well, because with the body on vdd, or a regular pMOS at about 1 V of Vsg, the pins took tens of microseconds to charge. The replica draws about 40 uA during calibration and nothing otherwise. In the `rsw` bench (vbn 1.60 V, vbp 0.50 V) the pins charge from 0 V to 1.045 V with a time constant of 1.17 us at tt, 0.92 us at ff_hot and 2.05 us at ss_cold, where they are still 12 mV short of their value at 20 us after 14 us. The first hold was a divider on each pin, which sat 80 mV below the baseband DC, and the common mode then rang for about 2 us after done (`doc/integration_failures.rst`).
 
 Note that when the clocks start, the gate coupling capacitors dump charge into `ret`, which is then held only by 65 kohm. In an early bench run this lifted `ret` by 0.3 V for several hundred ns. The wake-up bench must show that this settles inside the time allowed for the mixer start.
 
 ### Split between the core and `mixer_bias`
 
-The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the four Csh stay in `mixer` inside the core, because they are drawn with the TIAs. The bias-return generator, the body network that makes `bbcm`, the RF-pin hold and the local logic form `mixer_bias`, a leaf cell placed beside `xcore`. Only `ret` and `bbcm` cross the core's edge in addition to the pins, phases, biases, controls and supplies, and `mix_on` no longer enters the core. The devices and nets are the same as before the split. The `rsw` bench (`signoff sim signoff/bukira.toml rsw --corner tt`, schematic) printed the same figures before and after it, for example 12.455 ohm, a gate high of 2.6655 V, `ret` at 1.4523 V and a hold tau of 2.1194 us.
+The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the four Csh stay in `mixer` inside the core, because they are drawn with the TIAs. The bias-return generator, the body network that makes `bbcm`, the RF-pin hold and the local logic form `mixer_bias`, a leaf cell placed beside `xcore`. Only `ret` and `bbcm` cross the core's edge in addition to the pins, phases, biases, controls and supplies, and `mix_on` no longer enters the core. The devices and nets are the same as before the split. The `rsw` bench (`signoff sim signoff/bukira.toml rsw --corner tt`, schematic) printed the same figures before and after it, for example 12.455 ohm, a gate high of 2.6655 V and `ret` at 1.4523 V.
 
 | `mixer_bias` port | Direction | Use |
 |---|---|---|
@@ -54,6 +54,7 @@ The switches, their 0.62 pF gate capacitors, the 20 kohm gate resistors and the 
 | ret | inout | gate-bias return to the core |
 | bbcm | inout | switch body node in the core |
 | mix_on, en | in | local logic |
+| vbn, vbp | in | replica gates of the RF-pin hold |
 | vdd, vss | supply | |
 
 ## Results at tt
