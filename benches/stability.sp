@@ -61,6 +61,14 @@ Xload_vbn_rb vbn_r gate_load rshort=1e12
 Xload_vbn_rc vbn_r gate_load rshort=1e12
 Xload_vbn_rd vbn_r gate_load rshort=1e12
 
+* gates of the RF-pin hold's replica, channel fully on
+Crep_vbp_s1 vbp_s1 0 1.7p
+Crep_vbp_s3 vbp_s3 0 1.7p
+Crep_vbp_r vbp_r 0 1.7p
+Crep_vbn_s1 vbn_s1 0 0.46p
+Crep_vbn_s3 vbn_s3 0 0.46p
+Crep_vbn_r vbn_r 0 0.46p
+
 * injection sources, switched on one set at a time
 Ir1 0 xbuf_s1.vbp_fb ac 0
 Iv1 vbp_s1 xbuf_s1.vbp_fb ac 0

@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 620 540 0 0 {name=l208 lab=qtop}
 C {devices/lab_pin.sym} 580 570 0 0 {name=l209 lab=vbn}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l210 lab=rcm}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l211 lab=rcm}
-T {W: MN1 over four, drain on the supply so that it can charge the pins fast; its Vds is 0.3 V more than MN1's, which moves rcm by under 1 mV} 640 610 0 0 0.2 0.2 {}
+T {W: MN1 over four, drain on the supply so that it can charge the pins fast; without the quarter RLN rcm sits 2 to 5 mV above the baseband DC at the calibrated codes} 640 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 570 0 0 {name=MQP L=1 W=200 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 540 0 0 {name=l212 lab=rcm}
 C {devices/lab_pin.sym} 880 570 0 0 {name=l213 lab=vbp}

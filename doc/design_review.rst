@@ -406,3 +406,80 @@ otherwise.
        on eight cores), nearly all in six receiver and 27 calibration runs;
        listed in ``signoff/pending``.
      - CPU total of ``.ci/run``
+
+Cases from a review of the RF-pin hold
+--------------------------------------
+
+The RF-pin hold changed from a divider on each pin to a replica of a TIA
+branch, and ``mix_on`` now rises when the logic enters its final state. A
+reading of that change with short block runs on the schematic (ideal vbn and
+vbp at each corner's calibrated code, decks outside the project) gave the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - A tone at the pins during the hold is rectified by the switch, whose
+       conductance changes over the swing: the held level moves by -4.7,
+       -15 and -47 mV at -10, -5 and 0 dBm at tt.
+     - serious
+     - Open. A transmission gate, or a linear resistor for the last part of
+       the hold, would not rectify.
+     - not covered; listed in ``signoff/pending``
+   * - H2
+     - The replica lacks the quarter of RLN on its nMOS drain, so ``rcm``
+       sits 2.4, 4.8 and 3.8 mV above the baseband DC at the calibrated codes
+       of tt, ss_cold and ff_hot, and 12 to 43 mV above it below a vbp of
+       0.45 V at tt. Mismatch adds about 1 mV.
+     - serious
+     - Open. The schematic note now gives the offset. With the quarter RLN
+       back the offset is under 1 mV but the pins are 57 mV short at 14 us,
+       so a two-phase hold (fast replica, then the matched one for the last
+       frames) is the next step.
+     - ``receiver`` prints the output common mode of every window after done
+   * - H3
+     - ``mix_on`` rises one clock after the final code is latched, so the
+       hold stops following vbp 100 ns after bit 0 changes, which can leave
+       up to one code of baseband DC (3 to 5 mV) on the pins.
+     - serious
+     - Open, with H2. The hold needs about 1 us after the final code.
+     - as H2
+   * - H4
+     - In restore mode the hold lasts only about 1.9 us, and the pins are
+       still 194 mV (tt) and 313 mV (ss_cold) below the baseband when the
+       mixer starts.
+     - serious
+     - Open. No bench runs the receiver in restore mode. A longer start state
+       in restore mode would cover it.
+     - not covered; listed in ``signoff/pending``
+   * - H5
+     - The replica's gates load the bias buffers (about 1.7 pF on vbp and
+       0.46 pF on vbn).
+     - minor
+     - Added to the stability bench. The vbn buffer's margin falls from
+       92.4 to 73.8 degrees at ff_hot and from 95.9 to 82.6 at tt.
+     - ``stability`` at the three corners
+   * - H6
+     - The ``rsw`` bench checks the hold with vbp at 0.50 V at every
+       corner, which starves the replica at ss_cold, and it has no TIA, so it
+       cannot see an offset.
+     - minor
+     - Open. Its hold figures are printed only, and H2 is judged on the
+       receiver.
+     - ``rsw`` (printed figures)
+   * - H7
+     - After the hold ``rcm`` and the switches' well float, and the off
+       switches leak and load the port.
+     - minor
+     - None needed. ``rcm`` floats at 0.93 to 1.49 V, the pin junction
+       reaches 0.385 V of forward bias with 0.5 V at each pin, the switches
+       leak 0.27 nA a pin at ff_hot and 1.7 nA in power-down, and they add
+       18 to 26 fF a pin against about 215 fF of extracted pin wiring.
+     - ``powerdown`` at ff_hot; ``receiver`` S11

@@ -32,8 +32,8 @@ The figures below come from the runs named under the table, all on 2026-12-22. T
 | nf, estimate from .noise in the mixer's LTI equivalent at the corner | <= 7 dB | 5.32 dB | 5.15 dB | 5.43 dB | yes | `noise`, B |
 | powerdown at ff_hot | <= 5 uA | | | 1.39 uA | yes | `powerdown`, B |
 | stability_integrator | >= 60 deg | 67.3 deg | 66.3 deg | 64.1 deg | yes | `stability`, B |
-| stability_vbp_buffer | >= 60 deg | 72.7 deg | 79.8 deg | 68.2 deg | yes | `stability`, B |
-| stability_vbn_buffer | >= 60 deg | 95.9 deg | 127.5 deg | 92.4 deg | yes | `stability`, B |
+| stability_vbp_buffer | >= 60 deg | 71.5 deg | 76.6 deg | 68.4 deg | yes | `stability`, B |
+| stability_vbn_buffer | >= 60 deg | 82.6 deg | 127.5 deg | 73.8 deg | yes | `stability`, B |
 | switch_resistance (own row) | <= 20 ohm | 12.5 ohm | 15.5 ohm | 12.9 ohm | yes | `rsw`, B |
 | phase_gap at 30% of the supply, 2fLO 2 and 1 GHz (own row) | >= 5 ps | 7.5, 5.9 ps | 24.5, 9.5 ps | 16.7, 15.7 ps | yes | `clockgen`, B |
 | duty_p1 to duty_p4, 2fLO 2 and 1 GHz (own rows) | 0.20 to 0.25 | 0.215 to 0.235 | 0.186 to 0.229 | 0.203 to 0.228 | no | `clockgen`, B |
@@ -80,18 +80,18 @@ Tools the project needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog's lib
 
 ## Benches
 
-Every bench is a plain ngspice deck that the sign-off tool runs at each corner of its configuration. The transistor benches of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core and the schematics of every other block. The CPU time is one run at tt, one thread, from `signoff sim CONFIG BENCH --corner tt -j 1` on 2026-12-22 on a shared machine, so it is indicative. The receiver and calibration decks keep ngspice's usual trtol of 7 (`set xtrtol=7`), which ngspice otherwise tightens to 1 for the whole circuit because the logic runs as XSPICE devices.
+Every bench is a plain ngspice deck that the sign-off tool runs at each corner of its configuration. The transistor benches of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core and the schematics of every other block. The CPU time is one run at tt, one thread, from `signoff sim CONFIG BENCH --corner tt -j 1` on 2026-12-22 on a shared machine, so it is indicative. For `conversion` it is the wall time of each run inside `signoff run signoff/core.toml -j 3`, over the three corners. The receiver and calibration decks keep ngspice's usual trtol of 7 (`set xtrtol=7`), which ngspice otherwise tightens to 1 for the whole circuit because the logic runs as XSPICE devices.
 
 | Bench | Figures | What it does | CPU a run at tt |
 |---|---|---|---|
-| `receiver` | `gain_db`, `s11_db`, `power_mw`, `wakeup_us` | whole receiver from enable: the logic in Icarus through d_cosim with kit buffers at its outputs, calibration with 2fLO quiet, 2fLO and a -40 dBm tone at LO + 5 MHz from the fixed done time through 1 nF blocks started discharged, 1.2 us of reception, phasors over the last 200 ns; the wake-up figure fails while the common mode drifts by more than 2 mV between the last two windows; run at LO 0.5 and 1 GHz | 40 to 47 min at LO 1 GHz |
-| `calibration` | `iip3_before_dbm`, `iip3_dbm`, `code_error_lsb` | one die: two-tone IIP3 at the reset code in restore mode, calibration, IIP3 at the found code (2 us Hann windows, the larger IM3 product, the mixer held off so that its LTI equivalent alone drives the TIAs), then the open sweep in external test mode: the injector off, a balanced step from the bench, and a walk from the found code to the sign change of the summed baseband common-mode shift; prints the bias error at each bit and the detector's error at each walked code | 9.5 to 10.2 min |
+| `receiver` | `gain_db`, `s11_db`, `power_mw`, `wakeup_us` | whole receiver from enable: the logic in Icarus through d_cosim with kit buffers at its outputs, calibration with 2fLO quiet, 2fLO and a -40 dBm tone at LO + 5 MHz from the fixed done time through 1 nF blocks started discharged, 1.2 us of reception, phasors over the last 200 ns; the wake-up figure fails while the common mode drifts by more than 2 mV between the last two windows; run at LO 0.5 and 1 GHz | about 12 min at LO 1 GHz |
+| `calibration` | `iip3_before_dbm`, `iip3_dbm`, `code_error_lsb` | one die: two-tone IIP3 at the reset code in restore mode, calibration, IIP3 at the found code (2 us Hann windows, the larger IM3 product, the mixer held off so that its LTI equivalent alone drives the TIAs), then the open sweep in external test mode: the injector off, a balanced step from the bench, and a walk from the found code to the sign change of the summed baseband common-mode shift; prints the bias error at each bit and the detector's error at each walked code | 2.2 min |
 | `noise` | `nf_db` | `.noise` on the transistor TIA in the extracted mixer equivalent, at the code of the g2 zero found by the calibration rule in the same run; an estimate, since ngspice has no periodic noise analysis | 3 s |
 | `powerdown` | `current_ua` | enable low, clk running at 10 MHz, vbn driven through 10 kohm, the logic as its synthesised netlist on kit cells | 7.7 to 9.3 min |
 | `stability` | `integrator_pm_deg`, `vbp_buffer_pm_deg`, `vbn_buffer_pm_deg` | loop gain of the integrator's OTA and of both bias buffers in their worse load | 4 s |
-| `rsw` | `rsw_ohm` | on-resistance of one mixer switch with a real gate drive and the baseband DC, terminal-pair maxima | about 2 min |
-| `clockgen` | `gap30_ps`, `duty_p1` to `duty_p4`, `startup_ns`, `power_mw` | clock generator from power-down at 2fLO of 2 and 1 GHz from the 100 ohm source, each phase loaded with two drawn switches and its wire | 70 to 88 s |
-| `conversion` (`signoff/core.toml`) | `gain_db` | the core alone from a 100 ohm source through 1 nF blocks, four 25% bench phases with real edges, vbp at the core's own g2 zero found in the same run, 2 pF loads; LO 0.5 and 1 GHz | 5 to 6 min extracted |
+| `rsw` | `rsw_ohm` | on-resistance of one mixer switch with a real gate drive and the baseband DC, terminal-pair maxima | 3.5 min |
+| `clockgen` | `gap30_ps`, `duty_p1` to `duty_p4`, `startup_ns`, `power_mw` | clock generator from power-down at 2fLO of 2 and 1 GHz from the 100 ohm source, each phase loaded with two drawn switches and its wire | 47 s |
+| `conversion` (`signoff/core.toml`) | `gain_db` | the core alone from a 100 ohm source through 1 nF blocks, four 25% bench phases with real edges, vbp at the core's own g2 zero found in the same run, 2 pF loads; LO 0.5 and 1 GHz | 1.5 to 3.0 min extracted |
 
 Outside CI, `make tia-sweep CORNER=tt` (also `ss_cold`, `ff_hot`) runs `benches/tia_sweep.sp` with the corner's models (recorded in `doc/tia_sweep.rst`), `make crossings` runs the block benches at the crossings of the specification's ranges (`doc/crossings.rst`), and `make comparator-offset-run` and `make sampling-instant-run` apply a patch from `tests/runs/` to a copy of the tree and run the calibration at tt (`doc/detector.rst`). `benches/tia_op.sp`, `benches/extract_equivalent.sp`, `benches/dac.sp`, `benches/detector.sp`, `benches/buffer_settle.sp` and `benches/step_balance.sp` are the block benches behind the design notes; run them from `benches/`, whose `.spiceinit` gives them the sign-off tool's start-up settings.
 

@@ -39,7 +39,7 @@ Eight nfet_01v8 switches (76/0.15, nf = 8) connect rfp and rfn to the four baseb
 
 While receiving, `ret` is `bbcm` plus about 0.4 V from a 33 kohm and 25 kohm divider to vdd, of which gate charge pumping takes back about 0.1 V once the clocks run. That network draws about 12 uA and returns it into the baseband nodes. The first cut used 75 and 183 kohm with 100 kohm to each baseband node, and in the whole receiver `ret` then took well over a microsecond to climb from vss after the mixer started, so the gain window saw underdriven switches (12 to 14 dB of conversion gain). The divider is now four times stiffer, `bbcm` is taken through 25 kohm from each node, and the pull-up switches are 4 um wide, so `ret` is within 0.1 V after about 0.3 us. While `mix_on` or `en` is low, the divider is opened and `ret` is pulled to vss, so the gates sit below the baseband DC and no current reaches the baseband nodes.
 
-The RF-pin hold puts both pins at the baseband DC while `en` is high and `mix_on` is low, so that no charge moves into the 1 nF blocks when the switches join the pins to the baseband nodes. It is a quarter-size replica of one TIA branch (lvt nMOS 54/1 um on vbn, lvt pMOS 200/1 um on vbp, a quarter of the load) with its output `rcm` on the pins through two lvt pMOS switches of 64/0.35 um. The switches have their body on `rcm` in their own well, because with the body on vdd, or a regular pMOS at about 1 V of Vsg, the pins took tens of microseconds to charge. The replica draws about 40 uA during calibration and nothing otherwise. In the `rsw` bench (vbn 1.60 V, vbp 0.50 V) the pins charge from 0 V to 1.045 V with a time constant of 1.17 us at tt, 0.92 us at ff_hot and 2.05 us at ss_cold, where they are still 12 mV short of their value at 20 us after 14 us. The first hold was a divider on each pin, which sat 80 mV below the baseband DC, and the common mode then rang for about 2 us after done (`doc/integration_failures.rst`).
+The RF-pin hold puts both pins at the baseband DC while `en` is high and `mix_on` is low, so that no charge moves into the 1 nF blocks when the switches join the pins to the baseband nodes. It is a quarter-size replica of one TIA branch (lvt nMOS 54/1 um on vbn, lvt pMOS 200/1 um on vbp, a quarter of the load) with its output `rcm` on the pins through two lvt pMOS switches of 64/0.35 um. The switches have their body on `rcm` in their own well, because with the body on vdd, or a regular pMOS at about 1 V of Vsg, the pins took tens of microseconds to charge. The replica draws about 40 uA during calibration and nothing otherwise. In the `rsw` bench (vbn 1.60 V, vbp 0.50 V) the pins charge from 0 V to 1.045 V with a time constant of 1.17 us at tt, 0.92 us at ff_hot and 2.05 us at ss_cold, where they are still 12 mV short of their value at 20 us after 14 us. That bench's fixed vbp starves the replica at ss_cold; at the calibrated vbp there (0.27 V) a block run gave about 1.1 us and settled pins by 10 us. The replica sits 2 to 5 mV above the baseband DC, because its nMOS drain has no share of RLN (design review, cases H1 to H7). The first hold was a divider on each pin, which sat 80 mV below the baseband DC, and the common mode then rang for about 2 us after done (`doc/integration_failures.rst`).
 
 Note that when the clocks start, the gate coupling capacitors dump charge into `ret`, which is then held only by 65 kohm. In an early bench run this lifted `ret` by 0.3 V for several hundred ns. The wake-up bench must show that this settles inside the time allowed for the mixer start.
 
