@@ -78,7 +78,8 @@ CROSSING_BENCHES := clockgen rsw stability noise powerdown dac detector
 crossings: all
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 \
 	    || { echo "$$bench at $$corner: run failed"; status=1; }; \
 	  grep -E "^($$bench $$corner:|row )" build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
