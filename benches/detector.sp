@@ -108,14 +108,14 @@ Vramp_clk ramp_clk 0 pulse(0 {vdd} 1.2u 1n 1n 49n 100n)
 Xcmp_ramp ramp_p ramp_n ramp_clk det_en cmp_ramp vdd 0 det_strongarm
 Ccmp_ramp cmp_ramp 0 5f
 
-* The comparator's nodes hold a few fC, far below ngspice's default chgtol
-* of 1e-14 C, so its step control did not see them. It kept the 0.5 ns maximum
-* step through each regeneration (time constant about 0.1 ns at tt), and the
-* implicit step turned the growing difference over, which inverted the +-40 uV
-* decisions at tt. With 1e-18 C the steps there fall to 40 to 140 ps, and the
-* decisions, offset and hysteresis match a run forced to 20 ps steps through
-* the regenerations at tt and at ff, 1.98 V, -40 C.
-.options chgtol=1e-18
+* ngspice's step control weighs charge errors against at least chgtol (1e-14 C
+* by default), and the comparator's nodes hold a few fC. With the defaults it
+* kept 0.5 ns steps through each regeneration (time constant about 0.1 ns at
+* tt) and the implicit step turned the growing difference over, which inverted
+* the +-40 uV decisions at tt. With both tolerances tightened the steps there
+* stay within about one time constant, and the decisions, offset and hysteresis
+* match a run forced to 20 ps steps at tt and at ff, 1.98 V, -40 C.
+.options chgtol=1e-18 trtol=1
 
 .control
 set num_threads=1
