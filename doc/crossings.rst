@@ -42,70 +42,86 @@ configuration:
      - 27 C
      - high
 
-``make crossings`` runs every bench at every crossing in turn. The figures
-below came from ``signoff sim benches/crossings.toml BENCH --corner
-ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_low_rc,ff_high_rc -j 1`` on 2026-12-22, one
-bench at a time, on the schematics of every block and the merged extraction of
-the drawn core (TIA nMOS 216/1 um). ``rsw``, ``noise`` and ``dac`` ran
-before the rebuilt clock generator and detector were merged, and neither is
-in their decks; ``clockgen`` and ``stability`` ran after.
-Powerdown and the detector bench have not been run at the crossings yet; they
-are listed in ``signoff/pending``.
+``make crossings`` runs every bench at every crossing in turn, each with one
+core into its own folder ``build/crossings/BENCH.CORNER``. The ``clockgen``,
+``stability``, ``powerdown`` and ``detector`` figures below came from
+``signoff sim benches/crossings.toml BENCH --corner C -j 1 --out
+build/crossings/BENCH.C``, one crossing a run, on commit a27e10b (the merge of
+main). Only the detector bench differs from that commit, by its step
+tolerances (commit 030cb70, described in its section). Two powerdown runs went
+to ``build/cross_powerdown_ss_hv_cold`` and ``build/cross_powerdown_ff_lv_hot``
+in place of ``build/crossings``. The CPU times given are the user time of the
+whole ``signoff sim`` command, with up to three runs sharing the machine.
+
+``rsw``, ``noise`` and ``dac`` were not run again. Their figures come from the
+earlier run on 2026-12-22, before the rebuilt clock generator and detector
+were merged (neither is in their decks). The noise bench has since changed to
+extract the mixer equivalent at its own corner, so its figures below are from
+the older bench.
 
 Clock generator (``clockgen``)
 ------------------------------
 
 Each run starts from power-down and runs 2fLO of 2 GHz and then 1 GHz (LO 1 and
-0.5 GHz). The rows ask for a gap of at least 5 ps at 30% of the supply, a duty
-of 0.20 to 0.25 on every phase and start-up within 20 ns. Ranges are over the
-two input frequencies and the four phases.
+0.5 GHz), on the schematic clock generator. The rows ask for a gap of at least
+5 ps at 30% of the supply, a duty of 0.20 to 0.25 on every phase, start-up
+within 20 ns and at most 8 mW at LO 1 GHz. The duty ranges are over the four
+phases, and the other ranges are over the two input frequencies, 2 GHz first.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Duty
+     - Duty, 2fLO of 2 GHz
+     - Duty, 2fLO of 1 GHz
      - Gap at 30%
      - Gap at 50%
      - Start-up
      - Power, LO 1 GHz
    * - ss_hv_cold
-     - 0.224 to 0.239
-     - 0.08 to 0.74 ps
-     - 23.3 to 24.0 ps
-     - 6.0 to 6.8 ns
-     - 9.23 mW
+     - 0.223 to 0.227
+     - 0.238 to 0.239
+     - 0.74 and 0.08 ps
+     - 24.0 and 23.3 ps
+     - 6.8 and 6.0 ns
+     - 9.33 mW
    * - ff_lv_hot
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
+     - 0.172 to 0.175
+     - 0.216 to 0.217
+     - 37.4 and 28.5 ps
+     - 75.0 and 65.5 ps
+     - 6.4 and 7.1 ns
+     - 6.31 mW
    * - ff_hv_cold
-     - 0.199 to 0.226
-     - 18.6 to 19.8 ps
-     - 48.6 to 50.0 ps
-     - 3.9 to 4.2 ns
-     - 9.82 mW
+     - 0.198 to 0.200
+     - 0.225 to 0.226
+     - 19.7 and 18.6 ps
+     - 50.0 and 48.6 ps
+     - 4.2 and 3.9 ns
+     - 9.96 mW
    * - ss_low_rc
-     - 0.211 to 0.234
-     - 6.0 to 9.6 ps
-     - 32.4 to 36.0 ps
-     - 5.9 to 7.0 ns
-     - 7.51 mW
+     - 0.212 to 0.215
+     - 0.233 to 0.235
+     - 9.7 and 6.2 ps
+     - 36.1 and 32.3 ps
+     - 5.8 and 6.0 ns
+     - 7.64 mW
    * - ff_high_rc
-     - 0.189 to 0.222
-     - 20.5 to 24.4 ps
-     - 54.4 to 58.9 ps
-     - 7.9 to 8.1 ns
-     - 7.84 mW
+     - 0.189 to 0.191
+     - 0.222
+     - 24.4 and 21.0 ps
+     - 58.9 and 55.4 ps
+     - 7.9 and 7.1 ns
+     - 7.93 mW
 
-The block fails at three crossings. At ff, 1.62 V, 85 C with low R a phase
-never toggles at 2fLO of 2 GHz, so the bench prints no figure. At ss, 1.98 V,
--40 C the gap at 30% of the supply shrinks to 0.1 ps. At ff with high R and
-C, and at ff, 1.98 V, -40 C, the shortest phase at 2fLO of 2 GHz falls below
-the 0.20 duty row (0.189 and 0.199). None is mended yet, and all are listed
-in ``signoff/pending``.
+The block with the wider reference diode and tails now divides at every
+crossing, and starts within 8 ns everywhere, but four crossings still miss a
+row. At ss, 1.98 V, -40 C the gap at 30% of the supply is 0.74 and 0.08 ps,
+against 5 ps. At 2fLO of 2 GHz all four phases fall below the 0.20 duty row at
+ff, 1.62 V, 85 C (0.172 to 0.175), at ff with high R and C (0.189 to 0.191)
+and at ff, 1.98 V, -40 C (0.198 to 0.200). The two 1.98 V crossings also draw
+more than 8 mW (9.33 and 9.96 mW). Only ss, 1.8 V, 27 C with low R and C meets
+every row. The runs took 41 to 48 CPU-seconds each.
 
 Switch on-resistance and gate stress (``rsw``)
 ----------------------------------------------
@@ -155,39 +171,53 @@ spare there and 40 mV at ss, 1.98 V, -40 C.
 Loop stability (``stability``)
 ------------------------------
 
+Phase margins of the schematic loops. The integrator's row takes the lower of
+its two cases, with the sampling plates on the summing node (sum high) and off
+it (sum low), and each buffer's row the lowest of its three cases.
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Integrator
+     - Integrator, sum high
+     - Integrator, sum low
      - vbp buffer
      - vbn buffer
    * - ss_hv_cold
-     - 69.3 deg
+     - 103.3 deg
+     - 69.9 deg
      - 72.6 deg
      - 85.0 deg
    * - ff_lv_hot
-     - 63.0 deg
+     - 95.7 deg
+     - 65.1 deg
      - 72.7 deg
      - 137.3 deg
    * - ff_hv_cold
-     - 15.3 deg
+     - 94.4 deg
+     - 63.9 deg
      - 68.4 deg
      - 86.2 deg
    * - ss_low_rc
-     - 64.9 deg
+     - 105.9 deg
+     - 66.2 deg
      - 72.4 deg
      - 96.6 deg
    * - ff_high_rc
-     - 65.5 deg
+     - 95.4 deg
+     - 67.6 deg
      - 73.0 deg
      - 95.4 deg
 
-The integrator's OTA misses the 60 degree row at ff, 1.98 V, -40 C. With the
-sampling plates off the summing node (sum low), its loop crosses over at
-82 MHz with 15.3 degrees of margin (15.4 before the detector change), against
-63.0 degrees at ff_hot. It has not been mended yet and is listed in
-``signoff/pending``.
+Every crossing now meets the 60 degree rows. These runs are
+``build/crossings/stability.C``, with the bench that clears each integrator's
+hold latch through ``Rhold_high`` and ``Rhold_low``. The integrator's lowest
+margin is 63.9 degrees at ff, 1.98 V, -40 C with sum low, where its loop
+crosses over at 125 MHz. The 15.3 degrees recorded there before came from the
+bench without these resistors, whose operating point left the hold latch
+half-way and the CF switch half off. At ff, 1.62 V, 85 C the vbn buffer's loop
+gain is only 1.38 at low frequency, so its large margin there says little.
+Each run took 2 to 4 CPU-seconds.
 
 Noise figure estimate (``noise``)
 ---------------------------------
@@ -235,3 +265,132 @@ The string is ratiometric to the supply, so its LSB follows it (11.0 mV at
 nominal 10 mV LSB therefore reads 7.2 to 7.4 LSB at the 1.62 V and 1.98 V
 crossings and 0.11 to 0.17 LSB at 1.8 V; INL and DNL stay below 0.0002 LSB
 everywhere. The string current is 11.8 to 17.5 uA.
+
+Power-down current (``powerdown``)
+----------------------------------
+
+The bench holds enable low with the 10 MHz clock running and averages the
+supply current from 1 to 3 us, on the extracted core, the schematics of the
+other blocks and the logic as its synthesised netlist on kit cells. The row
+asks for at most 5 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current
+     - Row
+     - Run folder
+     - CPU time
+   * - ss_hv_cold
+     - 6.11 uA
+     - missed
+     - ``build/cross_powerdown_ss_hv_cold``
+     - 5.2 min
+   * - ff_lv_hot
+     - 1.19 uA
+     - met
+     - ``build/cross_powerdown_ff_lv_hot``
+     - 4.9 min
+   * - ff_hv_cold
+     - 0.45 uA
+     - met
+     - ``build/crossings/powerdown.ff_hv_cold``
+     - 11.3 min
+   * - ss_low_rc
+     - 5.92 uA
+     - missed
+     - ``build/crossings/powerdown.ss_low_rc``
+     - 5.7 min
+   * - ff_high_rc
+     - 0.39 uA
+     - met
+     - ``build/crossings/powerdown.ff_high_rc``
+     - 6.0 min
+
+Both ss crossings miss the row, by 1.11 and 0.92 uA, while the ff crossings
+stay at or below 1.19 uA. The current is higher with slow devices than with
+fast ones, the opposite of what leakage alone would give. Where it flows was
+not traced, and the bench has not been run at ss_cold, where the sign-off
+does not ask for it. The CPU times include the extraction of the core that
+each run makes first.
+
+Detector (``detector``)
+-----------------------
+
+The bench gives seven decisions of the schematic detector, with per-cycle
+shifts of +40, -40, +10, -10, +2000, -2000 and 0 uV a node and cycle, and a
+ramp of the comparator alone. A positive shift must give a 1. Each cell gives
+the decision and, in brackets, the integrator difference before the
+comparator clock. The runs are ``build/crossings/detector.C`` on commit
+030cb70, whose bench tightens ngspice's chgtol and trtol. With the 0.5 ns
+maximum step alone, ngspice turned the comparator's regeneration over and
+inverted two of the known answers at tt. The Detector notes, section "Block
+bench at the corners", give the runs behind that change and the decisions at
+tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +40 uV
+     - -40 uV
+     - +10 uV
+     - -10 uV
+     - +2 mV
+     - -2 mV
+     - 0
+     - Threshold
+   * - ss_hv_cold
+     - 1 (-7.38 mV)
+     - 0 (+6.54 mV)
+     - 1 (-2.17 mV)
+     - 0 (+1.32 mV)
+     - 1 (-339 mV)
+     - 0 (+343 mV)
+     - 1 (-0.19 mV)
+     - -1.11 uV
+   * - ff_lv_hot
+     - 1 (-6.97 mV)
+     - 0 (+6.22 mV)
+     - 1 (-2.03 mV)
+     - 0 (+1.27 mV)
+     - 1 (-298 mV)
+     - 0 (+322 mV)
+     - 1 (-0.25 mV)
+     - -1.51 uV
+   * - ff_hv_cold
+     - 1 (-7.63 mV)
+     - 0 (+6.50 mV)
+     - 1 (-2.33 mV)
+     - 0 (+1.20 mV)
+     - 1 (-342 mV)
+     - 0 (+346 mV)
+     - 1 (-0.47 mV)
+     - -2.64 uV
+   * - ss_low_rc
+     - 1 (-7.16 mV)
+     - 0 (+6.52 mV)
+     - 1 (-2.07 mV)
+     - 0 (+1.38 mV)
+     - 1 (-318 mV)
+     - 0 (+338 mV)
+     - 1 (-0.06 mV)
+     - -0.38 uV
+   * - ff_high_rc
+     - 1 (-7.25 mV)
+     - 0 (+6.33 mV)
+     - 1 (-2.15 mV)
+     - 0 (+1.24 mV)
+     - 1 (-328 mV)
+     - 0 (+335 mV)
+     - 1 (-0.35 mV)
+     - -2.06 uV
+
+Every known answer has the right sign at every crossing, and so does the
+zero-shift decision against its integrator difference. The threshold is the
+shift at which the integrator difference crosses zero. The comparator's
+offset and hysteresis read 0.00 and 0.08 mV at every crossing, which is the
+ramp's own step. The detector draws 1.00 to 1.70 mW, and the one held off
+draws 23 to 103 nA (103 nA at ff, 1.62 V, 85 C). Each run took 6.3 to 6.7
+CPU-minutes.

@@ -385,3 +385,290 @@ which leaves the detector 0.85 LSB off the bench's direct shift there. A step
 clock of 150 ns would add 8 clocks to each frame (4.8 us over six frames) and
 two clocks of 200 ns would add 16, both beyond the 18 us wake-up target, so
 the settling of the TIA's common mode in calibration is the place to look.
+
+Block bench at the corners
+--------------------------
+
+The ``detector`` bench drives the schematic detector through seven frames with
+per-cycle shifts of +40, -40, +10, -10, 0, +2000 and -2000 uV a node and cycle,
+and steps a second comparator alone through a ramp from -3 to +3 mV and back,
+one decision every 100 ns. A positive shift must give a 1, and the zero shift
+has no expected answer. It was run at the three sign-off corners and the five
+crossings with ``signoff sim benches/crossings.toml detector --corner C -j 1
+--out build/crossings/detector.C`` on commit 030cb70, which is commit a27e10b
+with the step tolerances below.
+
+Step control
+~~~~~~~~~~~~
+
+With the bench's 0.5 ns maximum step, ngspice integrated the comparator's
+regeneration wrongly. We ran copies of the bench that differ only in step
+control, with the comparator's inner nodes saved (decks in ``build/det_probe``,
+run through ``signoff sim`` with a scratch configuration into
+``build/probe_NAME``). The table gives the runs at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Known answers wrong
+     - Ramp offset
+     - Ramp hysteresis
+     - CPU time
+   * - 0.5 ns maximum step, the bench before
+     - 2 (+40 and -40 uV)
+     - 0.00 mV
+     - -0.56 mV
+     - 2.2 min
+   * - method=gear
+     - 1 (+10 uV)
+     - +2.40 mV
+     - -0.40 mV
+     - 1.8 min
+   * - trtol=1
+     - 1 (-10 uV)
+     - 0.00 mV
+     - -2.80 mV
+     - 2.7 min
+   * - method=gear and trtol=1
+     - 0
+     - -0.04 mV
+     - -0.96 mV
+     - 2.6 min
+   * - 0.1 ns maximum step
+     - 0
+     - 0.00 mV
+     - +0.08 mV
+     - 6.9 min
+   * - 20 ps steps forced 0.6 to 2.6 ns after each clock edge
+     - 0
+     - 0.00 mV
+     - +0.08 mV
+     - 4.7 min
+   * - chgtol=1e-18
+     - 0
+     - 0.00 mV
+     - +0.08 mV
+     - 2.8 min
+   * - chgtol=1e-18 and trtol=1, the bench now
+     - 0
+     - 0.00 mV
+     - +0.08 mV
+     - 5.5 min
+
+The forced steps came from two sources driving only a resistor, whose
+piecewise-linear corners every 20 ps made ngspice step through each
+regeneration. At the first decision (+40 uV, an integrator difference of
+-7.3 mV) with the 0.5 ns step, ngspice crossed the clock edge in one step and
+then took steps of up to 0.42 ns. In one of them, from 1.53 to 1.95 ns after
+the edge, outn went from 105 mV below outp to 200 mV above it, and the latch
+set cmp low. The comparator's clock buffer and latch nodes also rang by about
+50 mV from step to step around their rails. With 20 ps steps outn stays below
+outp, the latch is set 2.0 ns after the edge, and cmp stays high. The
+regeneration's time constant, from the ramp comparator in the 20 ps runs, is
+about 95 ps at tt, 43 ps at ff, 1.98 V, -40 C and 0.8 to 1.7 ns at ss_cold. A
+trapezoidal step longer than twice the time constant multiplies a growing
+difference by a negative factor, so it turns the decision over.
+
+ngspice's step control weighs each charge's error against reltol times the
+charge, but never against less than reltol times chgtol (1e-14 C by default).
+The comparator's nodes hold a few fC, so their errors did not limit the step.
+gear and trtol=1 keep that floor, and each still got a known answer or the ramp
+wrong. With chgtol=1e-18 alone the largest steps in the regeneration were 140
+ps at tt and 46 ps at ff, 1.98 V, -40 C, and every figure matched the 20 ps
+run. At ss, 1.8 V, 27 C with low R and C, where the regeneration is slower, it
+still let 0.46 to 0.5 ns steps through, and one ramp decision at -0.20 mV came
+out 1 between two 0s (offset -0.12 mV, hysteresis -0.16 mV). With trtol=1 as
+well, the difference between outp and outn grows by at most 2.5 times in one
+step while it is between 20 and 300 mV, at tt, ss_cold, ss, 1.8 V, 27 C and ff,
+1.98 V, -40 C. The +-2 mV frames are the exception, where the difference jumps
+with the clock edge in steps of a few ps. That ramp then reads 0.00 and +0.08
+mV. A 0.2 ns maximum step with chgtol=1e-18 also read 0.00 and +0.08 mV there
+(4.8 CPU-minutes), but at tt it left steps of 0.14 ns, 1.5 time constants. A
+plain 0.1 ns maximum step would be more than twice the time constant at ff,
+1.98 V, -40 C. The forced steps covered only 0.6 to 2.6 ns after each edge,
+while at ss_cold the comparator is still regenerating 45 ns after it. The bench
+therefore sets chgtol=1e-18 and trtol=1, at 2.5 to 3 times the CPU time of the
+old bench.
+
+Decisions at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell gives the decision and, in brackets, the integrator difference
+(signal output minus replica output) 10 ns before the comparator clock. A 1 is
+expected where the difference is negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +40 uV
+     - -40 uV
+     - +10 uV
+     - -10 uV
+     - +2 mV
+     - -2 mV
+     - 0
+     - Wrong
+   * - tt
+     - 1 (-7.24 mV)
+     - 0 (+6.44 mV)
+     - 1 (-2.12 mV)
+     - 0 (+1.31 mV)
+     - 1 (-327 mV)
+     - 0 (+338 mV)
+     - 1 (-0.22 mV)
+     - 0
+   * - ss_cold
+     - 1 (-6.68 mV)
+     - 0 (+9.46 mV)
+     - 1 (-5.83 mV)
+     - 0 (+3.93 mV)
+     - 1 (-318 mV)
+     - 0 (+471 mV)
+     - 0 (-1.03 mV)
+     - 0
+   * - ff_hot
+     - 1 (-7.40 mV)
+     - 0 (+6.29 mV)
+     - 1 (-2.25 mV)
+     - 0 (+1.16 mV)
+     - 1 (-323 mV)
+     - 0 (+337 mV)
+     - 1 (-0.50 mV)
+     - 0
+   * - ss_hv_cold
+     - 1 (-7.38 mV)
+     - 0 (+6.54 mV)
+     - 1 (-2.17 mV)
+     - 0 (+1.32 mV)
+     - 1 (-339 mV)
+     - 0 (+343 mV)
+     - 1 (-0.19 mV)
+     - 0
+   * - ff_lv_hot
+     - 1 (-6.97 mV)
+     - 0 (+6.22 mV)
+     - 1 (-2.03 mV)
+     - 0 (+1.27 mV)
+     - 1 (-298 mV)
+     - 0 (+322 mV)
+     - 1 (-0.25 mV)
+     - 0
+   * - ff_hv_cold
+     - 1 (-7.63 mV)
+     - 0 (+6.50 mV)
+     - 1 (-2.33 mV)
+     - 0 (+1.20 mV)
+     - 1 (-342 mV)
+     - 0 (+346 mV)
+     - 1 (-0.47 mV)
+     - 0
+   * - ss_low_rc
+     - 1 (-7.16 mV)
+     - 0 (+6.52 mV)
+     - 1 (-2.07 mV)
+     - 0 (+1.38 mV)
+     - 1 (-318 mV)
+     - 0 (+338 mV)
+     - 1 (-0.06 mV)
+     - 0
+   * - ff_high_rc
+     - 1 (-7.25 mV)
+     - 0 (+6.33 mV)
+     - 1 (-2.15 mV)
+     - 0 (+1.24 mV)
+     - 1 (-328 mV)
+     - 0 (+335 mV)
+     - 1 (-0.35 mV)
+     - 0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Comparator offset
+     - Hysteresis
+     - Power
+     - Off current
+     - CPU time
+   * - tt
+     - -1.30 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.18 mW
+     - 23 nA
+     - 6.5 min
+   * - ss_cold
+     - -5.10 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 0.80 mW
+     - 18 nA
+     - 6.1 min
+   * - ff_hot
+     - -2.94 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.69 mW
+     - 131 nA
+     - 6.0 min
+   * - ss_hv_cold
+     - -1.11 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.39 mW
+     - 24 nA
+     - 6.5 min
+   * - ff_lv_hot
+     - -1.51 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.00 mW
+     - 103 nA
+     - 6.4 min
+   * - ff_hv_cold
+     - -2.64 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.70 mW
+     - 25 nA
+     - 6.7 min
+   * - ss_low_rc
+     - -0.38 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.40 mW
+     - 23 nA
+     - 6.3 min
+   * - ff_high_rc
+     - -2.06 uV
+     - 0.00 mV
+     - 0.08 mV
+     - 1.02 mW
+     - 27 nA
+     - 6.7 min
+
+All 48 known answers have the right sign, so no decision failed at any corner
+or crossing. The threshold is the shift at which the integrator difference
+crosses zero, from the +-40 uV frames. The comparator's offset and hysteresis
+read 0.00 and 0.08 mV everywhere. The ramp moves 0.08 mV from one decision to
+the next, so both are below what the bench resolves. The -0.48 mV offset and
+1.5 mV memory at tt under "Comparator offset and charge injection" were taken
+with the 0.5 ns step, which the runs above show to be unreliable for the
+comparator.
+
+At ss_cold the zero-shift decision is 0 although the integrator difference is
+-1.03 mV. In the copy of the bench with the inner nodes saved
+(``build/probe_det_chgtrtol_ss_cold``) the comparator had not resolved it when
+the bench reads cmp, 40 ns after the clock edge (outp 1.06 V, outn 0.75 V).
+The latch was set 45 ns after the edge, within the 50 ns clock. The known
+answers there, with 4 to 9 mV at the inputs, set it 32 to 39 ns after the
+edge, against about 2 ns at tt. The comparator therefore has little time to
+spare at ss_cold, though half an LSB of shift there gives about 80 mV, far
+more than these inputs.
+
+Also at ss_cold the integrator differences do not scale with the shift. The
+frames of +10 and -10 uV gave -5.83 and +3.93 mV, against -6.68 and +9.46 mV
+for +40 and -40 uV. This was not looked into.
