@@ -186,32 +186,33 @@ it (sum low), and each buffer's row the lowest of its three cases.
    * - ss_hv_cold
      - 103.3 deg
      - 69.9 deg
-     - 72.6 deg
-     - 85.0 deg
+     - 69.0 deg
+     - 69.0 deg
    * - ff_lv_hot
      - 95.7 deg
      - 65.1 deg
-     - 72.7 deg
+     - 73.2 deg
      - 137.3 deg
    * - ff_hv_cold
      - 94.4 deg
      - 63.9 deg
-     - 68.4 deg
-     - 86.2 deg
+     - 66.2 deg
+     - 69.8 deg
    * - ss_low_rc
      - 105.9 deg
      - 66.2 deg
-     - 72.4 deg
-     - 96.6 deg
+     - 71.4 deg
+     - 83.5 deg
    * - ff_high_rc
      - 95.4 deg
      - 67.6 deg
-     - 73.0 deg
-     - 95.4 deg
+     - 71.7 deg
+     - 83.3 deg
 
 Every crossing now meets the 60 degree rows. These runs are
 ``build/crossings/stability.C``, with the bench that clears each integrator's
-hold latch through ``Rhold_high`` and ``Rhold_low``. The integrator's lowest
+hold latch through ``Rhold_high`` and ``Rhold_low`` and loads both bias lines
+with the RF-pin hold replica's gates (commit 0008369). The integrator's lowest
 margin is 63.9 degrees at ff, 1.98 V, -40 C with sum low, where its loop
 crosses over at 125 MHz. The 15.3 degrees recorded there before came from the
 bench without these resistors, whose operating point left the hold latch
@@ -283,10 +284,10 @@ asks for at most 5 uA.
      - Run folder
      - CPU time
    * - ss_hv_cold
-     - 6.11 uA
-     - missed
-     - ``build/cross_powerdown_ss_hv_cold``
-     - 5.2 min
+     - 0.38 uA
+     - met
+     - ``build/crossings/powerdown.ss_hv_cold``
+     - about 6 min
    * - ff_lv_hot
      - 1.19 uA
      - met
@@ -298,22 +299,27 @@ asks for at most 5 uA.
      - ``build/crossings/powerdown.ff_hv_cold``
      - 11.3 min
    * - ss_low_rc
-     - 5.92 uA
-     - missed
+     - 0.35 uA
+     - met
      - ``build/crossings/powerdown.ss_low_rc``
-     - 5.7 min
+     - about 6 min
    * - ff_high_rc
      - 0.39 uA
      - met
      - ``build/crossings/powerdown.ff_high_rc``
      - 6.0 min
 
-Both ss crossings miss the row, by 1.11 and 0.92 uA, while the ff crossings
-stay at or below 1.19 uA. The current is higher with slow devices than with
-fast ones, the opposite of what leakage alone would give. Where it flows was
-not traced, and the bench has not been run at ss_cold, where the sign-off
-does not ask for it. The CPU times include the extraction of the core that
-each run makes first.
+Every crossing now meets the row. The first runs at the two ss crossings read
+6.11 and 5.92 uA, more than at any ff crossing. An operating point at ss, 1.8 V,
+27 C with a sense source in each block's supply put 2.78 uA in each of the two
+step delay chains. In each of their ``dlygate4sd3_1`` cells the hvt pMOS of
+0.42/0.5 um whose gate sits at the supply conducted 0.46 uA; a lone device of
+that size in the kit's ss model conducts 0.47 uA at a Vgs of 0, against
+under 1 fA at tt and ff and for the same device at other sizes. The chains now
+use ``clkdlybuf4s50_1`` buffers, whose hvt pMOS is 0.82/0.5 um. The ss rows
+above are from the tree with that change, the ff rows from a27e10b, whose
+chains did not leak at ff. The CPU times include the extraction of the core that each
+run makes first.
 
 Detector (``detector``)
 -----------------------

@@ -241,10 +241,11 @@ otherwise.
        output is AC-coupled into matched self-biased inverters; the hold
        pairs are symmetric and a kick cell pulls one master output low for
        about 3 ns after lo_en rises. Phases at every corner for 2fLO of 1 and
-       2 GHz. The duty at ss_cold and 2fLO of 2 GHz is 0.185 to 0.191
-       against 0.20 after three recorded attempts
-       (``doc/clockgen_attempts.rst``), and the block fails at three
-       crossings (``doc/crossings.rst``); both are on ``signoff/pending``.
+       2 GHz. The duty at ss_cold and 2fLO of 2 GHz is 0.186 to 0.191
+       against 0.20 after fourteen recorded attempts
+       (``doc/clockgen_attempts.rst``). The block divides at every crossing
+       but misses the gap, duty or power rows at four of them
+       (``doc/crossings.rst``). Both are on ``signoff/pending``.
      - ``clockgen`` at three corners for 2fLO of 1 and 2 GHz (rows phase_gap,
        duty_p1 to duty_p4, clock_startup, clock_power); gain and receive rows;
        ``make crossings``
@@ -283,7 +284,9 @@ otherwise.
        compare clock, and those switches and the pair are lvt. Error -0.29 LSB
        at tt and +0.09 LSB at ff_hot, but 0.85 LSB at ss_cold, where the
        common mode still rises at the sampling edge (open, with the first-cut
-       TIA).
+       TIA). The detector's block bench, with its step control tightened so
+       that ngspice follows the comparator's regeneration, gives every known
+       answer right at the three corners and the five crossings.
      - ``calibration`` at the three corners (eight samples in CI);
        ``make sampling-instant-run`` and ``make comparator-offset-run``,
        recorded in ``doc/detector.rst``: the planted 1 LSB offset left
@@ -363,8 +366,8 @@ otherwise.
      - serious
      - The phase that starts is delayed by one NOR gate against the one that
        ends. The gap at 30% of the supply is 5.9 to 24.7 ps over the three
-       corners (row phase_gap, at least 5 ps), but 0.1 ps at ss, 1.98 V,
-       -40 C (``doc/crossings.rst``, on ``signoff/pending``).
+       corners (row phase_gap, at least 5 ps), but 0.08 to 0.74 ps at ss,
+       1.98 V, -40 C (``doc/crossings.rst``, on ``signoff/pending``).
      - ``clockgen`` at the three corners
    * - R28
      - Magic extracts one device a finger, which would more than double the

@@ -67,10 +67,12 @@ Clock n starts at the rising edge n of the frame.
 The plates leave vref on the edge that ends each step clock and leave the
 summing node on the edge that ends each no-step clock, so both samples are
 taken about 100 ns after the step moved. The steering signals src_p and snk_n
-leave the logic through six kit delay gates (``sky130_fd_sc_hd__dlygate4sd3_1``,
-about 0.5 ns each at tt in the kit's timing library) in both forms of
-``bukira_logic``, so the plate switches open before the step moves on the
-same edge. The frame keeps its 23 clocks, so the logic's done time does not
+pass six kit clock delay buffers (``sky130_fd_sc_hd__clkdlybuf4s50_1``, 1.9 to
+2.3 ns in all at tt, 3.1 to 3.9 ns at ss_cold) in ``step_delay`` between the
+logic and the step drivers, so the plate switches open before the step moves
+on the same edge. The first form used ``dlygate4sd3_1`` gates, whose 0.42/0.5 um
+hvt pMOS conducts 0.47 uA at a Vgs of 0 in the kit's ss model, which put the
+power-down current at the ss crossings over 5 uA (``doc/crossings.rst``). The frame keeps its 23 clocks, so the logic's done time does not
 move.
 
 Before this change sum rose and fell on the falling clock edges, so each
@@ -185,9 +187,11 @@ Comparator offset and charge injection
 
 One LSB of shift gives about 58 mV between the integrator outputs at tt
 (0.18 mV a microvolt in place). Against this the comparator's offset is
-small: a slow ramp about 0.8 V in the ``detector`` bench put it at -0.48 mV
-with a memory of 1.5 mV that favours a change of decision at tt, and at
-0.0 mV and 0.08 mV at ss_cold (standard-Vt pair, before the lvt change). The
+small: a slow ramp about 0.8 V in the ``detector`` bench, with the step
+control of section "Block bench at the corners", reads 0.00 mV of offset and
+0.08 mV of hysteresis at every corner and crossing, which is the ramp's own
+step. An earlier reading of -0.48 mV with a 1.5 mV memory at tt came from the
+bench's 0.5 ns maximum step, which ngspice did not resolve. The
 integrator's own threshold, which holds its charge injection not matched by
 the replica, was -1.05 uV at tt in the same bench. The difference between the
 two outputs at the start of integration was below 0.2 mV in every walk frame
@@ -347,14 +351,11 @@ What was not run
   made, so the comparator's and the integrator's mismatch offsets are not
   known. With 58 mV a LSB at tt the comparator's input pair would need an
   offset of about 29 mV to reach half an LSB.
-- The ``receiver`` bench was not run. The frame keeps its 23 clocks and the
-  logic's done time does not move, so the wake-up figure should not change,
-  but that was not measured.
-- The ``detector`` block bench was run at tt and ss_cold with the first
-  timing change only (5.9 and 5.1 CPU-minutes), not after the lvt changes and
-  not at ff_hot. Its known answers, its comparator ramp and the lvt devices'
-  leakage in power-down are therefore not checked on the final cells.
-- The crossings were not run.
+- The ``receiver`` bench was not run for these changes by themselves. The
+  frame keeps its 23 clocks and the logic's done time did not move; the
+  later sign-off runs give the wake-up figure in the README.
+- The ``detector`` block bench and the crossings were run later on the final
+  cells (section "Block bench at the corners").
 - Before any change the bench was started at tt and ss_cold on this tree, and
   both runs were stopped unfinished after more than 20 CPU-minutes each. The
   figures for the old timing come from the sampling-instant run and from the

@@ -218,3 +218,19 @@ Calibration bench slowed by a free-running divider
   bench now holds ``lo_en`` low through 1 ohm, as it does ``mix_on``, and a
   run at tt took 10.1 CPU-minutes again. In the receiver the LO is present
   whenever ``lo_en`` is high, so this costs nothing there.
+
+Power-down current over 5 uA at the ss crossings
+  ``make crossings`` gave 6.11 uA at ss, 1.98 V, -40 C and 5.92 uA at ss,
+  1.8 V, 27 C, against 1.39 uA at ff_hot. An operating point of the powerdown
+  deck at ss, 1.8 V, 27 C with a zero-volt source in each block's supply (a
+  scratch copy, not in the project) put 2.78 uA in each of the two step delay
+  chains. Each ``dlygate4sd3_1`` cell has an hvt pMOS of 0.42/0.5 um with its
+  gate at the supply, and the kit's ss model of that one size conducts 0.47 uA
+  at a Vgs of 0 (a lone device at tt, ss and ff, 1.8 V, 27 C), while the same
+  device at 0.42/0.15, 0.42/1 and 0.82/0.5 um stays under 1 fA. The chains
+  now use ``clkdlybuf4s50_1`` buffers, whose hvt pMOS is 0.82/0.5 um and whose
+  chain of six is 1.9 to 2.3 ns at tt against 2.3 ns before. The two ss
+  crossings then read 0.35 and 0.38 uA (``signoff sim benches/crossings.toml
+  powerdown --corner C -j 1``), and the calibration at tt on the nominal die
+  gave the same IIP3 to 0.1 mdB.
+

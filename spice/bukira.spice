@@ -81,12 +81,14 @@ cwire_ret ret vss 22f
 cwire_bbcm bbcm vss 22f
 .ends bukira
 
-* six kit delay gates, about 3 ns at tt and 2 ns at ff_hot
+* six kit clock delay buffers, about 2.1 ns at tt, 1.6 ns at ff_hot and 3.5 ns at ss_cold
+* Not dlygate4sd3: the kit's ss model of its 0.42/0.5 um hvt pMOS conducts
+* 0.47 uA at a Vgs of 0, which put power-down at ss over 5 uA.
 .subckt step_delay in out vdd vss
-x1 in vss vss vdd vdd d1 sky130_fd_sc_hd__dlygate4sd3_1
-x2 d1 vss vss vdd vdd d2 sky130_fd_sc_hd__dlygate4sd3_1
-x3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__dlygate4sd3_1
-x4 d3 vss vss vdd vdd d4 sky130_fd_sc_hd__dlygate4sd3_1
-x5 d4 vss vss vdd vdd d5 sky130_fd_sc_hd__dlygate4sd3_1
-x6 d5 vss vss vdd vdd out sky130_fd_sc_hd__dlygate4sd3_1
+x1 in vss vss vdd vdd d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+x2 d1 vss vss vdd vdd d2 sky130_fd_sc_hd__clkdlybuf4s50_1
+x3 d2 vss vss vdd vdd d3 sky130_fd_sc_hd__clkdlybuf4s50_1
+x4 d3 vss vss vdd vdd d4 sky130_fd_sc_hd__clkdlybuf4s50_1
+x5 d4 vss vss vdd vdd d5 sky130_fd_sc_hd__clkdlybuf4s50_1
+x6 d5 vss vss vdd vdd out sky130_fd_sc_hd__clkdlybuf4s50_1
 .ends step_delay
