@@ -53,11 +53,9 @@ to ``build/cross_powerdown_ss_hv_cold`` and ``build/cross_powerdown_ff_lv_hot``
 in place of ``build/crossings``. The CPU times given are the user time of the
 whole ``signoff sim`` command, with up to three runs sharing the machine.
 
-``rsw``, ``noise`` and ``dac`` were not run again. Their figures come from the
-earlier run on 2026-12-22, before the rebuilt clock generator and detector
-were merged (neither is in their decks). The noise bench has since changed to
-extract the mixer equivalent at its own corner, so its figures below are from
-the older bench.
+``rsw``, ``noise`` and ``dac`` ran afterwards on commit 2597ab2, with the
+bench that extracts the mixer equivalent at its own corner and the RF-pin
+hold's replica.
 
 Clock generator (``clockgen``)
 ------------------------------
@@ -166,7 +164,10 @@ high level reaches 2.94 V.
 
 Every crossing meets the 20 ohm row and keeps the peaks within 1.98 V, so the
 minor finding on the gate stress at ff, 1.98 V, -40 C is closed with 95 mV to
-spare there and 40 mV at ss, 1.98 V, -40 C.
+spare there and 40 mV at ss, 1.98 V, -40 C. The runs on commit 2597ab2 (``build/crossings/rsw.C``,
+2.8 to 3.1 CPU-minutes each) gave the same figures to the digits shown. Their
+RF-pin hold figures are not tabled, because the bench holds vbp at 0.50 V at
+every corner (design review, case H6).
 
 Loop stability (``stability``)
 ------------------------------
@@ -234,29 +235,34 @@ LTI equivalent, at the code of the g2 zero found by the calibration rule.
      - Zeros of the shift in the DAC range
      - Code used
    * - ss_hv_cold
-     - 3.93 dB
+     - 4.67 dB
      - 1
      - 10
    * - ff_lv_hot
-     - 5.64 dB
+     - 5.85 dB
      - 2
      - 56
    * - ff_hv_cold
-     - 3.90 dB
+     - 4.19 dB
      - 1
      - 28
    * - ss_low_rc
-     - 5.13 dB
+     - 5.86 dB
      - 1
      - 33
    * - ff_high_rc
-     - 5.06 dB
+     - 5.29 dB
      - 1
      - 60
 
 The 7 dB row holds everywhere. At ff_lv_hot the shift has two zeros in the
 DAC range, the same fault as at ss_cold (the calibration's zero, listed in
-``signoff/pending``), and the 5.5 dB stretch is missed there.
+``signoff/pending``). The 5.5 dB stretch is missed at ff_lv_hot and ss_low_rc.
+The bench extracts the mixer equivalent in the run from a table of duty and
+Rsw keyed by the process, so every ss crossing uses the duty of ss_cold
+(0.1885) and every ff crossing that of ff_hot. At ss, 1.8 V, 27 C the real
+phases are longer, so its 5.86 dB is pessimistic. These runs are
+``build/crossings/noise.C`` on commit 2597ab2, about 2 CPU-seconds each.
 
 DAC (``dac``)
 -------------
@@ -265,7 +271,8 @@ The string is ratiometric to the supply, so its LSB follows it (11.0 mV at
 1.98 V, 9.0 mV at 1.62 V, 10.0 mV at 1.8 V). The bench's error against the
 nominal 10 mV LSB therefore reads 7.2 to 7.4 LSB at the 1.62 V and 1.98 V
 crossings and 0.11 to 0.17 LSB at 1.8 V; INL and DNL stay below 0.0002 LSB
-everywhere. The string current is 11.8 to 17.5 uA.
+everywhere. The string current is 11.8 to 17.5 uA. A run on commit 2597ab2
+(``build/crossings/dac.C``) gave the same figures.
 
 Power-down current (``powerdown``)
 ----------------------------------

@@ -404,10 +404,15 @@ otherwise.
    * - R31
      - CI may have two cores and 120 minutes, so about 200 CPU-minutes.
      - serious
-     - ``.ci/run`` prints its CPU total. The plan is not met yet: the
-       clean-clone run of 2026-12-22 printed 467.4 CPU-minutes (60.6 minutes
-       on eight cores), nearly all in six receiver and 27 calibration runs;
-       listed in ``signoff/pending``.
+     - Met. ``.ci/run`` prints its CPU total, and the clean-clone run of
+       commit 2597ab2 printed 147.8 CPU-minutes (21.8 minutes on eight
+       cores), down from 467.4. The calibration bench takes steps of at most
+       10 ns with reltol 2e-3 (32% less CPU at tt) and reads the detector
+       terms at the switch edges only, without the sweep over delays (about
+       5 to 2.2 CPU-minutes at tt). The receiver runs with reltol 2e-3 (29%
+       less in a 0.4 us run) and now takes 10 to 15 CPU-minutes against 40 to
+       47. Which part of that drop came with the RF-pin hold change was not
+       measured.
      - CPU total of ``.ci/run``
 
 Cases from a review of the RF-pin hold

@@ -175,8 +175,9 @@ Output common mode still ringing when the wake-up figure is read
   the common mode flat within 0.1 mV, and at ff_hot the common mode moved
   3.2 mV between the last two windows.
 
-  At ss_cold the 1.2 us run still fails the figure, by a drift of 2.1 mV
-  between its last two windows. A 2.4 us run at ss_cold and LO 1 GHz (a
+  At ss_cold the 1.2 us run still fails the figure, by a drift of 2.1 to
+  2.6 mV between its last two windows (a working-tree sign-off run and the
+  clean-clone CI run of commit 2597ab2). A 2.4 us run at ss_cold and LO 1 GHz (a
   scratch copy of the sign-off's deck with the receive window doubled and
   more nodes saved, not kept in the project, about 25 CPU-minutes) shows a
   slow wander rather than a ring: 0.8735 V just after done, 0.8636 V at

@@ -19,11 +19,11 @@ The figures below come from the runs named under the table, all on 2026-12-22. T
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench, run |
 |---|---|---|---|---|---|---|
 | core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.10, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, A |
-| receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.55 dB (code 45) | | | yes | `receiver`, B |
-| receive, the same at every corner | >= 16 dB | 17.55 dB | 13.67 dB (code 20) | 16.63 dB (code 52) | no | `receiver`, B |
-| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.55, 18.18 dB | 13.67, 17.17 dB | 16.63, 17.30 dB | no | `receiver`, B |
-| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.4, -17.4 dB | -7.59, -13.5 dB | -14.9, -17.8 dB | no | `receiver`, B |
-| wakeup, LO 1 GHz | <= 20 us | 15.98 us | failed, common mode drifting | 16.28 us | no | `receiver`, B |
+| receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.54 dB (code 45) | | | yes | `receiver`, B |
+| receive, the same at every corner | >= 16 dB | 17.54 dB | 13.83 dB (code 20) | 16.64 dB (code 52) | no | `receiver`, B |
+| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.54, 18.13 dB | 13.83, 17.14 dB | 16.64, 17.26 dB | no | `receiver`, B |
+| s11, LO 1 and 0.5 GHz | <= -10 dB | -14.4, -17.4 dB | -7.74, -13.6 dB | -14.9, -17.7 dB | no | `receiver`, B |
+| wakeup, LO 1 GHz | <= 20 us | 15.98 us | failed, common mode drifting | 16.25 us | no | `receiver`, B |
 | power, receiving at LO 1 GHz | <= 12 mW | 11.95 mW | | | yes | `receiver`, B |
 | iip3 after calibration, 8 samples | >= +2 dBm | -2.13 to -0.63 dBm | -2.75 to +2.36 dBm | -7.70 to -7.44 dBm | no | `calibration`, B |
 | iip3 at tt, nominal sample (stretch) | >= +6 dBm | -1.63 dBm | | | no, printed only | `calibration`, B |
@@ -41,9 +41,9 @@ The figures below come from the runs named under the table, all on 2026-12-22. T
 | clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.87 mW | | | yes | `clockgen`, B |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
 
-Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone with an empty HOME on 2026-12-22 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 60.6 minutes of wall time on eight cores and printed a CPU total of 467.4 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot.
+Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone of commit 2597ab2 with an empty HOME on 2026-12-23 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 21.8 minutes of wall time on eight cores and printed a CPU total of 147.8 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot. The stability rows carry the RF-pin hold replica's gate load.
 
-The receiver receives at every corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold and LO 1 GHz the clock generator's phases are only 0.186 to 0.191 of the period, which costs about 4.4 dB of gain against the core alone and the port match. The RF pins are now held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done: the wake-up figure is 15.98 us at tt and 16.28 us at ff_hot, and at ss_cold the bench still fails it because the common mode wanders by a few mV within the 1.2 us window (`doc/integration_failures.rst`). The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
+The receiver receives at every corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold and LO 1 GHz the clock generator's phases are only 0.186 to 0.191 of the period, which costs about 4.3 dB of gain against the core alone and the port match. The RF pins are now held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done: the wake-up figure is 15.98 us at tt and 16.25 us at ff_hot, and at ss_cold the bench still fails it because the common mode wanders by a few mV within the 1.2 us window (`doc/integration_failures.rst`). The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -99,6 +99,6 @@ Outside CI, `make tia-sweep CORNER=tt` (also `ss_cold`, `ff_hot`) runs `benches/
 
 The receiver has been rebuilt for the corners: a new clock generator, a detector that samples once the common mode has settled, and a TIA with twice the nMOS width. The core is drawn in Magic, DRC and LVS clean, and its own sign-off passes. The blocks that still miss at a corner or a crossing, and the parts of the specification not built yet (the real-number model, the logic's bench, reset test and flow, the datasheet and two planted faults), are listed in `signoff/pending`.
 
-CI does not fit its budget yet. It runs on a machine that has eight cores today and may have only two, with a limit of 120 minutes, so the whole `.ci/run` is planned to 200 CPU-minutes and prints its CPU total at the end. With the drawn core and the new clock generator a receiver run takes 40 to 47 CPU-minutes and a calibration run about 10, six and 27 of them, and the whole clean-clone run printed 467.4 CPU-minutes and took 60.6 minutes on eight cores. This is listed in `signoff/pending`. The first try of the whole sign-off in CI was stopped at its two-hour limit; what was seen of it is in `doc/integration_failures.rst`.
+CI runs on a machine that has eight cores today and may have only two, with a limit of 120 minutes, so the whole `.ci/run` is planned to 200 CPU-minutes and prints its CPU total at the end. The clean-clone run above printed 147.8 CPU-minutes, about 74 minutes of simulation on two cores. Most of it is in the six receiver runs (10 to 15 CPU-minutes each) and the 25 calibration runs (2 to 3.3 each). The first try of the whole sign-off in CI was stopped at its two-hour limit; what was seen of it is in `doc/integration_failures.rst`.
 
 Design notes for each block are in `doc/blocks/` and `doc/detector.rst`, the review table in `doc/design_review.rst`, the attempts in `doc/iip3_attempts.rst`, `doc/clockgen_attempts.rst` and `doc/gain_corners.rst`, the TIA sweep in `doc/tia_sweep.rst`, the crossings in `doc/crossings.rst`, and the failures met while putting the receiver together in `doc/integration_failures.rst` and `doc/layout_failures.rst`.
