@@ -14,7 +14,7 @@ Bukira is a quadrature mixer-first receiver front end in SKY130 for LO frequenci
 
 ## Results
 
-The figures below come from the runs named under the table, all on 2026-12-22. The whole receiver and every transistor bench of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core (capacitance only) and the schematics of the other blocks; `conversion` is the core alone. The TIA has its nMOS at 216/1 um, the vbn pin is at 1.60 V at every corner, and the clock generator and detector are the rebuilt ones. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The figures below come from the runs named under the table, both on 2026-12-23. The whole receiver and every transistor bench of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core (capacitance only) and the schematics of the other blocks; `conversion` is the core alone. The TIA has its nMOS at 216/1 um, the vbn pin is at 1.60 V at every corner, and the clock generator and detector are the rebuilt ones. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench, run |
 |---|---|---|---|---|---|---|
