@@ -41,7 +41,7 @@ The figures below come from the runs named under the table, both on 2026-12-23. 
 | clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 7.87 mW | | | yes | `clockgen`, B |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
 
-Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone of commit 2597ab2 with an empty HOME on 2026-12-23 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 21.8 minutes of wall time on eight cores and printed a CPU total of 147.8 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot. The stability rows carry the RF-pin hold replica's gate load.
+Runs: A, `signoff run signoff/core.toml` and B, `signoff run signoff/bukira.toml`, both inside one `bash .ci/run` in a clean clone of commit 2597ab2 with an empty HOME on 2026-12-23 (SIGNOFF PASS for the core: DRC and LVS clean, the planted layout fault caught; SIGNOFF OPEN for the receiver, exit 0). That run took 21.8 minutes of wall time on eight cores and printed a CPU total of 147.8 CPU-minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 53 at ff_hot. The stability rows carry the RF-pin hold replica's gate load. A second clean-clone run on commit 8ce78f1, which changed only documentation and the text of `signoff/pending`, gave the same verdicts and printed 130.6 CPU-minutes in 18.1 minutes. Its receiver figures differ from the table's by up to 0.06 dB of gain, 0.09 dB of S11 and 0.05 us of wake-up, and its IIP3 figures by under 0.001 dB; the source of this spread between runs of the same deck was not looked into.
 
 The receiver receives at every corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold and LO 1 GHz the clock generator's phases are only 0.186 to 0.191 of the period, which costs about 4.3 dB of gain against the core alone and the port match. The RF pins are now held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done: the wake-up figure is 15.98 us at tt and 16.25 us at ff_hot, and at ss_cold the bench still fails it because the common mode wanders by a few mV within the 1.2 us window (`doc/integration_failures.rst`). The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 3 to 4 LSB from the open sweep's. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
 
