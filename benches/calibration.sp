@@ -12,6 +12,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 .include ../spice/bukira.spice
 .model bukira_cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bukira_cal.vvp"]
 .include mixer_equivalent.spice
+.include mixer_corner.spice
 
 .param vdd=1.8
 .param vbn_pin=1.60
@@ -121,7 +122,6 @@ btone tone 0 v=vtone*(sin(2*pi*3e6*time) + sin(2*pi*4e6*time))
 .param eq_gn=3.455m
 .param eq_req=130.9
 .param eq_ceq=8.13p
-.param csh_kit={5*sw_cap_mim_ca*(30 + sw_cap_mim_dw*1e6)*(30 + sw_cap_mim_dw*1e6)}
 xeqi tone bbip bbin twotone_on mixer_equivalent gn={eq_gn} req={eq_req} ceq={eq_ceq} csh={csh_kit}
 xeqq tone bbqp bbqn twotone_on mixer_equivalent gn={eq_gn} req={eq_req} ceq={eq_ceq} csh={csh_kit}
 vtwotone twotone_on 0 pwl(0 0 2.5u 0 {2.5u + 1n} 1 {t_off1} 1 {t_off1 + 1n} 0
@@ -174,22 +174,6 @@ bgate gate_above 0 v=v(xdut.ret) - v(cm)
 .csparam t_window2={t_window2}
 .csparam t_off2={t_off2}
 .csparam n_walk={n_walk}
-* duty of the clock generator's phases at LO 1 GHz and the switch's Rsw at
-* each process corner, from the clockgen and rsw benches (doc/blocks/equivalent.md)
-.param duty_tt=0.2165
-.param duty_ss=0.1885
-.param duty_ff=0.2045
-.param rsw_tt=14.2
-.param rsw_ss=15.51
-.param rsw_ff=12.94
-.csparam csh_kit={csh_kit}
-.csparam tox_lv={sw_tox_lv_corner}
-.csparam duty_tt={duty_tt}
-.csparam duty_ss={duty_ss}
-.csparam duty_ff={duty_ff}
-.csparam rsw_tt={rsw_tt}
-.csparam rsw_ss={rsw_ss}
-.csparam rsw_ff={rsw_ff}
 * Steps of at most 10 ns and reltol 2e-3. At the nominal sample at tt,
 * against 2 ns and 1e-3, they took 32% less CPU and moved the IIP3 before and
 * after calibration by 0.01 and 0.06 dB and the direct shift by up to 75 uV

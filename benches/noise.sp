@@ -10,20 +10,9 @@ Bukira noise figure estimate: .noise on the TIA in the mixer's LTI equivalent
 
 * The equivalent is extracted in the same run at the corner (ideal switches,
 * the corner's Rsw, Csh and phase duty), so no tt figures are carried over.
-* The duty and the switch's gate drive at the top of its phase come from the
-* clock generator and rsw benches at LO 1 GHz, keyed by the kit's process
-* corner, because neither block runs here.
-.param duty_tt=0.2165
-.param duty_ss=0.1885
-.param duty_ff=0.2045
-.param vgs_on_tt=1.41
-.param vgs_on_ss=1.28
-.param vgs_on_ff=1.83
+.include mixer_corner.spice
 .param vbody=0.05
 .param flo=1e9
-
-* Csh is five 30 x 30 um cap_mim_m3_1 units, at the corner's MIM figures
-.param csh_kit={5*sw_cap_mim_ca*(30 + sw_cap_mim_dw*1e6)*(30 + sw_cap_mim_dw*1e6)}
 
 * Default solver, because KLU breaks .noise. The step's common-mode shift is a
 * few uV on 1 V, and default tolerances move its zero by 0.3 code.
@@ -71,14 +60,6 @@ xsw swd swg sws swb sky130_fd_pr__nfet_01v8 L=0.15 W=76 nf=8
 .csparam vdd_level={vdd}
 .csparam fif={fif}
 .csparam flo={flo}
-.csparam csh_kit={csh_kit}
-.csparam tox_lv={sw_tox_lv_corner}
-.csparam duty_tt={duty_tt}
-.csparam duty_ss={duty_ss}
-.csparam duty_ff={duty_ff}
-.csparam vgs_on_tt={vgs_on_tt}
-.csparam vgs_on_ss={vgs_on_ss}
-.csparam vgs_on_ff={vgs_on_ff}
 
 .control
 set num_threads=1

@@ -123,7 +123,7 @@ Each one-code sweep took about 2 s of CPU. The IIP3 at those codes in this sweep
 The benches therefore extract the equivalent at their own corner. The extraction is a second circuit built with `circbyline` in the control section, of one baseband node under two loads (about 1 s of CPU). While one switch on an RF pin conducts the others on that pin are off, so each baseband node meets the source alone, and the differential pair is twice one node. Against the full two-copy deck it agrees within 1e-5 in H and R and 0.01% in C. It needs:
 
 - Csh from the kit's MIM figures of the run (`sw_cap_mim_ca` and `sw_cap_mim_dw` for five 30 x 30 um units),
-- the duty and the switch's top-of-phase Vgs (1.41, 1.28 and 1.83 V from the rsw bench) from a short table keyed by the kit's thin-oxide thickness (`sw_tox_lv_corner`), which names the process corner, because neither the clock generator nor the mixer runs in these benches,
+- the duty and the switch's top-of-phase Vgs (1.41, 1.28 and 1.83 V from the rsw bench) from a short table in `benches/mixer_corner.spice`, shared by both benches and keyed by the kit's thin-oxide thickness (`sw_tox_lv_corner`), which names the process corner, because neither the clock generator nor the mixer runs in these benches,
 - Rsw from the DC replica (noise bench) or from the rsw bench's figure in the same table (calibration bench).
 
 The table must follow the clock generator. At a crossing it gives the figures of the sign-off corner with the same process, whatever the supply and temperature. The effective on time of a real switch is also not its duty at half the supply, because the switch conducts from about 37% of the swing at tt and lower at ff_hot.
