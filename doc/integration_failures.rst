@@ -235,3 +235,12 @@ Power-down current over 5 uA at the ss crossings
   powerdown --corner C -j 1``), and the calibration at tt on the nominal die
   gave the same IIP3 to 0.1 mdB.
 
+Benches left on the old port list of ``mixer_bias``
+  When the RF-pin hold gained its vbn and vbp ports, ``spice/bukira.spice``
+  followed, but the ``rsw`` and ``conversion`` benches kept the old twelve-node
+  instance, so neither could run. They now pass vbn and vbp (ideal 1.60 and
+  0.50 V in ``rsw``, the bench's own bias nodes in ``conversion``). The
+  ``conversion`` run at LO 0.5 GHz then stopped at 130 ns with "timestep too
+  small", also at the old hold and with the hold's switches removed, and ran
+  through (18.48 dB at tt) once its reltol went back from 2e-3 to the default.
+
