@@ -1,4 +1,4 @@
-Clock generator bench: 2fLO of 2 and 1 GHz, start from power-down, switch-gate loads
+Clock generator bench: 2fLO of 2 and 1 GHz, start from power-down, the drawn core as load
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param flo2=2e9
@@ -13,6 +13,9 @@ Clock generator bench: 2fLO of 2 and 1 GHz, start from power-down, switch-gate l
 .include ../build/netlist/cg_and.spice
 .include ../build/netlist/cg_driver.spice
 .include ../spice/clockgen.spice
+.include ../build/netlist/tia.spice
+.include ../build/netlist/mixer.spice
+.include ../spice/core.spice
 
 * supply and enable
 vdd vdd 0 {vdd}
@@ -27,29 +30,24 @@ rlon sourcen lo2n 50
 
 xdut lo2p lo2n p1 p2 p3 p4 lo_en vdd 0 clockgen
 
-* One mixer switch as drawn in the core: 0.62 pF coupling cap, nfet 76/0.15 with
-* nf = 8, source, drain and body at the baseband DC, 20 kohm to the bias return.
-.subckt switch_gate phase
-xcap phase gate sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 mf=1
-xsw channel gate channel channel sky130_fd_pr__nfet_01v8 l=0.15 w=76 nf=8
-+ ad=10.47 as=13.09 pd=77.52 ps=96.9 nrd=0.0038 nrs=0.0038 sa=0 sb=0 sd=0
-xbias gate return 0 sky130_fd_pr__res_high_po_0p35 l=17.4
+* The drawn core as the load, with its TIAs powered down: the eight switches,
+* their coupling caps and bias resistors, and the core's own phase and gate
+* wiring. Switch channels and bodies sit at a baseband DC of 1.0 V and the
+* gate-bias return at 1.3 V.
 vchannel channel 0 1.0
 vreturn return 0 1.3
-.ends
+vcore vcore 0 {vdd}
+xcore channel channel channel channel channel channel outip outin outqp outqn
++ p1 p2 p3 p4 return channel vcore 0 0 vcore 0 0 0 vcore 0 core
+cloip outip 0 2p
+cloin outin 0 2p
+cloqp outqp 0 2p
+cloqn outqn 0 2p
 
-* two switches and the top level's 21 fF of wire on each phase
-xload1a p1 switch_gate
-xload1b p1 switch_gate
+* the top level's phase wire, driver to core edge
 cwire1 p1 0 21f
-xload2a p2 switch_gate
-xload2b p2 switch_gate
 cwire2 p2 0 21f
-xload3a p3 switch_gate
-xload3b p3 switch_gate
 cwire3 p3 0 21f
-xload4a p4 switch_gate
-xload4b p4 switch_gate
 cwire4 p4 0 21f
 
 .control
@@ -76,14 +74,19 @@ foreach f2 2e9 1e9
     let tk = -1
     meas tran tk when v(p$&k)=$&th90 rise=1 td=$&ten
     if tk < 0
-      let bad = 1
+      let tk = 1e-6
     end
     if tk > tfull
       let tfull = tk
     end
     let k = k + 1
   end
+  * A phase that never reaches 90% gives 1000 ns, which fails the row.
   let startup_ns = (tfull - ten)*1e9
+  if tfull > 0.5e-6
+    echo "a phase never reaches 90% of the supply at 2fLO $f2"
+    let startup_ns = 1000
+  end
 
   * steady-state window of whole LO periods from 17 ns
   let cycles = floor(8e-9*$f2/2)
@@ -107,6 +110,17 @@ foreach f2 2e9 1e9
   meas tran duty_p2 avg high2 from=$&ta to=$&tb
   meas tran duty_p3 avg high3 from=$&ta to=$&tb
   meas tran duty_p4 avg high4 from=$&ta to=$&tb
+  meas tran peak_p1 max v(p1) from=$&ta to=$&tb
+  meas tran peak_p2 max v(p2) from=$&ta to=$&tb
+  meas tran peak_p3 max v(p3) from=$&ta to=$&tb
+  meas tran peak_p4 max v(p4) from=$&ta to=$&tb
+  let peak = peak_p1
+  foreach other peak_p2 peak_p3 peak_p4
+    if $other < peak
+      let peak = $other
+    end
+  end
+  let swing = peak/vsup
   meas tran ion avg i(vdd) from=$&ta to=$&tb
   meas tran ioff avg i(vdd) from=1n to=4.5n
   let power_mw = -ion*vsup*1e3
@@ -178,6 +192,7 @@ foreach f2 2e9 1e9
   echo "gap30_ps = $&gap30_ps"
   echo "startup_ns = $&startup_ns"
   echo "off_current_ua = $&off_current_ua"
+  echo "swing = $&swing"
   if $f2 = 2e9
     echo "power_mw = $&power_mw"
   end
