@@ -3,9 +3,9 @@
 * mixer runs there: phase duty at LO 1 GHz (clockgen), Rsw and the gate drive at
 * the top of a phase (rsw). The control sections pick a set by sw_tox_lv_corner.
 * They must follow those blocks (doc/blocks/equivalent.md, section "At the corners").
-.param duty_tt=0.2165
-.param duty_ss=0.1885
-.param duty_ff=0.2045
+.param duty_tt=0.1928
+.param duty_ss=0.1426
+.param duty_ff=0.2083
 .param rsw_tt=14.2
 .param rsw_ss=15.51
 .param rsw_ff=12.94

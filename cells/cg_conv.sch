@@ -49,18 +49,18 @@ C {devices/lab_pin.sym} 320 280 0 0 {name=l27 lab=head2}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l28 lab=en_b}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l29 lab=vdd}
 T {as M2, so the second stage has the same trip point as the first} 340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M7 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 250 0 0 {name=M7 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l30 lab=head2}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l31 lab=x2}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l32 lab=x1}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l33 lab=vdd}
-T {as M3} 640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {M3 at 0.42 times: same trip point, less standing current} 640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l34 lab=x2}
 C {devices/lab_pin.sym} 920 280 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l36 lab=x1}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l37 lab=vss}
-T {as M4} 940 190 0 0 0.2 0.2 {}
+T {M4 at 0.42 times} 940 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 220 0 0 {name=l38 lab=x2}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l39 lab=vss}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 320 530 0 0 {name=l51 lab=mid}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l52 lab=settle}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l53 lab=vdd}
 T {W: wide, so it adds little to the late edge} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=M13 L=0.15 W=3.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l54 lab=mid}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l55 lab=late_b}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l56 lab=early}

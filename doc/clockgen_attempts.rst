@@ -670,3 +670,178 @@ The most promising pairing, not yet run, is `y13`'s RC read by an inverter with 
 that settle within about 150 ps at ss_cold. That needs power from elsewhere, for example from the
 converters (1.14 mW at tt) or the present AND gates (0.89 mW, both from scratch copy `v1p` of the first
 round).
+
+Third round: the drawn core as the load
+---------------------------------------
+
+Until this round the bench loaded each phase with two schematic switches and
+21 fF of wire. The drawn core adds, per phase, about 29 fF of fringe across
+each coupling capacitor, 36 to 67 fF of phase line and about 64 fF on each
+switch gate to the rest of the core, and the gates of adjacent phases couple
+by 12 to 16 fF (`build/layout/core_merged.spice`). The gate wiring is in series
+with the coupling capacitor and still adds about 40 fF a switch to the phase.
+The bench now instantiates the core itself, with its TIAs powered down, so
+that the sign-off gives it the extracted netlist.
+
+With the first-round cells that load gives, from the bench (`signoff sim
+signoff/bukira.toml clockgen --corner C -j 1`, and `benches/crossings.toml`
+for ff_lv_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - duty, 2 / 1 GHz
+     - gap at 30%, 2 / 1 GHz
+     - power
+     - lowest phase peak over the supply, 2 GHz
+   * - tt
+     - 0.202 to 0.208 / 0.229 to 0.231
+     - 3.6 / -0.6 ps
+     - 9.81 mW
+     - 1.01
+   * - ss_cold
+     - 0.140 to 0.154 / 0.213 to 0.218
+     - 42.2 / 8.6 ps
+     - 6.33 mW
+     - 0.79
+   * - ff_hot
+     - 0.177 to 0.185 / 0.217 to 0.220
+     - 22.1 / 15.3 ps
+     - 12.46 mW
+     - 0.95
+   * - ff, 1.62 V, 85 C
+     - 0.124 to 0.136 / not run
+     - 57.1 ps at 2 GHz
+     - 7.04 mW
+     - 0.77
+
+The ff, 1.62 V, 85 C line matches what the whole receiver showed at that
+crossing (phases of 1.24 to 1.32 V, above half the supply for 0.123 to 0.135
+of the period). The AND gate and the pre-driver give full-swing pulses there
+(241 ps wide at the AND output), but the output stage's hvt pull-up takes
+128 ps from the pre-driver's fall to the phase's 50% point, against 43 ps for
+the fall, so the phase has only 136 ps above half the supply and never
+reaches its top. The heavier load turned the slow hvt rise, which had been
+hiding part of the gap, into the main loss of duty.
+
+These attempts used a copy of the bench in a scratch folder that runs one
+2fLO for 22 ns with plain ngspice, the sign-off tool's corner header and the
+extracted core, with the clock generator's supply split into the CML part,
+the converters, the AND gates and the drivers. Figures are read from the
+waveforms after 16 ns over whole LO periods. Each run took about 40
+CPU-seconds. The copy gives the bench's figures to within 0.1 ps and
+0.01 mW (for example tt at 2 GHz, committed cells: gap at 30% 3.7 against
+3.6 ps, 9.82 against 9.81 mW). At tt with 2fLO of 2 GHz the first-round
+cells draw 1.04 mW in the CML part, 1.11 mW in the converters, 0.89 mW in
+the AND gates and 6.78 mW in the drivers.
+
+Attempt 15: regular output pull-up
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: the output pull-up pfet_01v8 at L = 0.18 um (60 um), which leaks
+4.9 nA a driver at ff_hot (attempt 5).
+
+Figures: at ff, 1.62 V, 85 C and 2 GHz the phases reach the supply and the
+duty is 0.198 to 0.205 (gap at 30% 7.3 ps). The gap at 30% falls to 1.3 and
+-3.2 ps at tt, -6.9 ps at ff_hot with 1 GHz and -2.7 ps at ss_cold with
+1 GHz, and tt draws 9.97 mW (copy `v1`). With an 80 um pull-up and a 12 um
+pre-driver nMOS as well (`v2`) every corner overlaps by 18 to 44 ps at 30%.
+
+Attempt 16: wider pull-down for the gap, smaller converters for the power
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: attempt 15 with the output nMOS at 28 and 32 um, which moves the
+phase's fall earlier by about 6 ps a 4 um at every corner alike, and with
+both self-biased inverters of each converter at half and at 0.42 times
+their width, which saves 0.27 and 0.32 mW at tt.
+
+Figures: with 32 um (`v4`) the gap at 30% is 12.5 ps at tt, 9.0 ps at ff_hot
+and 12.5 ps at ss_cold with 1 GHz, but the duty at tt with 2 GHz falls to
+0.192 and at ff, 1.62 V, 85 C to 0.181. With 28 um (`v8`, `v10`) the duty at
+tt is 0.199 and the gap at ff_hot 2.2 ps. Both converter stages at 0.42
+times their width (`v21`, then the block bench) break the divider's output at
+ff, 1.62 V, 85 C with 2fLO of 1 GHz: phases rise at irregular times and
+peak at 0.74 of the supply. The first stage alone at that size does the same
+(`c2`); the second stage alone (`c3`) and both stages at 0.75 times (`c1`)
+do not.
+
+Attempt 17: faster pull-up and other power
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: a 68 um pull-up with the 32 um pull-down (`v12`); the input buffer at
+1.5 reference units (`v13`); the reference at half its current with twice
+the mirror ratios (`c4`); the pre-driver pMOS at 16 um (`c5`) or hvt
+(`v16`, `v17`).
+
+Figures: `v12` gives duty 0.200 and gap 7.4 ps at tt, but 4.6 ps at ff_hot
+with 1 GHz and 10.06 mW at tt. `v13` stops dividing at ff, 1.62 V, 85 C and
+saves only 0.06 mW. `c4` draws 0.10 mW more in the CML part, not less. The
+16 um pre-driver pMOS slows the phase's fall and removes 16 to 28 ps of gap
+at every corner (gap at 30% -10 ps at tt). The hvt pre-driver pull-up loads
+the AND output and lengthens the start path at the low-voltage corners
+(duty 0.156 at tt with 2 GHz for 40 um).
+
+Attempt 18: the late NOR against the pull-down
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Change: attempt 15 with the converter's second stage at 1.68/0.42 um, and
+the late NOR's pull-up and the output nMOS swept together (NOR 5, 4, 3.5 and
+3 um; nMOS 24, 26 and 28 um; copies `c3`, `d1` to `d5`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - NOR, nMOS
+     - tt duty, 2 GHz
+     - gap at 30%, tt / ff_hot / ss_cold, 1 GHz
+     - ff, 1.62 V, 85 C duty, 2 GHz
+     - tt power
+   * - `c3`
+     - 5, 28 um
+     - 0.195
+     - 9.3 / 5.1 / 10.8 ps
+     - 0.184
+     - 9.93 mW
+   * - `d2`
+     - 4, 24 um
+     - 0.197
+     - 5.0 / 0.5 / 8.8 ps
+     - 0.187
+     - 9.79 mW
+   * - `d1`
+     - 3.5, 24 um
+     - 0.194
+     - 8.2 / 3.5 / 13.4 ps
+     - 0.183
+     - 9.76 mW
+   * - `d4`
+     - 3.5, 26 um
+     - 0.190
+     - 12.9 / 8.3 / 17.9 ps
+     - 0.177
+     - 9.80 mW
+   * - `d5`
+     - 3, 26 um
+     - 0.185
+     - 17.1 / 12.6 / 24.1 ps
+     - 0.171
+     - 9.76 mW
+
+The whole receiver with `c3` at tt gave 17.32 dB, -13.9 dB of S11 and
+12.06 mW, which misses the 12 mW row, so the committed block is `d4`, which
+draws 0.01 mW less than the first-round cells with this load.
+
+What this round shows
+^^^^^^^^^^^^^^^^^^^^^
+
+With the core's real load the drivers take about 7 mW at tt, of which the
+phase load alone is about 4.9 mW, and the block cannot meet the 8 mW row. In
+the whole receiver only about 0.05 mW is left under 12 mW, so no attempt
+could buy faster edges. The edge term E at 30% is 28 to 47 ps, and because
+the duty at 50% is 0.25 minus (gap at 30% plus E) over the period, the
+duty at tt with 2 GHz reaches 0.20 only where the gap at ff_hot falls below
+5 ps (`v12`, `d2`). The committed block keeps the gap at every sign-off
+corner and full-swing phases at ff, 1.62 V, 85 C, and misses the duty at tt
+by 0.010.

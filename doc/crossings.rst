@@ -61,10 +61,15 @@ Clock generator (``clockgen``)
 ------------------------------
 
 Each run starts from power-down and runs 2fLO of 2 GHz and then 1 GHz (LO 1 and
-0.5 GHz), on the schematic clock generator. The rows ask for a gap of at least
-5 ps at 30% of the supply, a duty of 0.20 to 0.25 on every phase, start-up
-within 20 ns and at most 8 mW at LO 1 GHz. The duty ranges are over the four
-phases, and the other ranges are over the two input frequencies, 2 GHz first.
+0.5 GHz). The schematic clock generator drives the extracted core with its
+TIAs powered down, so each phase carries the core's switches and its own
+phase and gate wiring. The rows ask for a gap of at least 5 ps at 30% of the
+supply, a duty of 0.20 to 0.25 on every phase, start-up within 20 ns and at
+most 8 mW at LO 1 GHz. The duty ranges are over the four phases, and the other
+ranges are over the two input frequencies, 2 GHz first. The runs were
+``signoff sim benches/crossings.toml clockgen --corner C -j 1 --out
+build/sim_cg_C``, each beside seven others on an eight-core machine, in 77 s
+of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -77,49 +82,135 @@ phases, and the other ranges are over the two input frequencies, 2 GHz first.
      - Start-up
      - Power, LO 1 GHz
    * - ss_hv_cold
-     - 0.223 to 0.227
-     - 0.238 to 0.239
-     - 0.74 and 0.08 ps
-     - 24.0 and 23.3 ps
+     - 0.203 to 0.209
+     - 0.229 to 0.231
+     - 7.3 and 4.2 ps
+     - 39.9 and 36.7 ps
      - 6.8 and 6.0 ns
-     - 9.33 mW
+     - 11.83 mW
    * - ff_lv_hot
-     - 0.172 to 0.175
-     - 0.216 to 0.217
-     - 37.4 and 28.5 ps
-     - 75.0 and 65.5 ps
-     - 6.4 and 7.1 ns
-     - 6.31 mW
+     - 0.178 to 0.183
+     - 0.219 to 0.221
+     - 29.3 and 19.2 ps
+     - 65.8 and 55.5 ps
+     - 6.4 and 6.1 ns
+     - 7.91 mW
    * - ff_hv_cold
-     - 0.198 to 0.200
-     - 0.225 to 0.226
-     - 19.7 and 18.6 ps
-     - 50.0 and 48.6 ps
+     - 0.212 to 0.216
+     - 0.232 to 0.233
+     - 6.9 and 6.5 ps
+     - 33.0 and 32.6 ps
      - 4.2 and 3.9 ns
-     - 9.96 mW
+     - 12.48 mW
    * - ss_low_rc
-     - 0.212 to 0.215
-     - 0.233 to 0.235
-     - 9.7 and 6.2 ps
-     - 36.1 and 32.3 ps
-     - 5.8 and 6.0 ns
-     - 7.64 mW
+     - 0.183 to 0.190
+     - 0.223 to 0.225
+     - 22.6 and 11.5 ps
+     - 59.7 and 48.4 ps
+     - 6.1 and 6.1 ns
+     - 9.43 mW
    * - ff_high_rc
-     - 0.189 to 0.191
-     - 0.222
-     - 24.4 and 21.0 ps
-     - 58.9 and 55.4 ps
-     - 7.9 and 7.1 ns
-     - 7.93 mW
+     - 0.199 to 0.203
+     - 0.226 to 0.228
+     - 13.6 and 10.6 ps
+     - 46.0 and 42.9 ps
+     - 7.0 and 6.8 ns
+     - 10.10 mW
 
-The block with the wider reference diode and tails now divides at every
-crossing, and starts within 8 ns everywhere, but four crossings still miss a
-row. At ss, 1.98 V, -40 C the gap at 30% of the supply is 0.74 and 0.08 ps,
-against 5 ps. At 2fLO of 2 GHz all four phases fall below the 0.20 duty row at
-ff, 1.62 V, 85 C (0.172 to 0.175), at ff with high R and C (0.189 to 0.191)
-and at ff, 1.98 V, -40 C (0.198 to 0.200). The two 1.98 V crossings also draw
-more than 8 mW (9.33 and 9.96 mW). Only ss, 1.8 V, 27 C with low R and C meets
-every row. The runs took 41 to 48 CPU-seconds each.
+At every crossing the phases now reach the supply (the lowest phase's highest
+level is 0.99 of the supply at ff, 1.62 V, 85 C, against 0.77 with the hvt
+output pull-up). The gap at 30% misses at ss, 1.98 V, -40 C (4.2 ps with
+2fLO of 1 GHz), and the duty at 2fLO of 2 GHz misses at ff, 1.62 V, 85 C
+(0.178), ss with low R and C (0.183) and ff with high R and C (0.199). Every
+crossing draws more than 8 mW except ff, 1.62 V, 85 C; the block draws
+9.79 mW at tt with this load (``doc/blocks/clockgen.md``).
+
+Whole receiver (``receiver``)
+-----------------------------
+
+The whole receiver, calibrated by its own logic and receiving at LO 1 GHz,
+with the clock generator above, ran at the crossings that bound the supply
+and temperature ranges. Each run was ``signoff sim signoff/bukira.toml
+receiver --corner C --at flo=1e9 --at vdd=V [--at temp=T] -j 1`` (for ss,
+1.98 V, -40 C through ``benches/crossings.toml``), on the extracted core, eight
+at a time on an eight-core machine, 15 to 25 minutes each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, I and Q
+     - S11
+     - Code
+     - Wake-up
+     - Power
+   * - tt, 1.8 V, 27 C
+     - 17.12, 17.14 dB
+     - -13.48 dB
+     - 45
+     - 15.98 us
+     - 11.92 mW
+   * - ff, 1.98 V, 85 C (ff_hot)
+     - 17.21, 17.17 dB
+     - -15.74 dB
+     - 52
+     - 15.98 us
+     - 17.06 mW
+   * - ss, 1.98 V, -40 C
+     - 17.43, 17.43 dB
+     - -15.94 dB
+     - 7
+     - 16.01 us
+     - 15.11 mW
+   * - tt, 1.98 V, -40 C
+     - 17.97, 17.95 dB
+     - -17.95 dB
+     - 16
+     - 15.98 us
+     - 15.87 mW
+   * - tt, 1.98 V, 85 C
+     - 17.60, 17.54 dB
+     - -14.44 dB
+     - 44
+     - 16.34 us
+     - 16.09 mW
+   * - tt, 1.62 V, -40 C
+     - 2.80, 2.96 dB
+     - -3.27 dB
+     - 3
+     - not reached
+     - 9.54 mW
+   * - tt, 1.62 V, 85 C
+     - 1.67, 1.76 dB
+     - -3.01 dB
+     - 25
+     - not reached
+     - 9.87 mW
+   * - ff, 1.62 V, 85 C
+     - 1.42, 1.54 dB
+     - -3.48 dB
+     - 32
+     - not reached
+     - 10.81 mW
+
+The receiver does not receive at 1.62 V except at ss, -40 C (ss_cold, listed
+at 13.83 dB before this clock generator). At ff, 1.62 V, 85 C the gain is
+about 1.5 dB against 16 and S11 -3.5 dB against -10, and the row
+``gain_ff_lv_hot`` of ``signoff/bukira.toml`` holds it there. The phases are
+no longer the cause. The core alone with ideal 25% phases (``conversion``,
+``signoff sim signoff/core.toml conversion --corner ff_hot --at vdd=1.62
+--at flo=1e9 --at vbn_pin=V``) gives 12.71 dB with vbn at 1.60 V, 15.70 dB at
+1.55 V, 15.02 dB at 1.50 V and 16.02 dB at 1.45 V, and its own search finds
+no g2 zero below vbp = 0.75 V at 1.60 V. A TIA operating point at ff, 1.62 V,
+85 C with vbn at 1.60 V (``benches/tia_op.sp`` with the corner's models, vbp
+of 0.35 to 0.55 V) has both devices in triode, 30 mV across the nMOS and 47
+to 161 mV across the pMOS, at 326 to 355 uA a branch against about 190 uA at
+tt. With the pin 20 mV below the supply, the nMOS takes the whole drop
+across its load. At tt, 1.62 V, 85 C the core alone gives 15.18 dB at 1.60 V
+and 15.80 dB at 1.50 V, so the whole receiver loses far more there than the
+core does; what the rest of the receiver adds at 1.62 V (the bias buffers near
+the supply, the calibration's codes of 3 and 25) has not been analysed. Both
+are listed in ``signoff/pending``.
 
 Switch on-resistance and gate stress (``rsw``)
 ----------------------------------------------

@@ -30,9 +30,9 @@ The pins are those of the first cut, so the top level needs no change.
 | cg_input | lo2p lo2n vcm nbias ckp ckn vdd vss | 100 ohm termination, 0.1 pF couplers with 5 kohm to vcm, CML buffer of two reference units (16 um tail) with 1.6 kohm loads and a shared drop |
 | cg_latch | dp dn ckp ckn qp qn nbias vdd vss | CML D-latch with lvt pairs, 1.5 reference units (12 um tail), 3 kohm loads, transparent while ckp is high |
 | cg_kick | lo_en pull stop vdd vss | RC-delayed copy of lo_en; `stop` stays high for about 3 ns after lo_en rises, and a two-device stack pulls `pull` low while both are high |
-| cg_conv | in en_b settle early late_b vdd vss | 72 fF coupler, 50 kohm feedback with a settle switch across it, two matched inverters with hvt headers, early inverter, late NOR |
+| cg_conv | in en_b settle early late_b vdd vss | 72 fF coupler, 50 kohm feedback with a settle switch across it, two inverters of the same ratio with hvt headers (the second at 0.42 times the width), early inverter, late NOR |
 | cg_and | a b y vdd vss | NAND2 and inverter, input b starts the phase |
-| cg_driver | a y vdd vss | two-stage buffer, 60 um hvt pull-up and 24 um pull-down at the output |
+| cg_driver | a y vdd vss | two-stage buffer, 60 um pull-up at L = 0.18 um and 26 um pull-down at the output |
 
 The block has 130 MOSFETs.
 
@@ -44,9 +44,9 @@ The latch pairs are lvt. At ss_cold with regular devices the tail node sat at 0.
 
 The divider is symmetric and starts from a known state. For about 3 ns after lo_en rises, `cg_kick` pulls the master's `in` low, which holds the divider in one state while the bias settles. The kick cannot act in power-down, because its stack has lo_en on one gate. The same `stop` signal closes a switch across each converter's feedback resistor, so each first inverter starts at its own trip point instead of charging the coupler through 50 kohm, and it holds every late signal low, so no phase can rise while the converters settle.
 
-The two inverters of a converter have the same devices and headers, so the second one is biased at its own trip point and both work at full gain. The devices are lvt (pMOS at L = 0.35 um) because regular inverters at ss_cold, 1.62 V and -40 C gave a gain near 1 at 1 GHz. They cost nothing in power-down, where their headers are off and their outputs are held at vss.
+The two inverters of a converter have the same device ratio and the same headers, so the second one is biased at its own trip point and both work at full gain. The second one is 0.42 times as wide, which saves 0.15 mW at tt. The first one cannot shrink the same way, because at ff, 1.62 V, 85 C with 2fLO of 1 GHz its output then switched at irregular times. The devices are lvt (pMOS at L = 0.35 um) because regular inverters at ss_cold, 1.62 V and -40 C gave a gain near 1 at 1 GHz. They cost nothing in power-down, where their headers are off and their outputs are held at vss.
 
-The non-overlap comes from the late NOR, whose pull-up sets the gap. A stronger NOR narrows the gap everywhere, but it narrows it at tt faster than the duty grows at ss_cold with 2fLO of 2 GHz. At its present size the gap at 30% of the supply is 5.9 ps at tt, so the duty at ss_cold with 2fLO of 2 GHz stays at 0.185 to 0.191 (see Open points).
+The non-overlap comes from the late NOR, whose pull-up (3.5 um) sets most of the gap, and from the output stage, whose 26 um pull-down ends a phase faster than the 60 um pull-up starts the next. The output pull-up is a regular device at L = 0.18 um. The hvt device used before rose so slowly into the drawn core's load at 1.62 V that the phases at ff, 1.62 V, 85 C peaked at 0.77 of the supply (attempts document, section "Third round: the drawn core as the load"). The regular device leaks about 5 nA a driver at ff_hot with its gate at vdd.
 
 ## Power-down
 
@@ -54,7 +54,7 @@ With lo_en low, nbias is pulled to vss and every tail is off, so the CML outputs
 
 ## Testbench
 
-`benches/clockgen.sp` runs 2fLO of 2 GHz and then 1 GHz, each time from power-down with lo_en rising at 5 ns, and prints every figure once for each frequency. The 2fLO comes from the top level's source, 0 dBm from 50 ohm a side. Each phase carries two switches as drawn in the core (0.62 pF cap_mim_m3_1 into nfet_01v8 76/0.15 with nf = 8, channel and body at 1.0 V, 20 kohm of res_high_po_0p35 to 1.3 V) and the top level's 21 fF of wire. The drawn core adds about 100 fF a phase of its own wiring, which the bench leaves out.
+`benches/clockgen.sp` runs 2fLO of 2 GHz and then 1 GHz, each time from power-down with lo_en rising at 5 ns, and prints every figure once for each frequency. The 2fLO comes from the top level's source, 0 dBm from 50 ohm a side. The phases drive the drawn core itself, which the sign-off simulates as its extraction, so each phase carries its two switches with their coupling capacitors and gate resistors and the core's own phase and gate wiring. The core's TIAs are powered down, the switch channels and bodies sit at 1.0 V and the gate-bias return at 1.3 V. Each phase also carries the top level's 21 fF of wire. A phase that never reaches 90% of the supply prints a start-up of 1000 ns, which fails its row, and the bench still prints the other figures.
 
 | Figure | Row | Bound |
 |---|---|---|
@@ -62,36 +62,32 @@ With lo_en low, nbias is pulled to vss and every tail is off, so the CML outputs
 | duty_p1 to duty_p4, time above half the supply over the LO period | duty_p1 to duty_p4 | 0.20 to 0.25 |
 | startup_ns, lo_en to every phase above 90% of the supply | clock_startup | at most 20 ns |
 | power_mw, at 2fLO of 2 GHz only | clock_power | at most 8 mW at tt |
-| flo_ghz, gap_ps, off_current_ua | none | printed |
+| flo_ghz, gap_ps, off_current_ua, swing (lowest of the four phases' highest levels over the supply) | none | printed |
 
 The gap is judged at 30% of the supply because the switches start to turn on at about 37% of the swing. A duty of 0.20 costs the mixer 1.6 dB of gain against 25%, from sin(0.2 pi) against sin(0.25 pi), and a duty above 0.25 overlaps adjacent phases. The start-up bound is 1% of the 2 us that the wake-up budget leaves for the mixer start.
 
 ## Results
 
-All figures are from the schematic netlists, with the committed bench through `signoff sim signoff/bukira.toml clockgen --corner CORNER -j 1`.
+All figures are from the schematic clock generator driving the extracted core, with the committed bench through `signoff sim signoff/bukira.toml clockgen --corner CORNER -j 1 --out build/sim_cg_CORNER`, one run at a time beside seven others on an eight-core machine.
 
 | Figure | tt, 2 / 1 GHz | ss_cold, 2 / 1 GHz | ff_hot, 2 / 1 GHz |
 |---|---|---|---|
 | flo_ghz | 1.000 / 0.500 | 1.000 / 0.500 | 1.000 / 0.500 |
-| duty_p1 to duty_p4 | 0.215 to 0.218 / 0.234 to 0.235 | 0.186 to 0.191 / 0.227 to 0.229 | 0.203 to 0.206 / 0.228 |
-| gap_ps | 32.3 / 30.5 | 59.6 / 43.8 | 45.2 / 44.1 |
-| gap30_ps | 7.5 / 5.9 | 24.5 / 9.5 | 16.7 / 15.7 |
-| startup_ns | 6.0 / 5.8 | 9.5 / 8.2 | 5.3 / 4.9 |
-| power_mw | 7.87 | 5.50 | 10.53 |
-| off_current_ua | 0.0005 | 0.0003 | 0.026 |
-| CPU time of the run | 90 s | 95 s | 85 s |
+| duty_p1 to duty_p4 | 0.189 to 0.195 / 0.223 to 0.226 | 0.134 to 0.148 / 0.213 to 0.216 | 0.206 to 0.210 / 0.229 to 0.230 |
+| gap_ps | 53.5 / 47.3 | 103.4 / 65.3 | 38.7 / 37.4 |
+| gap30_ps | 18.8 / 12.8 | 54.5 / 17.8 | 9.6 / 8.3 |
+| startup_ns | 6.8 / 6.0 | 1000 (not reached) / 8.3 | 5.2 / 4.9 |
+| swing | 1.01 / 1.03 | 0.79 / 1.04 | 1.02 / 1.03 |
+| power_mw | 9.79 | 6.32 | 12.92 |
+| off_current_ua | 0.0006 | 0.0003 | 0.043 |
+| wall time of the run | 77 s | 77 s | 77 s |
 
-Every row is met at tt and ff_hot. At ss_cold the duty rows are missed at 2fLO of 2 GHz, and every other row is met.
-
-These figures are from the block with the wide reference diode (`--out build/sim_cg_CORNER`). The whole receiver's power-down current at ff_hot with the previous block was 1.386 uA against 5 uA, from `signoff sim signoff/bukira.toml powerdown --corner ff_hot -j 1 --out build/sim_pd` (schematic, 9.3 CPU-minutes); it has not been rerun with the wide diode, which adds nothing in power-down because nbias is held at vss. The first cut gave 1.365 uA in the same run.
-
-One whole-receiver run was made with this block at tt and LO 1 GHz, on the drawn core (`signoff sim signoff/bukira.toml receiver --corner tt --at flo=1e9 -j 1 --out build/sim_rx`, 47 CPU-minutes). It gave 16.55 dB of gain, an s11 of -13.15 dB, 11.68 mW and code 43. The same run with the first-cut block gave 15.99 dB, -12.5 dB and 8.97 mW (core note, section "The whole receiver on the drawn core"). The wake-up row was not reached. The output common mode still moved 5.2 mV between the last two windows against the bench's 2 mV bound, so the bench printed its 1000 us placeholder. That has not been analysed.
+At tt the gap, start-up and duty at 2fLO of 1 GHz are met, and the duty at 2 GHz (0.189 to 0.195) and the power (9.79 mW against 8) are missed. At ff_hot every row is met. At ss_cold the gap and the 1 GHz figures are met, and at 2 GHz the phases reach only 0.79 of the supply, so the duty and the start-up are missed.
 
 ## Open points
 
-- The duty at ss_cold with 2fLO of 2 GHz is 0.186 to 0.191 against 0.20. The causes are measured in "Clock generator rebuild: attempts" (doc folder, section "Causes measured at the corners and crossings"): the late NOR is slowest exactly there, the hvt pull-up doubles the rise time, and the 25% pulse is too short for the AND and driver to settle at 2 GHz, which costs 15 ps of gap against 1 GHz. Eight changes of sizes and five other phase structures are recorded there (interlocks on the previous phase, a plain late inverter, RC delays, hvt moved into the end path). None was better than this block at every corner and crossing. A delay read by a transistor threshold grows 1.5 to 2.2 times from ss at 1.98 V to ss_cold. An RC read near half the supply tracks within 1.4 to 1.5 times, but then the 2 GHz penalty at ss_cold grows with the gap (section "What the second round shows").
-- The gap at tt (5.9 ps at 2fLO of 1 GHz) has less than 1 ps of margin, and the bench has no mismatch rows.
-- At the crossings the block now divides everywhere. It still misses four rows: a gap of 0.1 ps at ss, 1.98 V, -40 C, and the duty at 2fLO of 2 GHz at ff, 1.62 V, 85 C (0.172), at ff with high R and C (0.189) and at ff, 1.98 V, -40 C (0.198). Each crossing's figures are in the attempts document, section "Divider at ff, 1.62 V, 85 C".
-- The bench carries 21 fF of wire a phase, and the drawn core adds about 100 fF of its own. A copy of the bench with 121 fF a phase gives 9.15 mW and a gap at 30% of 4.6 ps at tt with 2fLO of 2 GHz, 1.9 ps at tt with 1 GHz, duty 0.190 to 0.192 at ff_hot, and phases that peak at 1.45 V at ss_cold with 2 GHz, so the bench would print no figures there (section "The phase wiring of the drawn core"). The wire alone adds 1.3 mW at tt. The committed bench keeps 21 fF, because with the true load the block fails rows that pass today. In the receiver the total rose from 8.97 to 11.68 mW against 12 mW, before this wire.
-- The receiver run took 47 CPU-minutes, against 24.2 with the first-cut block, which matters for the CI budget. The wake-up figure of that run is not met (see above).
+- With the drawn core as the load, the drivers take about 7 mW at tt and the block 9.79 mW, against the plan's 8 mW, which assumed 0.1 pF a switch gate. The whole receiver leaves no room under its 12 mW for faster drivers, so the duty at tt with 2fLO of 2 GHz stays at 0.189 to 0.195. Every attempt that reached 0.20 there lost the gap at ff_hot (attempts document, section "Third round: the drawn core as the load").
+- At ss_cold with 2fLO of 2 GHz the phases peak at 0.79 of the supply and the duty is 0.134 to 0.148. The causes of the first rounds still apply (late NOR slowest there, 2 GHz penalty), now with the heavier load.
+- At the crossings the block misses the gap at ss, 1.98 V, -40 C (4.2 ps) and the duty at 2fLO of 2 GHz at ff, 1.62 V, 85 C (0.178), ss with low R and C (0.183) and ff with high R and C (0.199) (`doc/crossings.rst`). At ff, 1.62 V, 85 C the phases now reach the supply.
+- The gap has no mismatch rows.
 - With lo_en high and no 2fLO, the divider runs free at its own frequency and the converters pass it on at nearly full swing behind phases held low. In the receiver the LO is always present while lo_en is high; the calibration bench holds lo_en low (`doc/integration_failures.rst`).

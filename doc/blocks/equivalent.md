@@ -93,7 +93,7 @@ Every corner meets the 7 dB row and the 5.5 dB stretch.
 
 ## At the corners
 
-The tt equivalent assumes exactly 25% phases. The clock generator gives less at LO 1 GHz (2fLO of 2 GHz, mean of the four phases at half the supply): 0.2165 at tt, 0.1885 at ss_cold and 0.2045 at ff_hot ("Clock generator", section "Results"). Csh is the kit's MIM, 9.09 pF at tt, 10.20 pF with the high cap corner and 8.04 pF with the low one. Rsw from the rsw bench is 14.2 ohm at tt, 15.51 ohm at ss_cold and 12.94 ohm at ff_hot (`signoff sim signoff/bukira.toml rsw --corner C -j 1 --out build/sim_rsw`). A shorter on time lets each node see the source for less of the period, so R a node grows much as (50 + Rsw)/(2 d), and H grows towards sin(pi d)/(pi d).
+The tt equivalent assumes exactly 25% phases. The clock generator gives less at LO 1 GHz (2fLO of 2 GHz, mean of the four phases at half the supply, into the drawn core): 0.1928 at tt, 0.1426 at ss_cold and 0.2083 at ff_hot ("Clock generator", section "Results"), which `benches/mixer_corner.spice` carries. The extraction table below and the comparison after it were made with the previous clock generator and its lighter bench load (0.2165, 0.1885 and 0.2045). Csh is the kit's MIM, 9.09 pF at tt, 10.20 pF with the high cap corner and 8.04 pF with the low one. Rsw from the rsw bench is 14.2 ohm at tt, 15.51 ohm at ss_cold and 12.94 ohm at ff_hot (`signoff sim signoff/bukira.toml rsw --corner C -j 1 --out build/sim_rsw`). A shorter on time lets each node see the source for less of the period, so R a node grows much as (50 + Rsw)/(2 d), and H grows towards sin(pi d)/(pi d).
 
 Extraction with `benches/extract_equivalent.sp`, its `rsw`, `duty` and `csh` parameters set on a copy (plain ngspice, 4 to 7 s of CPU a run):
 
