@@ -830,16 +830,23 @@ the late NOR's pull-up and the output nMOS swept together (NOR 5, 4, 3.5 and
      - 9.76 mW
 
 The whole receiver with `c3` at tt gave 17.32 dB, -13.9 dB of S11 and
-12.06 mW, which misses the 12 mW row, so the committed block is `d4`, which
-draws 0.01 mW less than the first-round cells with this load.
+12.06 mW, which misses the 12 mW row (`signoff sim signoff/bukira.toml
+receiver --corner tt --at flo=1e9 -j 1`), so the committed block is `d4`,
+which draws 0.01 mW less than the first-round cells with this load. The same
+run with `d4` gave 17.12 dB, -13.48 dB and 11.92 mW. At ff, 1.62 V, 85 C the
+whole receiver gave 1.61 dB with `c3` and 1.42 dB with `d4`, against 0.94 dB
+with the first-round cells, although the phases now reach the supply there;
+the remaining cause is the TIA's bias (`doc/crossings.rst`, section "Whole
+receiver").
 
 What this round shows
 ^^^^^^^^^^^^^^^^^^^^^
 
-With the core's real load the drivers take about 7 mW at tt, of which the
-phase load alone is about 4.9 mW, and the block cannot meet the 8 mW row. In
-the whole receiver only about 0.05 mW is left under 12 mW, so no attempt
-could buy faster edges. The edge term E at 30% is 28 to 47 ps, and because
+With the core's real load the drivers take about 7 mW at tt (split supply of
+the scratch copy). An estimate of 0.38 pF a phase puts the load's own CV^2f
+at about 4.9 mW of that, so the block cannot meet the 8 mW row. In
+the whole receiver only about 0.1 mW is left under 12 mW (11.92 mW at tt in
+the sign-off run named in the README), so no attempt could buy faster edges. The edge term E at 30% is 28 to 47 ps, and because
 the duty at 50% is 0.25 minus (gap at 30% plus E) over the period, the
 duty at tt with 2 GHz reaches 0.20 only where the gap at ff_hot falls below
 5 ps (`v12`, `d2`). The committed block keeps the gap at every sign-off

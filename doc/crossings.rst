@@ -133,7 +133,8 @@ with the clock generator above, ran at the crossings that bound the supply
 and temperature ranges. Each run was ``signoff sim signoff/bukira.toml
 receiver --corner C --at flo=1e9 --at vdd=V [--at temp=T] -j 1`` (for ss,
 1.98 V, -40 C through ``benches/crossings.toml``), on the extracted core, eight
-at a time on an eight-core machine, 15 to 25 minutes each.
+at a time on an eight-core machine, 15 to 25 minutes each. The ss_cold line
+is from the sign-off run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +157,12 @@ at a time on an eight-core machine, 15 to 25 minutes each.
      - 52
      - 15.98 us
      - 17.06 mW
+   * - ss, 1.62 V, -40 C (ss_cold)
+     - 13.41, 13.71 dB
+     - -7.31 dB
+     - 20
+     - 16.43 us
+     - 7.28 mW
    * - ss, 1.98 V, -40 C
      - 17.43, 17.43 dB
      - -15.94 dB
@@ -193,8 +200,8 @@ at a time on an eight-core machine, 15 to 25 minutes each.
      - not reached
      - 10.81 mW
 
-The receiver does not receive at 1.62 V except at ss, -40 C (ss_cold, listed
-at 13.83 dB before this clock generator). At ff, 1.62 V, 85 C the gain is
+The receiver does not receive at 1.62 V except at ss, -40 C, where its
+13.41 dB still misses the gain row. At ff, 1.62 V, 85 C the gain is
 about 1.5 dB against 16 and S11 -3.5 dB against -10, and the row
 ``gain_ff_lv_hot`` of ``signoff/bukira.toml`` holds it there. The phases are
 no longer the cause. The core alone with ideal 25% phases (``conversion``,
@@ -207,9 +214,13 @@ of 0.35 to 0.55 V) has both devices in triode, 30 mV across the nMOS and 47
 to 161 mV across the pMOS, at 326 to 355 uA a branch against about 190 uA at
 tt. With the pin 20 mV below the supply, the nMOS takes the whole drop
 across its load. At tt, 1.62 V, 85 C the core alone gives 15.18 dB at 1.60 V
-and 15.80 dB at 1.50 V, so the whole receiver loses far more there than the
-core does; what the rest of the receiver adds at 1.62 V (the bias buffers near
-the supply, the calibration's codes of 3 and 25) has not been analysed. Both
+and 15.80 dB at 1.50 V. A scratch copy of the ``conversion`` deck with the
+clock generator in place of the ideal phases (not part of the project) gave
+11.07 dB at ff, 1.62 V, 85 C and 12.71 dB at tt, 1.62 V, 85 C, and at both its
+search found no g2 zero up to vbp = 0.75 V. The whole receiver loses far more
+than that; what the rest of it adds at 1.62 V (the bias buffers near the
+supply, the calibration's codes of 3 and 25, which lie below that vbp) has
+not been analysed. Both
 are listed in ``signoff/pending``.
 
 Switch on-resistance and gate stress (``rsw``)

@@ -491,3 +491,9 @@ cases below.
        leak 0.27 nA a pin at ff_hot and 1.7 nA in power-down, and they add
        18 to 26 fF a pin against about 215 fF of extracted pin wiring.
      - ``powerdown`` at ff_hot; ``receiver`` S11
+   * - L1
+     - Receiver gave 0.9 dB at ff, 1.62 V, 85 C: phases peaked at 0.77 of
+       the supply into the drawn core; TIA in triode at vbn 1.60 V.
+     - blocking
+     - Bench drives extracted core; regular pull-up. TIA bias open.
+     - ``gain_ff_lv_hot``, ``clockgen``

@@ -244,3 +244,16 @@ Benches left on the old port list of ``mixer_bias``
   small", also at the old hold and with the hold's switches removed, and ran
   through (18.48 dB at tt) once its reltol went back from 2e-3 to the default.
 
+
+No reception at ff, 1.62 V, 85 C
+  The whole receiver calibrated normally there (code 32) but gave 0.94 dB of
+  gain and -3.0 dB of S11 at LO 1 GHz. Two causes were found. The clock
+  generator's hvt output pull-up was too slow for the drawn core's phase
+  load, so the phases peaked at 0.77 of the supply; its bench had carried two
+  schematic switches and 21 fF instead of the core, and so missed it. The
+  bench now drives the extracted core, and the pull-up is a regular device
+  at L = 0.18 um, which gives full-swing phases there. The receiver then
+  still gave 1.42 dB, because the TIA at vbn 1.60 V, 20 mV below the supply,
+  has both devices in triode at fast devices and 85 C. That cause is not
+  mended; the receiver also fails at tt, 1.62 V, at 85 and -40 C
+  (``doc/crossings.rst``, section "Whole receiver").

@@ -67,19 +67,18 @@ The closed form is the paper's Eq. 12 with g2 = 0 at the source of the equivalen
 
 The source's share counts the 100 ohm source in both sidebands of the LO, 2 |H|^2 x 100 / Re(Z_eq), which is the single-sideband figure of the I/Q receiver. The rest of Re(Z_eq) is Rsw and the source's noise folded from the LO harmonics. Both parts sit at 290 K. NF is the total output noise over the output noise of the source's share, at 5 MHz.
 
-| Figure (schematic TIA, `signoff sim signoff/bukira.toml noise --corner C -j 1`) | tt | ss_cold | ff_hot |
+| Figure (schematic TIA, `noise` bench in the sign-off run named in the README) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Code used, g2 zero | 47 | 24 | 58 |
 | Rsw, DC replica | 14.30 ohm | 15.42 ohm | 13.13 ohm |
-| Duty, Csh | 0.2165, 9.09 pF | 0.1885, 10.20 pF | 0.2045, 8.04 pF |
-| H, R a node | 0.929, 151.7 ohm | 0.947, 176.7 ohm | 0.940, 158.8 ohm |
-| Source's share of the equivalent's noise | 0.571 | 0.509 | 0.557 |
+| Duty, Csh | 0.1928, 9.09 pF | 0.1426, 10.20 pF | 0.2083, 8.04 pF |
+| H, R a node | 0.946, 170.5 ohm | 0.972, 233.7 ohm | 0.937, 155.9 ohm |
+| Source's share of the equivalent's noise | 0.526 | 0.406 | 0.564 |
 | Noise temperature of the equivalent, read back | 290.0 K | 290.0 K | 290.0 K |
-| Share of output noise: TIA, its four RL | 0.48, 0.17 | 0.40, 0.16 | 0.49, 0.17 |
-| NF | 5.32 dB | 5.15 dB | 5.43 dB |
-| CPU time of the run (user + sys) | 2.8 s | 3.6 s | 3.0 s |
+| Share of output noise: TIA, its four RL | 0.47, 0.18 | 0.38, 0.18 | 0.49, 0.17 |
+| NF | 5.57 dB | 6.00 dB | 5.39 dB |
 
-Every corner meets the 7 dB row and the 5.5 dB stretch.
+Every corner meets the 7 dB row. The 5.5 dB stretch is met at ff_hot only, because the clock generator's shorter phases into the drawn core (duty 0.1928 at tt and 0.1426 at ss_cold) raise R a node and lower the source's share.
 
 ## TIA sweep
 
