@@ -3,14 +3,17 @@ Clock generator rebuild: attempts
 
 The clock generator must give four phases at tt, ss_cold and ff_hot for 2fLO of 1 and 2 GHz, with
 the gap at 30% of the supply of at least 5 ps, each duty between 0.20 and 0.25 and start-up from
-power-down within 20 ns. The design as committed meets every row at tt and ff_hot. At ss_cold it
-misses only the duty rows, at 2fLO of 2 GHz (0.185 to 0.191). Every figure here comes from the
+power-down within 20 ns. With the drawn core as its load, the design as committed meets every
+row at ff_hot and the gap everywhere, and misses the duty at tt and ss_cold with 2fLO of 2 GHz, the
+start-up at ss_cold with 2 GHz and the 8 mW power (section "Third round: the drawn core as the
+load"). Every figure here comes from the
 schematic netlists. The runs used the `clockgen` bench as committed, or a copy of it in
 `build/scratch` that runs one 2fLO and writes the waveforms, with the cells built from a sizing
 variant. Each copy took 30 to 50 CPU-seconds on one thread through `signoff sim ... -j 1`.
 
-The bench drives 0 dBm from the top level's 100 ohm source. Each phase carries two mixer switches as
-drawn in the core (0.62 pF, nfet 76/0.15 with nf = 8, 20 kohm to a 1.3 V return) and 21 fF of wire.
+The bench drives 0 dBm from the top level's 100 ohm source. In the first two rounds each phase
+carried two mixer switches as drawn in the core (0.62 pF, nfet 76/0.15 with nf = 8, 20 kohm to a
+1.3 V return) and 21 fF of wire; from the third round on it drives the extracted core.
 
 Attempt 0: first cut
 --------------------
