@@ -497,3 +497,9 @@ cases below.
      - blocking
      - Bench drives extracted core; regular pull-up. TIA bias open.
      - ``gain_ff_lv_hot``, ``clockgen``
+   * - L2
+     - Documents read cal_code against the step's zero only, powerdown
+       without layout capacitance, and the gate netlist as working logic.
+     - minor
+     - Each now names its reference or what it leaves out.
+     - README, ``signoff/pending``

@@ -1,6 +1,9 @@
 * bukira: receiver front end, top level
-* The deck includes the cells, this file and one bukira_logic (RTL through
-* d_cosim, or the synthesised netlist on kit cells).
+* The deck includes the cells, this file and one bukira_logic: the RTL through
+* d_cosim, which every receiver bench runs, or the synthesised netlist on kit
+* cells, for the power-down bench only. That netlist has no clock tree and its
+* timing is not closed: on transistors at tt its code registers load a clock
+* early, so it fails the search.
 
 .subckt bukira rfp rfn lo2p lo2n clk enable vbn mode1 mode0
 + code_in5 code_in4 code_in3 code_in2 code_in1 code_in0

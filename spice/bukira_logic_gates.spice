@@ -1,4 +1,6 @@
-* bukira_logic as the synthesised netlist on kit cells
+* bukira_logic as the synthesised netlist on kit cells, for the power-down
+* bench only. It has no clock tree and its timing is not closed: on transistors
+* at tt its code registers load a clock early, so it fails the search.
 * The deck also includes build/logic/bukira_cal_gates.spice (make logic).
 
 .subckt bukira_logic clk enable mode1 mode0 code_in5 code_in4 code_in3 code_in2 code_in1 code_in0 cmp

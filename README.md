@@ -29,9 +29,9 @@ The figures below come from the runs named under the table. The whole receiver a
 | iip3 after calibration, 8 samples | >= +2 dBm | -0.89 to +0.69 dBm | -0.07 to +3.98 dBm | -7.78 to -6.41 dBm | no | `calibration`, C |
 | iip3 at tt, nominal sample (stretch) | >= +6 dBm | -0.50 dBm | | | no, printed only | `calibration`, C |
 | iip3 before calibration, 8 samples (printed only) | | -10.34 to -9.16 dBm | -4.96 to -4.04 dBm | -11.42 to -10.66 dBm | | `calibration`, C |
-| cal_code, 8 samples | <= 2 LSB | 0 LSB | 0 to 1 LSB | 1 to 4 LSB | no | `calibration`, C |
+| cal_code, 8 samples | <= 2 LSB | 0 LSB from the balanced-step zero; 4 to 5 LSB below the TIA sweep's best-IIP3 code (50) | 0 to 1 LSB from the balanced-step zero; 5 to 6 LSB below the TIA sweep's best-IIP3 code (26) | 1 to 4 LSB from the balanced-step zero | no | `calibration`, C; best codes from `make tia-sweep` |
 | nf, estimate from .noise in the mixer's LTI equivalent at the corner | <= 7 dB | 5.57 dB | 6.00 dB | 5.39 dB | yes | `noise`, C |
-| powerdown at ff_hot | <= 5 uA | | | 1.40 uA | yes | `powerdown`, C |
+| powerdown at ff_hot | <= 5 uA | | | 1.40 uA, the logic's kit cells as schematic netlists: the running clock's share grows with the cells' layout and wire capacitance, which this leaves out, so a chip draws more | yes | `powerdown`, C |
 | stability_integrator | >= 60 deg | 67.3 deg | 66.3 deg | 64.1 deg | yes | `stability`, C |
 | stability_vbp_buffer | >= 60 deg | 71.5 deg | 76.6 deg | 68.4 deg | yes | `stability`, C |
 | stability_vbn_buffer | >= 60 deg | 82.6 deg | 127.5 deg | 73.8 deg | yes | `stability`, C |
@@ -44,7 +44,7 @@ The figures below come from the runs named under the table. The whole receiver a
 
 Runs: A, `signoff run signoff/core.toml` inside one `bash .ci/run` in a clean clone of commit 2597ab2 with an empty HOME on 2026-12-23 (SIGNOFF PASS: DRC and LVS clean, the planted layout fault caught; the core has not changed since). C, `signoff run signoff/bukira.toml` inside one `bash .ci/run` in a clean clone of commit 13f53ce with an empty HOME on 2026-12-23, which took 21.1 minutes on eight cores and printed 132.0 CPU-minutes. That run ended in SIGNOFF FAIL only because its copy of the locked core limits differed from the lock in a header comment, and because `wakeup`, now met at every corner, was still listed as pending; the next commits mend both and change nothing that is simulated. D, the same `bash .ci/run` on commit fb9a0ed, which differs from 13f53ce in documents, `signoff/pending` and the locked file's header only, passed the lock and the core and gave the same figures to within 0.04 dB and 0.01 mW everywhere except the receiver at ss_cold with LO 1 GHz: 13.14 dB and -7.10 dB of S11, and its output common mode moved 2.02 mV between the last two windows against the bench's 2 mV, so the wake-up figure was not reached there and `wakeup` went back on the pending list. That run printed 133.0 CPU-minutes in 21.6 minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 55 at ff_hot.
 
-The receiver receives at every sign-off corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold with LO 1 GHz the clock generator's phases reach only 0.79 of the supply into the drawn core, which costs about 4.7 dB of gain against the core alone and the port match. At 1.62 V the receiver does not receive at all except at ss, -40 C: at ff, 1.62 V, 85 C, where the own rows `gain_ff_lv_hot` and `s11_ff_lv_hot` hold it, it gives 1.43 dB and -3.48 dB of S11, and at tt, 1.62 V it gives under 3 dB at 85 and at -40 C. The clock generator now gives full-swing phases there, and the remaining cause is the TIA's bias: with vbn 20 mV below the supply both of its devices are in triode at ff, 1.62 V, 85 C (`doc/crossings.rst`, section "Whole receiver"). With the drawn core as its load the clock generator draws 9.79 mW at tt against the plan's 8 mW and its duty at tt with 2fLO of 2 GHz is 0.189 to 0.195, because the whole receiver has only about 0.1 mW left under 12 mW for faster drivers (`doc/clockgen_attempts.rst`, section "Third round"). The RF pins are held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done. The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run, with the clock generator's duty at that corner (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 1 to 4 LSB from the open sweep's. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
+The receiver receives at every sign-off corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold with LO 1 GHz the clock generator's phases reach only 0.79 of the supply into the drawn core, which costs about 4.7 dB of gain against the core alone and the port match. At 1.62 V the receiver does not receive at all except at ss, -40 C: at ff, 1.62 V, 85 C, where the own rows `gain_ff_lv_hot` and `s11_ff_lv_hot` hold it, it gives 1.43 dB and -3.48 dB of S11, and at tt, 1.62 V it gives under 3 dB at 85 and at -40 C. The clock generator now gives full-swing phases there, and the remaining cause is the TIA's bias: with vbn 20 mV below the supply both of its devices are in triode at ff, 1.62 V, 85 C (`doc/crossings.rst`, section "Whole receiver"). With the drawn core as its load the clock generator draws 9.79 mW at tt against the plan's 8 mW and its duty at tt with 2fLO of 2 GHz is 0.189 to 0.195, because the whole receiver has only about 0.1 mW left under 12 mW for faster drivers (`doc/clockgen_attempts.rst`, section "Third round"). The RF pins are held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done. The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run, with the clock generator's duty at that corner (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 1 to 4 LSB from the open sweep's. The cal_code figures of 0 to 1 LSB at tt and ss_cold are distances from the zero of the balanced-step shift, the same large-signal measure that the loop uses; against the code of best IIP3 in the TIA sweep (50 at tt, 26 at ss_cold) the calibrated codes (45 to 46 and 20 to 21) are 4 to 6 LSB low, so the row is not met at tt and ss_cold either. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -71,7 +71,7 @@ Tools the project needs: ngspice 45 with XSPICE d_cosim and Icarus Verilog's lib
 |---|---|
 | `cells/` | xschem leaf cells: `tia`, `mixer` (switches, gate networks, Csh), `mixer_bias` (bias return, RF-pin hold, local logic), `cg_*` (clock generator), `dac`, `bias_buffer`, `det_*` (detector) |
 | `layout/` | `core.tcl` (the core in Magic), `extract.tcl` (finger-merged extraction), `render.py` (the picture) |
-| `spice/` | hand-written upper levels: `core`, `clockgen`, `detector`, `bukira`, and the two forms of `bukira_logic` |
+| `spice/` | hand-written upper levels: `core`, `clockgen`, `detector`, `bukira`, and two forms of `bukira_logic`: the RTL through d_cosim, and the synthesised netlist on kit cells for the power-down bench only (no clock tree and timing not closed: on transistors its code registers load a clock early, so it fails the search) |
 | `rtl/` | `bukira_cal.sv`, the search logic, and its d_cosim wrapper |
 | `benches/` | ngspice benches, one deck each |
 | `scripts/` | Yosys script, the kit-cell netlist writer for the power-down bench, the recorded-run script |
@@ -88,7 +88,7 @@ Every bench is a plain ngspice deck that the sign-off tool runs at each corner o
 | `receiver` | `gain_db`, `s11_db`, `power_mw`, `wakeup_us` | whole receiver from enable: the logic in Icarus through d_cosim with kit buffers at its outputs, calibration with 2fLO quiet, 2fLO and a -40 dBm tone at LO + 5 MHz from the fixed done time through 1 nF blocks started discharged, 1.2 us of reception, phasors over the last 200 ns; the wake-up figure fails while the common mode drifts by more than 2 mV between the last two windows; run at LO 0.5 and 1 GHz, and once more at ff_hot with 1.62 V for the own rows at that crossing | about 12 min at LO 1 GHz |
 | `calibration` | `iip3_before_dbm`, `iip3_dbm`, `code_error_lsb` | one die: two-tone IIP3 at the reset code in restore mode, calibration, IIP3 at the found code (2 us Hann windows, the larger IM3 product, the mixer held off so that its LTI equivalent alone drives the TIAs), then the open sweep in external test mode: the injector off, a balanced step from the bench, and a walk from the found code to the sign change of the summed baseband common-mode shift; prints the bias error at each bit and the detector's error at each walked code | 2.2 min |
 | `noise` | `nf_db` | `.noise` on the transistor TIA in the extracted mixer equivalent, at the code of the g2 zero found by the calibration rule in the same run; an estimate, since ngspice has no periodic noise analysis | 3 s |
-| `powerdown` | `current_ua` | enable low, clk running at 10 MHz, vbn driven through 10 kohm, the logic as its synthesised netlist on kit cells | 7.7 to 9.3 min |
+| `powerdown` | `current_ua` | enable low, clk running at 10 MHz, vbn driven through 10 kohm, the logic as its synthesised netlist on kit cells, taken as their schematic netlists with no layout or wire capacitance for the running clock to charge, so a chip draws more | 7.7 to 9.3 min |
 | `stability` | `integrator_pm_deg`, `vbp_buffer_pm_deg`, `vbn_buffer_pm_deg` | loop gain of the integrator's OTA and of both bias buffers in their worse load | 4 s |
 | `rsw` | `rsw_ohm` | on-resistance of one mixer switch with a real gate drive and the baseband DC, terminal-pair maxima | 3.5 min |
 | `clockgen` | `gap30_ps`, `duty_p1` to `duty_p4`, `startup_ns`, `power_mw` | clock generator from power-down at 2fLO of 2 and 1 GHz from the 100 ohm source, driving the extracted core with its TIAs powered down and the top level's phase wire | about 80 s (wall time beside seven other runs) |
