@@ -134,7 +134,10 @@ and temperature ranges. Each run was ``signoff sim signoff/bukira.toml
 receiver --corner C --at flo=1e9 --at vdd=V [--at temp=T] -j 1`` (for ss,
 1.98 V, -40 C through ``benches/crossings.toml``), on the extracted core, eight
 at a time on an eight-core machine, 15 to 25 minutes each. The ss_cold line
-is from the sign-off run named in the README.
+is from the sign-off run named in the README. The other lines were run before
+the extraction's capacitors were sorted (``doc/layout_failures.rst``); that
+order alone moved the gain at ss_cold by up to 0.6 dB between builds, and by
+0.04 dB or less at tt and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -158,11 +161,11 @@ is from the sign-off run named in the README.
      - 15.98 us
      - 17.06 mW
    * - ss, 1.62 V, -40 C (ss_cold)
-     - 13.41, 13.71 dB
-     - -7.31 dB
+     - 13.36, 13.53 dB
+     - -7.29 dB
      - 20
-     - 16.43 us
-     - 7.28 mW
+     - not reached
+     - 7.24 mW
    * - ss, 1.98 V, -40 C
      - 17.43, 17.43 dB
      - -15.94 dB
@@ -201,7 +204,7 @@ is from the sign-off run named in the README.
      - 10.81 mW
 
 The receiver does not receive at 1.62 V except at ss, -40 C, where its
-13.41 dB still misses the gain row. At ff, 1.62 V, 85 C the gain is
+13.36 dB still misses the gain row. At ff, 1.62 V, 85 C the gain is
 about 1.5 dB against 16 and S11 -3.5 dB against -10, and the row
 ``gain_ff_lv_hot`` of ``signoff/bukira.toml`` holds it there. The phases are
 no longer the cause. The core alone with ideal 25% phases (``conversion``,

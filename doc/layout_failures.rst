@@ -49,12 +49,14 @@ Extraction's capacitor order changed between builds
   Four clean-clone sign-off runs of the same simulated sources gave the
   receiver at ss_cold, LO 1 GHz, gains from 12.84 to 13.41 dB, and its output
   common mode drifted 1.88, 2.02, 2.31 and under 2 mV over the last window,
-  against the bench's 2 mV, so the wake-up figure was reached in some runs and
-  not in others. Two runs of one build gave the same
-  figures to every printed digit. Magic writes the 1592 coupling capacitors
-  of the merged extraction in an order that differs from build to build (the
-  same set of lines), and ngspice's rounding follows the order of the deck.
+  against the bench's 2 mV, so the wake-up figure was reached in some runs
+  and not in others. Two runs of one build gave the same figures to every
+  printed digit. Magic writes the 1592 coupling capacitors of the merged
+  extraction in an order that differs from build to build (the same set of
+  lines), and ngspice's rounding follows the order of the deck.
   ``layout/extract.tcl`` now sorts the capacitors by their nodes and
-  renumbers them, and two builds give the same file byte for byte. A spread of
-  0.6 dB from rounding alone shows how marginal reception is at ss_cold with
-  2fLO of 2 GHz, where the phases reach only 0.79 of the supply.
+  renumbers them, and two builds give the same file byte for byte. With it
+  the clean-clone sign-off run named in the README gives 13.36 dB and a drift
+  of 2.17 mV there, the same as a ``signoff sim`` run of a separate build. A
+  spread of 0.6 dB from rounding alone shows how marginal reception is at
+  ss_cold with 2fLO of 2 GHz, where the phases reach only 0.79 of the supply.

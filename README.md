@@ -18,13 +18,13 @@ The figures below come from the runs named under the table. The whole receiver a
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench, run |
 |---|---|---|---|---|---|---|
-| core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.10, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, A |
+| core_gain, core alone, LO 1 and 0.5 GHz | >= 16 dB | 18.37, 18.48 dB | 18.10, 18.29 dB | 17.98, 18.05 dB | yes | `conversion`, C |
 | receive_tt, whole receiver calibrated by its own logic, LO 1 GHz | >= 16 dB | 17.12 dB (code 45) | | | yes | `receiver`, C |
-| receive, the same at every corner | >= 16 dB | 17.12 dB | 13.41 dB (code 20) | 17.17 dB (code 52) | no | `receiver`, C |
-| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.12, 17.97 dB | 13.41, 17.14 dB | 17.17, 17.52 dB | no | `receiver`, C |
-| s11, LO 1 and 0.5 GHz | <= -10 dB | -13.5, -16.9 dB | -7.31, -13.4 dB | -15.7, -18.1 dB | no | `receiver`, C |
-| gain_ff_lv_hot and s11_ff_lv_hot, LO 1 GHz (own rows) | >= 16 dB, <= -10 dB | | | 1.43 dB, -3.48 dB at 1.62 V | no | `receiver`, C |
-| wakeup, LO 1 GHz | <= 20 us | 15.98 us | 16.43 us in C, not reached in D (2.02 mV of drift) | 15.98 us | no | `receiver`, C and D |
+| receive, the same at every corner | >= 16 dB | 17.12 dB | 13.36 dB (code 20) | 17.20 dB (code 52) | no | `receiver`, C |
+| gain, LO 1 and 0.5 GHz | >= 16 dB | 17.12, 17.96 dB | 13.36, 17.14 dB | 17.20, 17.51 dB | no | `receiver`, C |
+| s11, LO 1 and 0.5 GHz | <= -10 dB | -13.6, -17.0 dB | -7.29, -13.4 dB | -15.7, -18.1 dB | no | `receiver`, C |
+| gain_ff_lv_hot and s11_ff_lv_hot, LO 1 GHz (own rows) | >= 16 dB, <= -10 dB | | | 1.46 dB, -3.47 dB at 1.62 V | no | `receiver`, C |
+| wakeup, LO 1 GHz | <= 20 us | 15.98 us | not reached: the output common mode still drifts 2.17 mV over the last 200 ns window, against the bench's 2 mV | 15.98 us | no | `receiver`, C |
 | power, receiving at LO 1 GHz | <= 12 mW | 11.92 mW | | | yes | `receiver`, C |
 | iip3 after calibration, 8 samples | >= +2 dBm | -0.89 to +0.69 dBm | -0.07 to +3.98 dBm | -7.78 to -6.41 dBm | no | `calibration`, C |
 | iip3 at tt, nominal sample (stretch) | >= +6 dBm | -0.50 dBm | | | no, printed only | `calibration`, C |
@@ -42,9 +42,9 @@ The figures below come from the runs named under the table. The whole receiver a
 | clock_power, 2fLO 2 GHz (own row) | <= 8 mW | 9.79 mW | | | no | `clockgen`, C |
 | model, logic_bench, logic_reset, flow_* | | not built | | | open | |
 
-Runs: A, `signoff run signoff/core.toml` inside one `bash .ci/run` in a clean clone of commit 2597ab2 with an empty HOME on 2026-12-23 (SIGNOFF PASS: DRC and LVS clean, the planted layout fault caught; the core has not changed since). C, `signoff run signoff/bukira.toml` inside one `bash .ci/run` in a clean clone of commit 13f53ce with an empty HOME on 2026-12-23, which took 21.1 minutes on eight cores and printed 132.0 CPU-minutes. That run ended in SIGNOFF FAIL only because its copy of the locked core limits differed from the lock in a header comment, and because `wakeup`, now met at every corner, was still listed as pending; the next commits mend both and change nothing that is simulated. D, the same `bash .ci/run` on commit fb9a0ed, which differs from 13f53ce in documents, `signoff/pending` and the locked file's header only, passed the lock and the core and gave the same figures to within 0.04 dB and 0.01 mW everywhere except the receiver at ss_cold with LO 1 GHz: 13.14 dB and -7.10 dB of S11, and its output common mode moved 2.02 mV between the last two windows against the bench's 2 mV, so the wake-up figure was not reached there and `wakeup` went back on the pending list. That run printed 133.0 CPU-minutes in 21.6 minutes. Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 55 at ff_hot.
+Run C: one `bash .ci/run` in a clean clone of commit 5d1e8cd with only the shared documents beside it and an empty HOME, on 2026-12-23, which ran `signoff run signoff/core.toml` (SIGNOFF PASS: DRC and LVS clean, the planted layout fault caught) and `signoff run signoff/bukira.toml` (SIGNOFF OPEN), took 22.4 minutes on eight cores and printed 144.2 CPU-minutes. The extraction's capacitors are sorted, so every build simulates the same deck; before that, builds of the same sources gave 12.84 to 13.41 dB at ss_cold with LO 1 GHz (`doc/layout_failures.rst`). Mismatch rows give the range over eight fixed seeds; the other tt figures are the nominal sample. The calibration codes are 45 to 46 at tt, 20 to 21 at ss_cold and 52 to 55 at ff_hot.
 
-The receiver receives at every sign-off corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold with LO 1 GHz the clock generator's phases reach only 0.79 of the supply into the drawn core, which costs about 4.7 dB of gain against the core alone and the port match. At 1.62 V the receiver does not receive at all except at ss, -40 C: at ff, 1.62 V, 85 C, where the own rows `gain_ff_lv_hot` and `s11_ff_lv_hot` hold it, it gives 1.43 dB and -3.48 dB of S11, and at tt, 1.62 V it gives under 3 dB at 85 and at -40 C. The clock generator now gives full-swing phases there, and the remaining cause is the TIA's bias: with vbn 20 mV below the supply both of its devices are in triode at ff, 1.62 V, 85 C (`doc/crossings.rst`, section "Whole receiver"). With the drawn core as its load the clock generator draws 9.79 mW at tt against the plan's 8 mW and its duty at tt with 2fLO of 2 GHz is 0.189 to 0.195, because the whole receiver has only about 0.1 mW left under 12 mW for faster drivers (`doc/clockgen_attempts.rst`, section "Third round"). The RF pins are held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done. The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run, with the clock generator's duty at that corner (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 1 to 4 LSB from the open sweep's. The cal_code figures of 0 to 1 LSB at tt and ss_cold are distances from the zero of the balanced-step shift, the same large-signal measure that the loop uses; against the code of best IIP3 in the TIA sweep (50 at tt, 26 at ss_cold) the calibrated codes (45 to 46 and 20 to 21) are 4 to 6 LSB low, so the row is not met at tt and ss_cold either. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
+The receiver receives at every sign-off corner, and at LO 0.5 GHz it meets the gain and S11 rows at all three. At ss_cold with LO 1 GHz the clock generator's phases reach only 0.79 of the supply into the drawn core, which costs about 4.7 dB of gain against the core alone and the port match. At 1.62 V the receiver does not receive at all except at ss, -40 C: at ff, 1.62 V, 85 C, where the own rows `gain_ff_lv_hot` and `s11_ff_lv_hot` hold it, it gives 1.46 dB and -3.47 dB of S11, and at tt, 1.62 V it gives under 3 dB at 85 and at -40 C. The clock generator now gives full-swing phases there, and the remaining cause is the TIA's bias: with vbn 20 mV below the supply both of its devices are in triode at ff, 1.62 V, 85 C (`doc/crossings.rst`, section "Whole receiver"). With the drawn core as its load the clock generator draws 9.79 mW at tt against the plan's 8 mW and its duty at tt with 2fLO of 2 GHz is 0.189 to 0.195, because the whole receiver has only about 0.1 mW left under 12 mW for faster drivers (`doc/clockgen_attempts.rst`, section "Third round"). The RF pins are held at the baseband DC by a replica of a TIA branch before the mixer starts, so the output common mode no longer rings after done. The noise and calibration benches derive the mixer's LTI equivalent at their own corner in the same run, with the clock generator's duty at that corner (`doc/blocks/equivalent.md`). The calibration's zero sits about two codes below the TIA's IIP3 window at tt (`doc/tia_sweep.rst`), so no tt sample reaches +2 dBm, and at ff_hot the on-chip step puts the found code 1 to 4 LSB from the open sweep's. The cal_code figures of 0 to 1 LSB at tt and ss_cold are distances from the zero of the balanced-step shift, the same large-signal measure that the loop uses; against the code of best IIP3 in the TIA sweep (50 at tt, 26 at ss_cold) the calibrated codes (45 to 46 and 20 to 21) are 4 to 6 LSB low, so the row is not met at tt and ss_cold either. The step still reads large-signal bending, and eight attempts with drain shorts that should make it read small-signal g2 are recorded in `doc/iip3_attempts.rst`, none adopted. Everything not met or not built is in `signoff/pending`, which CI prints.
 
 ## Layout
 
