@@ -503,3 +503,9 @@ cases below.
      - minor
      - Each now names its reference or what it leaves out.
      - README, ``signoff/pending``
+   * - L3
+     - Builds of one commit ordered the extraction's capacitors differently;
+       ss_cold gain spread 0.6 dB and wakeup flipped between runs.
+     - serious
+     - ``layout/extract.tcl`` sorts and renumbers them.
+     - clean-clone sign-off runs
