@@ -27,28 +27,17 @@ ext2spice -o ../core_merged.spice core
 set f [open ../core_merged.spice r]
 set lines [split [read -nonewline $f] "\n"]
 close $f
-set caps {}
-set first -1
-set i 0
-foreach line $lines {
-    if {[regexp {^C[0-9]+ (.*)$} $line -> rest]} {
-        if {$first < 0} {set first $i}
-        lappend caps $rest
-    } elseif {$first >= 0 && [llength $caps] > 0 && ![info exists last]} {
-        set last $i
-    }
-    incr i
-}
-if {$first < 0 || ![info exists last] || $last - $first != [llength $caps]} {
+set rows [lsearch -all -regexp $lines {^C[0-9]+ }]
+set first [lindex $rows 0]
+set last [lindex $rows end]
+if {$first eq "" || $last - $first + 1 != [llength $rows]} {
     error "core_merged.spice: the capacitors are not one block of lines"
 }
 set sorted {}
-set n 0
-foreach rest [lsort $caps] {
-    lappend sorted "C$n $rest"
-    incr n
+foreach line [lsort [lmap line [lrange $lines $first $last] {regsub {^C[0-9]+ } $line ""}]] {
+    lappend sorted "C[llength $sorted] $line"
 }
-set lines [lreplace $lines $first [expr {$last - 1}] {*}$sorted]
+set lines [lreplace $lines $first $last {*}$sorted]
 set f [open ../core_merged.spice w]
 puts $f [join $lines "\n"]
 close $f
