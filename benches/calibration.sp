@@ -15,7 +15,7 @@ Bukira calibration: IIP3 before and after the search, and the open sweep
 .include mixer_corner.spice
 
 .param vdd=1.8
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 
 * Sequence: restore at code 32 and two-tone test, then calibrate and two-tone
 * test again, then external test mode (mode 3: the on-chip injector off) with a
@@ -160,7 +160,7 @@ bgate gate_above 0 v=v(xdut.ret) - v(cm)
 
 .save v(c2i) v(s2i) v(c3i) v(s3i) v(c4i) v(s4i) v(c5i) v(s5i)
 + v(c2q) v(s2q) v(c3q) v(s3q) v(c4q) v(s4q) v(c5q) v(s5q)
-+ v(cm) v(gate_above) v(sweep) v(steer) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(vbn)
++ v(cm) v(gate_above) v(sweep) v(steer) v(done) v(xdut.cmp) v(xdut.vbp) v(xdut.vbp_dac) v(xdut.vbn_buf) v(xdut.xbuffers.vbn_rs) v(xdut.xbuffers.vbn_ref)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.sum) v(xdut.xdetector.out_signal) v(xdut.xdetector.out_replica)
 
@@ -334,10 +334,10 @@ while bit ge 0
   let tf = t_bit + 2.25u
   meas tran vbp_final find v(xdut.vbp) at=$&tf
   meas tran vdac_now find v(xdut.vbp_dac) at=$&ts
-  meas tran vbn_now find v(xdut.vbn_buf) at=$&ts
-  meas tran vbn_pin find v(vbn) at=$&ts
+  meas tran vbn_replica find v(xdut.xbuffers.vbn_rs) at=$&ts
+  meas tran vbn_tap find v(xdut.xbuffers.vbn_ref) at=$&ts
   let vbp_error_mv = 1000*(vbp_now - vdac_now)
-  let vbn_error_mv = 1000*(vbn_now - vbn_pin)
+  let vbn_error_mv = 1000*(vbn_replica - vbn_tap)
   echo "bit $&bit: vbp step $&vbp_end to $&vbp_final V, vbp error $&vbp_error_mv mV, vbn error $&vbn_error_mv mV"
   * the on-chip step's own shift in this frame, beside the decision
   let total = 0

@@ -4,6 +4,7 @@ Bukira core conversion gain: RF port to differential baseband output at 5 MHz IF
 .include ../build/netlist/mixer.spice
 .include ../spice/core.spice
 .include ../build/netlist/mixer_bias.spice
+.include ../build/netlist/bias_buffer.spice
 
 .param vdd=1.8
 .param flo=1e9
@@ -11,7 +12,7 @@ Bukira core conversion gain: RF port to differential baseband output at 5 MHz IF
 .param frf={flo + fif}
 .param tlo={1/flo}
 .param tedge=50p
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 * -40 dBm available from 100 ohm differential
 .param vrf={sqrt(8*100*1e-7)/2}
 .param twin=200n
@@ -28,9 +29,11 @@ vsrc src_p 0 {vdd}
 vsnk snk_n 0 0
 vstep step_en 0 0
 
-* vbn pin through 10 kohm into the gate resistors only; vbp from a buffer-like 500 ohm
+* vbn from the level shifter, its trim pin through 10 kohm; vbp from a buffer-like 500 ohm
 vvbn vbn_s 0 {vbn_pin}
-rvbn vbn_s vbn 10k
+rvbn vbn_s vbn_trim 10k
+vbp_idle vbp_idle_in 0 0.5
+xbuffers vbp_idle_in vbp_idle vbn_trim vbn en vdd vss bias_buffer
 vvbp vbp_s 0 0.5
 rvbp vbp_s vbp 500
 
@@ -89,7 +92,8 @@ set num_threads=1
 alter vmix dc = 0
 alter vshort dc = $&vdd_level
 alter vstep dc = $&vdd_level
-let vbp_high = 0.75
+* the DAC spans 15/180 to 78/180 of the supply
+let vbp_high = 78/180 * vdd_level
 let vbp_low = 0
 let vbp_try = vbp_high
 * loop vectors live in the constants plot, so that every op run sees them
@@ -123,7 +127,7 @@ while halves < 10
     else
       let vbp_high = vbp_try
       let vbp_try = vbp_try - 0.05
-      if vbp_try < 0.1
+      if vbp_try < 15/180 * vdd_level
         let halves = 99
       end
     end

@@ -1,11 +1,12 @@
 Bukira noise figure estimate: .noise on the TIA in the mixer's LTI equivalent
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/tia.spice
+.include ../build/netlist/bias_buffer.spice
 
 * ngspice has no periodic noise analysis, so this NF is an estimate from .noise
 * on the transistor TIA in the mixer's LTI equivalent.
 .param vdd=1.8
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 .param fif=5e6
 
 * The equivalent is extracted in the same run at the corner (ideal switches,
@@ -22,7 +23,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vbpsrc vbp 0 0.44
-vbnsrc vbn 0 {vbn_pin}
+* vbn from the level shifter, its trim pin through 10 kohm
+vbnsrc vbn_s 0 {vbn_pin}
+rbn vbn_s vbn_trim 10k
+vbp_idle vbp_idle_in 0 0.5
+xbuffers vbp_idle_in vbp_idle vbn_trim vbn en vdd vss bias_buffer
 
 * TIA controls, receive state
 vshort short 0 0
@@ -89,18 +94,22 @@ let equivalent[1] = csh_kit
 
 * g2 zero: common-mode shift of the inputs between step on and step off, with
 * the gates held and the mixer side open, against the DAC code
+* DAC taps, 15/180 to 78/180 of the supply
+let dac_low = 15/180*vdd_level
+let dac_high = (78.5/180)*vdd_level
+let dac_step = vdd_level/180
 alter rsource = 1e12
 alter rrest = 1e12
 alter vshort dc = $&vdd_level
 alter vstep dc = $&vdd_level
 alter vsrc dc = $&vdd_level
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsnk dc = $&vdd_level
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsrc dc = 0
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 let cm_shift = (dc2.v(inp) + dc2.v(inn) + dc3.v(inp) + dc3.v(inn))/4 - (dc1.v(inp) + dc1.v(inn))/2
 let zero_count = 0
 let zero_code = -1
@@ -126,7 +135,7 @@ if code lt 0
   echo "error: no g2 zero in the DAC range"
   quit 1
 end
-let vbp_zero = 0.10 + 0.01*code
+let vbp_zero = (15 + code)/180*vdd_level
 let keep[0] = code
 let keep[1] = vbp_zero
 

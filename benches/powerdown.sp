@@ -14,7 +14,7 @@ Bukira power-down current with the clock running
 .include ../spice/bukira.spice
 
 .param vdd=1.8
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 
 vdd vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)

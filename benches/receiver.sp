@@ -14,7 +14,7 @@ Bukira receiver: wake-up, calibration and reception
 
 .param vdd=1.8
 .param flo=1e9
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 .param ten=0.22u
 * done rises at a fixed time after enable: 2 clocks of synchroniser, 15 of start,
 * 6 frames of 23 and 4 of settling, at 10 MHz.

@@ -2,17 +2,22 @@ Mixer switch on-resistance with inverter gate drive, and RF-pin hold charging
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/mixer.spice
 .include ../build/netlist/mixer_bias.spice
+.include ../build/netlist/bias_buffer.spice
 
 .param vdd=1.8
-.param bbdc=0.99
-.param vbn_pin=1.60
+* the TIA input DC follows 0.575 of the supply through the vbn level shifter
+.param bbdc={0.575*vdd}
+.param vbn_pin=0.10
 .param vbp_mid=0.50
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vmix mix_on 0 {vdd}
-vvbn vbn 0 {vbn_pin}
+vvbn vbn_s 0 {vbn_pin}
+rvbn vbn_s vbn_trim 10k
+vbp_idle vbp_idle_in 0 0.5
+xbuffers vbp_idle_in vbp_idle vbn_trim vbn en vdd vss bias_buffer
 vvbp vbp 0 {vbp_mid}
 
 * 25% phases at 1 GHz, 50 ps edges, through kit inverters like the clock drivers

@@ -15,7 +15,7 @@ Vlow low 0 0
 * inverting gate, so a current source across it injects a series voltage
 * (R times the current) and one into the output node injects a current.
 Vvbp vbp_in 0 0.50
-Vvbn vbn_pin 0 1.60
+Vvbn vbn_pin 0 0.10
 
 * TIA gate load: four gates an output, Cc to a 220 ohm input node, reached through the short or Rc.
 * The pMOS gates of the TIA are 800/1 um with 29 pF of Cc, the nMOS gates 216/1 um with 20 pF.
@@ -61,6 +61,19 @@ Xload_vbn_rb vbn_r gate_load rshort=1e12
 Xload_vbn_rc vbn_r gate_load rshort=1e12
 Xload_vbn_rd vbn_r gate_load rshort=1e12
 
+* a fourth pair for the level stage of the vbn buffer, loaded as s1, since its
+* loop feeds the vbn loop and the two would couple under simultaneous injection
+Rvbn_l vbn_pin vbn_in_l 10k
+Xbuf_l vbp_in vbp_l vbn_in_l vbn_l en vdd 0 bias_buffer
+Xload_vbp_la vbp_l gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_lb vbp_l gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_lc vbp_l gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbp_ld vbp_l gate_load rshort=100 cc=29p cgate=4.8p
+Xload_vbn_la vbn_l gate_load rshort=100
+Xload_vbn_lb vbn_l gate_load rshort=100
+Xload_vbn_lc vbn_l gate_load rshort=100
+Xload_vbn_ld vbn_l gate_load rshort=100
+
 * gates of the RF-pin hold's replica, channel fully on
 Crep_vbp_s1 vbp_s1 0 1.7p
 Crep_vbp_s3 vbp_s3 0 1.7p
@@ -88,6 +101,10 @@ Ii5 0 vbp_r ac 0
 Ir6 0 xbuf_r.vbn_fb ac 0
 Iv6 vbn_r xbuf_r.vbn_fb ac 0
 Ii6 0 vbn_r ac 0
+* level stage of the vbn buffer, across its replica-gate link
+Ir7 0 xbuf_l.vbn_tg ac 0
+Iv7 xbuf_l.vbn_t xbuf_l.vbn_tg ac 0
+Ii7 0 xbuf_l.vbn_t ac 0
 
 * Integrator in its integrating phase (az low), plates on the summing node
 * (sum high) and off it (sum low). The loop is broken between CAZ and the
@@ -146,6 +163,7 @@ alter @ir3[acmag] = 1
 alter @ir4[acmag] = 1
 alter @ir5[acmag] = 1
 alter @ir6[acmag] = 1
+alter @ir7[acmag] = 1
 ac dec 20 1k 10g
 
 * run 2: voltage injection
@@ -155,12 +173,14 @@ alter @ir3[acmag] = 0
 alter @ir4[acmag] = 0
 alter @ir5[acmag] = 0
 alter @ir6[acmag] = 0
+alter @ir7[acmag] = 0
 alter @iv1[acmag] = 1
 alter @iv2[acmag] = 1
 alter @iv3[acmag] = 1
 alter @iv4[acmag] = 1
 alter @iv5[acmag] = 1
 alter @iv6[acmag] = 1
+alter @iv7[acmag] = 1
 alter @vz_high[acmag] = 1
 alter @vz_low[acmag] = 1
 ac dec 20 1k 10g
@@ -172,12 +192,14 @@ alter @iv3[acmag] = 0
 alter @iv4[acmag] = 0
 alter @iv5[acmag] = 0
 alter @iv6[acmag] = 0
+alter @iv7[acmag] = 0
 alter @ii1[acmag] = 1
 alter @ii2[acmag] = 1
 alter @ii3[acmag] = 1
 alter @ii4[acmag] = 1
 alter @ii5[acmag] = 1
 alter @ii6[acmag] = 1
+alter @ii7[acmag] = 1
 alter @vz_high[acmag] = 0
 alter @vz_low[acmag] = 0
 alter @iz_high[acmag] = 1
@@ -251,6 +273,17 @@ meas ac fc6 when tmag6=1 fall=last
 meas ac phc6 find tph6 at=fc6
 let pm_vbn_r = 180 + phc6
 let dcgain_vbn_r = tmag6[0]
+let r7 = real(ac1.v(xbuf_l.vbn_tg)[0] - ac1.v(xbuf_l.vbn_t)[0])
+let tv7 = -ac2.v(xbuf_l.vbn_t)/(ac2.v(xbuf_l.vbn_t) + r7)
+let ix7 = (v(xbuf_l.vbn_t) - v(xbuf_l.vbn_tg))/r7
+let ti7 = (1 - ix7)/ix7
+let t7 = (tv7*ti7 - 1)/(tv7 + ti7 + 2)
+let tmag7 = abs(t7)
+let tph7 = 180/pi*cph(t7)
+meas ac fc7 when tmag7=1 fall=last
+meas ac phc7 find tph7 at=fc7
+let pm_vbn_level = 180 + phc7
+let dcgain_vbn_level = tmag7[0]
 
 * integrator: Tv from the series source, Ti from the injected current
 let tv_high = -ac2.v(ninv_high)/ac2.v(amp_in_high)
@@ -272,8 +305,8 @@ meas ac phc_low find tph_low at=fc_low
 let pm_int_sum_low = 180 + phc_low
 let dcgain_int_sum_low = tmag_low[0]
 
-print dcgain_vbp_s1 dcgain_vbn_s1 dcgain_int_sum_high dcgain_int_sum_low
-print pm_vbp_s1 pm_vbp_s3 pm_vbp_r pm_vbn_s1 pm_vbn_s3 pm_vbn_r pm_int_sum_high pm_int_sum_low
+print dcgain_vbp_s1 dcgain_vbn_s1 dcgain_vbn_level dcgain_int_sum_high dcgain_int_sum_low
+print pm_vbp_s1 pm_vbp_s3 pm_vbp_r pm_vbn_s1 pm_vbn_s3 pm_vbn_r pm_vbn_level pm_int_sum_high pm_int_sum_low
 let integrator_pm_deg = pm_int_sum_high
 if pm_int_sum_low lt integrator_pm_deg
   let integrator_pm_deg = pm_int_sum_low
@@ -291,6 +324,9 @@ if pm_vbn_s3 lt vbn_buffer_pm_deg
 end
 if pm_vbn_r lt vbn_buffer_pm_deg
   let vbn_buffer_pm_deg = pm_vbn_r
+end
+if pm_vbn_level lt vbn_buffer_pm_deg
+  let vbn_buffer_pm_deg = pm_vbn_level
 end
 print integrator_pm_deg vbp_buffer_pm_deg vbn_buffer_pm_deg
 .endc

@@ -1,19 +1,23 @@
 TIA operating point, g1, Z_B, gain and step common-mode shift against vbp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlist/tia.spice
+.include ../build/netlist/bias_buffer.spice
 
 .param vdd=1.8
 .param code=40
-.param vbn_pin=1.57
+.param vbn_pin=0.10
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias buffers modelled by their output resistance
-vbpsrc vbp_ideal 0 {0.10+0.01*code}
+* vbp from an ideal source through a buffer-like 500 ohm
+vbpsrc vbp_ideal 0 {(15+code)/180*vdd}
 rbp vbp_ideal vbp 500
-vbnsrc vbn_ideal 0 {vbn_pin}
-rbn vbn_ideal vbn 500
+* vbn from the level shifter, its trim pin through 10 kohm
+vbnpin vbn_s 0 {vbn_pin}
+rbnpin vbn_s vbn_trim 10k
+vbp_idle vbp_idle_in 0 0.5
+xbuffers vbp_idle_in vbp_idle vbn_trim vbn en vdd vss bias_buffer
 
 * logic from kit buffers, receive state
 vshort short 0 dc 0 pwl(0 0 1 0)
@@ -37,8 +41,13 @@ clp outp 0 2p
 cln outn 0 2p
 .csparam code={code}
 
+.csparam vdd_level={vdd}
 .control
 set num_threads=1
+* DAC taps, 15/180 to 78/180 of the supply
+let dac_low = 15/180*vdd_level
+let dac_high = (78.5/180)*vdd_level
+let dac_step = vdd_level/180
 
 * operating point in receive
 op
@@ -69,12 +78,12 @@ alter vshort dc = 1.8
 alter vstep dc = 1.8
 alter vsrc dc = 1.8
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsnk dc = 1.8
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsrc dc = 0
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 let cm_off = (dc1.v(inp) + dc1.v(inn)) / 2
 let step_a = (dc2.v(inp) - dc2.v(inn)) / 2
 let step_b = (dc3.v(inp) - dc3.v(inn)) / 2
@@ -112,7 +121,7 @@ end
 
 * saturation margin (Vds - Vdsat) of the four devices with the step on at the zero
 if zero_count > 0
-  let vbp_zero = 0.10 + 0.01 * floor(zero_code + 0.5)
+  let vbp_zero = (15 + floor(zero_code + 0.5))/180*vdd_level
   alter vbpsrc dc = $&vbp_zero
   alter vsrc dc = 1.8
   alter vsnk dc = 1.8
@@ -124,7 +133,7 @@ if zero_count > 0
   let step_margin_n_mv = 1e3 * min(margin_n1, margin_n2)
   let step_margin_p_mv = 1e3 * min(margin_p1, margin_p2)
   print step_margin_n_mv step_margin_p_mv
-  let vbp_code = 0.10 + 0.01 * code
+  let vbp_code = (15 + code)/180*vdd_level
   alter vbpsrc dc = $&vbp_code
 end
 
@@ -162,7 +171,7 @@ let idd_on_ua = -1e6 * idd_on
 print idd_on_ua
 alter ven dc = 0
 alter vbpsrc dc = 1.8
-alter vbnsrc dc = 0
+alter vbnpin dc = 0
 tran 1n 300n
 meas tran idd_off avg i(vdd) from=200n to=300n
 let idd_off_na = -1e9 * idd_off

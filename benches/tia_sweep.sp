@@ -2,9 +2,10 @@ Bukira TIA sweep: g2 and IIP3 against the DAC code in the mixer's LTI equivalent
 * process, res and cap models, .temp and vdd of the corner, written by make tia-sweep
 .include ../build/tia_sweep/corner.spice
 .include ../build/netlist/tia.spice
+.include ../build/netlist/bias_buffer.spice
 .include mixer_equivalent.spice
 
-.param vbn_pin=1.60
+.param vbn_pin=0.10
 .param ptone=-25
 .param vtone={sqrt(800*1e-3*10^(ptone/10))}
 .param tramp=1u
@@ -15,7 +16,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vbpsrc vbp 0 0.50
-vbnsrc vbn 0 {vbn_pin}
+* vbn from the level shifter, its trim pin through 10 kohm
+vbnpin vbn_s 0 {vbn_pin}
+rbnpin vbn_s vbn_trim 10k
+vbp_idle vbp_idle_in 0 0.5
+xbuffers vbp_idle_in vbp_idle vbn_trim vbn en vdd vss bias_buffer
 vshort short 0 0
 vsrc src_p 0 {vdd}
 vsnk snk_n 0 0
@@ -72,6 +77,10 @@ bs5 s5 0 v=v(d)*sin(2*pi*5e6*time)
 
 .control
 set num_threads=1
+* DAC taps, 15/180 to 78/180 of the supply
+let dac_low = 15/180*vdd_level
+let dac_high = (78.5/180)*vdd_level
+let dac_step = vdd_level/180
 
 * everything kept across analyses is made before the first one
 let shift_uv = vector(64)*0
@@ -108,12 +117,12 @@ alter vshort dc = $&vdd_level
 alter vstep dc = $&vdd_level
 alter vsrc dc = $&vdd_level
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsnk dc = $&vdd_level
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 alter vsrc dc = 0
 alter vsnk dc = 0
-dc vbpsrc 0.10 0.73 0.01
+dc vbpsrc $&dac_low $&dac_high $&dac_step
 let cm_shift = (dc2.v(inp) + dc2.v(inn) + dc3.v(inp) + dc3.v(inn))/4 - (dc1.v(inp) + dc1.v(inn))/2
 let k = 0
 while k lt 64
@@ -139,7 +148,7 @@ alter von dc = 1
 * g2 of the devices, g'mp - g'mn, by central differences on the replicas
 let code = 0
 while code lt 64
-  let vbp_now = 0.10 + 0.01*code
+  let vbp_now = (15 + code)/180*vdd_level
   alter vbpsrc dc = $&vbp_now
   op
   let vgn = v(xtia.gnp)
@@ -180,7 +189,7 @@ while code lt 64
   let near = abs(code - zero_code) le 4
   let even = (code - 2*floor(code/2)) eq 0
   if near + even gt 0
-    let vbp_now = 0.10 + 0.01*code
+    let vbp_now = (15 + code)/180*vdd_level
     alter vbpsrc dc = $&vbp_now
     tran 2n $&t2 0 2n
     meas tran c2_i integ v(c2) from=$&t1 to=$&t2
@@ -205,7 +214,7 @@ end
 * table
 let code = 0
 while code lt 64
-  let vbp_now = 0.10 + 0.01*code
+  let vbp_now = (15 + code)/180*vdd_level
   let shift_now = shift_uv[code]
   let g2_now = g2_device[code]
   if simulated[code] gt 0

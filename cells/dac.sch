@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {6-bit resistor-string DAC for the pMOS gate bias, out = 0.10 V + code x 10 mV} -400 -560 0 0 0.4 0.4 {}
-T {String of 180 equal units: 10 below tap 0, 64 tap segments, 106 above the last tap,
+T {6-bit resistor-string DAC for the pMOS gate bias, out = 0.15 V + code x 10 mV} -400 -560 0 0 0.4 0.4 {}
+T {String of 180 equal units: 15 below tap 0, 64 tap segments, 101 above the last tap,
 so every tap is a ratio of vdd and the unit value drops out} -400 -520 0 0 0.25 0.25 {}
 
 C {devices/ipin.sym} -380 -400 0 0 {name=p1 lab=code0}
@@ -49,12 +49,12 @@ T {L: 0.18 to cut leakage in power-down} 40 -10 0 0 0.2 0.2 {}
 T {switch tree, LSB first} 400 -440 0 0 0.3 0.3 {}
 T {W, L: the tap carries no current, so 1 um at 0.18 um only sets a few ns of settling, lvt for overdrive at the top tap} 400 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=MS0E[31:0] L=0.18 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l20 lab=n[72:10:2]}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l20 lab=n[77:15:2]}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=codeb[0]}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l22 lab=s1[31:0]}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MS0O[31:0] L=0.18 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -330 0 0 {name=l24 lab=n[73:11:2]}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l24 lab=n[78:16:2]}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l25 lab=code0}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l26 lab=s1[31:0]}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l27 lab=vss}
