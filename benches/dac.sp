@@ -30,7 +30,7 @@ let index = v(code)
 let lsb = (vout[63] - vout[0])/63
 let inl = (vout - vout[0] - index*lsb)/lsb
 let dnl = (vout[1,63] - vout[0,62])/lsb - 1
-let error_ideal = (vout - 0.1 - index*0.01)/0.01
+let error_ideal = (vout - 0.15 - index*0.01)/0.01
 let out_code0 = vout[0]
 let out_code32 = vout[32]
 let out_code63 = vout[63]

@@ -53,9 +53,10 @@ to ``build/cross_powerdown_ss_hv_cold`` and ``build/cross_powerdown_ff_lv_hot``
 in place of ``build/crossings``. The CPU times given are the user time of the
 whole ``signoff sim`` command, with up to three runs sharing the machine.
 
-``rsw``, ``noise`` and ``dac`` ran afterwards on commit 2597ab2, with the
-bench that extracts the mixer equivalent at its own corner and the RF-pin
-hold's replica.
+``stability``, ``noise``, ``rsw``, ``dac`` and ``powerdown`` ran again on
+commit 5c94615, which biases the TIA's nMOS from the vbn level stage, with the
+same command and ``--out`` in a scratch folder, four at a time beside four
+receiver runs on an eight-core machine.
 
 Clock generator (``clockgen``)
 ------------------------------
@@ -128,110 +129,165 @@ crossing draws more than 8 mW except ff, 1.62 V, 85 C; the block draws
 Whole receiver (``receiver``)
 -----------------------------
 
-The whole receiver, calibrated by its own logic and receiving at LO 1 GHz,
-with the clock generator above, ran at the crossings that bound the supply
-and temperature ranges. Each run was ``signoff sim signoff/bukira.toml
-receiver --corner C --at flo=1e9 --at vdd=V [--at temp=T] -j 1`` (for ss,
-1.98 V, -40 C through ``benches/crossings.toml``), on the extracted core, eight
-at a time on an eight-core machine, 15 to 25 minutes each. The ss_cold line
-is from the sign-off run named in the README. The other lines were run before
-the extraction's capacitors were sorted (``doc/layout_failures.rst``); that
-order alone moved the gain at ss_cold by up to 0.6 dB between builds, and by
-0.04 dB or less at tt and ff_hot.
+The whole receiver, calibrated by its own logic, with the clock generator above
+and the TIA's nMOS biased by the vbn level stage (``doc/low_supply.rst``), ran
+at every crossing of 1.62 and 1.98 V with -40 and 85 C for tt, ss and ff, and
+at tt, 1.62 V, 27 C. Each run was ``signoff sim signoff/bukira.toml receiver
+--corner C --at flo=F --at vdd=V --at temp=T -j 1`` on commit 5c94615 and the
+extracted core, where C is tt, ss_cold or ff_hot, so ss runs take high R and C
+and ff runs low R and C. The sign-off corners and the two 85 C rows at 1.62 V
+with LO 1 GHz are from the clean-clone sign-off run D named in the README; the
+others ran four at a time on an eight-core machine. Gain is the lower of I and
+Q. A wake-up that is not reached gives the common-mode drift over the last
+window, against the bench's 2 mV.
 
-.. list-table::
+.. list-table:: LO 1 GHz
    :header-rows: 1
 
    * - Corner
-     - Gain, I and Q
+     - Gain
      - S11
      - Code
      - Wake-up
      - Power
-   * - tt, 1.8 V, 27 C
-     - 17.12, 17.14 dB
-     - -13.48 dB
-     - 45
+   * - tt, 1.8 V, 27 C (tt)
+     - 17.32 dB
+     - -13.90 dB
+     - 37
      - 15.98 us
-     - 11.92 mW
+     - 11.93 mW
    * - ff, 1.98 V, 85 C (ff_hot)
-     - 17.21, 17.17 dB
-     - -15.74 dB
+     - 17.20 dB
+     - -15.73 dB
+     - 59
+     - 15.98 us
+     - 16.09 mW
+   * - ss, 1.62 V, -40 C (ss_cold)
+     - 13.64 dB
+     - -7.46 dB
+     - 10
+     - 15.98 us
+     - 7.19 mW
+   * - tt, 1.62 V, 85 C
+     - 15.11 dB
+     - -10.06 dB
+     - 42
+     - 15.98 us
+     - 9.14 mW
+   * - ff, 1.62 V, 85 C
+     - 14.75 dB
+     - -11.56 dB
+     - 51
+     - 15.98 us
+     - 9.93 mW
+   * - tt, 1.62 V, 27 C
+     - 15.28 dB
+     - -10.43 dB
+     - 31
+     - 15.98 us
+     - 8.87 mW
+   * - tt, 1.62 V, -40 C
+     - 15.98 dB
+     - -11.61 dB
+     - 16
+     - 16.46 us
+     - 8.59 mW
+   * - ss, 1.62 V, 85 C
+     - 14.57 dB
+     - -8.10 dB
+     - 34
+     - not reached (2.14 mV)
+     - 8.18 mW
+   * - ff, 1.62 V, -40 C
+     - 16.97 dB
+     - -15.17 dB
+     - 23
+     - 15.98 us
+     - 9.62 mW
+   * - tt, 1.98 V, -40 C
+     - 20.19 dB
+     - -15.37 dB
+     - 29
+     - 15.98 us
+     - 14.96 mW
+   * - tt, 1.98 V, 85 C
+     - 17.78 dB
+     - -14.63 dB
      - 52
      - 15.98 us
-     - 17.06 mW
-   * - ss, 1.62 V, -40 C (ss_cold)
-     - 13.36, 13.53 dB
-     - -7.29 dB
-     - 20
-     - not reached
-     - 7.24 mW
+     - 15.22 mW
    * - ss, 1.98 V, -40 C
-     - 17.43, 17.43 dB
-     - -15.94 dB
-     - 7
-     - 16.01 us
-     - 15.11 mW
-   * - tt, 1.98 V, -40 C
-     - 17.97, 17.95 dB
-     - -17.95 dB
-     - 16
+     - 20.15 dB
+     - -15.63 dB
+     - 22
      - 15.98 us
-     - 15.87 mW
-   * - tt, 1.98 V, 85 C
-     - 17.60, 17.54 dB
-     - -14.44 dB
+     - 14.23 mW
+   * - ss, 1.98 V, 85 C
+     - 18.30 dB
+     - -13.67 dB
      - 44
-     - 16.34 us
-     - 16.09 mW
-   * - tt, 1.62 V, -40 C
-     - 2.80, 2.96 dB
-     - -3.27 dB
-     - 3
-     - not reached
-     - 9.54 mW
-   * - tt, 1.62 V, 85 C
-     - 1.67, 1.76 dB
-     - -3.01 dB
-     - 25
-     - not reached
-     - 9.87 mW
-   * - ff, 1.62 V, 85 C
-     - 1.42, 1.54 dB
-     - -3.48 dB
-     - 32
-     - not reached
-     - 10.81 mW
+     - not reached (2.06 mV)
+     - 14.55 mW
+   * - ff, 1.98 V, -40 C
+     - 20.03 dB
+     - -13.84 dB
+     - 36
+     - 15.98 us
+     - 15.77 mW
 
-The receiver does not receive at 1.62 V except at ss, -40 C, where its
-13.36 dB still misses the gain row. At ff, 1.62 V, 85 C the gain is
-about 1.5 dB against 16 and S11 -3.5 dB against -10, and the row
-``gain_ff_lv_hot`` of ``signoff/bukira.toml`` holds it there. The phases are
-no longer the cause. The core alone with ideal 25% phases (``conversion``,
-``signoff sim signoff/core.toml conversion --corner ff_hot --at vdd=1.62
---at flo=1e9 --at vbn_pin=V``) gives 12.71 dB with vbn at 1.60 V, 15.70 dB at
-1.55 V, 15.02 dB at 1.50 V and 16.02 dB at 1.45 V, and its own search finds
-no g2 zero below vbp = 0.75 V at 1.60 V. A TIA operating point at ff, 1.62 V,
-85 C with vbn at 1.60 V (``benches/tia_op.sp`` with the corner's models, vbp
-of 0.35 to 0.55 V) has both devices in triode, 30 mV across the nMOS and 47
-to 161 mV across the pMOS, at 326 to 355 uA a branch against about 190 uA at
-tt. With the pin 20 mV below the supply, the nMOS takes the whole drop
-across its load. At tt, 1.62 V, 85 C the core alone gives 15.18 dB at 1.60 V
-and 15.80 dB at 1.50 V. A scratch copy of the ``conversion`` deck with the
-clock generator in place of the ideal phases (not part of the project) gave
-11.07 dB at ff, 1.62 V, 85 C and 12.71 dB at tt, 1.62 V, 85 C, and at both its
-search found no g2 zero up to vbp = 0.75 V. The whole receiver loses far more
-than that; what the rest of it adds at 1.62 V (the bias buffers near the
-supply, the calibration's codes of 3 and 25, which lie below that vbp) has
-not been analysed. Both
-are listed in ``signoff/pending``.
+.. list-table:: LO 0.5 GHz at 1.62 V
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - S11
+     - Code
+   * - tt, 1.62 V, -40 C
+     - 18.00 dB
+     - -16.93 dB
+     - 16
+   * - tt, 1.62 V, 85 C
+     - 16.70 dB
+     - -13.99 dB
+     - 42
+   * - ss, 1.62 V, -40 C (ss_cold)
+     - 16.93 dB
+     - -13.14 dB
+     - 10
+   * - ss, 1.62 V, 85 C
+     - 16.83 dB
+     - -12.37 dB
+     - 34
+   * - ff, 1.62 V, -40 C
+     - 18.41 dB
+     - -17.69 dB
+     - 23
+   * - ff, 1.62 V, 85 C
+     - 15.90 dB
+     - -15.10 dB
+     - 51
+
+The receiver now receives at every crossing. At 1.98 V it meets the gain and
+S11 rows everywhere, with 1.2 to 4.2 dB of gain to spare. At 1.62 V with LO 1 GHz it
+meets them only at ff, -40 C: the gain is 13.64 to 15.98 dB elsewhere, and S11
+misses at ss_cold (-7.46 dB) and at ss, 1.62 V, 85 C (-8.10 dB). With LO 0.5 GHz
+at 1.62 V the gain misses only at ff, 85 C (15.90 dB). The core alone with ideal
+25% phases gives 17.35 dB at tt, 1.62 V, 85 C and 16.74 dB at ff, 1.62 V, 85 C
+(``conversion``, the same commit), so the loss at 1.62 V is the clock
+generator's short phases there. The rows ``gain_tt_lv_hot`` and
+``gain_ff_lv_hot`` hold the two 85 C cases in the sign-off, and
+``signoff/pending`` lists the rest (``receive_low_supply``). At ss with 85 C the
+output common mode still drifts just over 2 mV in the last window at both
+supplies, so the wake-up figure is not reached there; the wake-up row binds at
+the sign-off corners, where it is met, and this is listed with the crossing.
 
 Switch on-resistance and gate stress (``rsw``)
 ----------------------------------------------
 
 The switch gate must stay within 1.98 V of the source, drain and body at
-every crossing. The worst case is ss at 1.98 V and -40 C, where the gate's
-high level reaches 2.94 V.
+every crossing. The bench holds the baseband DC at 0.575 of the supply, where
+the level stage puts the TIA's input, and takes vbn from ``bias_buffer``. The
+worst case is ss at 1.98 V and -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -243,34 +299,32 @@ high level reaches 2.94 V.
      - Vgb peak
    * - ss_hv_cold
      - 10.1 ohm
-     - 1.940 V
-     - 1.936 V
-     - 1.858 V
+     - 1.895 V
+     - 1.925 V
+     - 1.806 V
    * - ff_lv_hot
-     - 16.5 ohm
-     - 1.400 V
-     - 1.395 V
-     - 1.355 V
+     - 16.9 ohm
+     - 1.420 V
+     - 1.396 V
+     - 1.377 V
    * - ff_hv_cold
      - 7.3 ohm
-     - 1.885 V
-     - 1.882 V
-     - 1.802 V
+     - 1.845 V
+     - 1.867 V
+     - 1.752 V
    * - ss_low_rc
      - 13.9 ohm
-     - 1.641 V
-     - 1.636 V
-     - 1.577 V
+     - 1.626 V
+     - 1.634 V
+     - 1.561 V
    * - ff_high_rc
      - 10.9 ohm
-     - 1.688 V
-     - 1.684 V
-     - 1.624 V
+     - 1.674 V
+     - 1.680 V
+     - 1.608 V
 
-Every crossing meets the 20 ohm row and keeps the peaks within 1.98 V, so the
-minor finding on the gate stress at ff, 1.98 V, -40 C is closed with 95 mV to
-spare there and 40 mV at ss, 1.98 V, -40 C. The runs on commit 2597ab2 (``build/crossings/rsw.C``,
-2.8 to 3.1 CPU-minutes each) gave the same figures to the digits shown. Their
+Every crossing meets the 20 ohm row and keeps the peaks within 1.98 V, with
+55 mV to spare at ss, 1.98 V, -40 C. Each run took about 3 CPU-minutes. Their
 RF-pin hold figures are not tabled, because the bench holds vbp at 0.50 V at
 every corner (design review, case H6).
 
@@ -279,7 +333,8 @@ Loop stability (``stability``)
 
 Phase margins of the schematic loops. The integrator's row takes the lower of
 its two cases, with the sampling plates on the summing node (sum high) and off
-it (sum low), and each buffer's row the lowest of its three cases.
+it (sum low), the vbp buffer's row the lowest of its three loads, and the vbn
+row the lowest of the buffer's three loads and the level stage's loop.
 
 .. list-table::
    :header-rows: 1
@@ -288,49 +343,44 @@ it (sum low), and each buffer's row the lowest of its three cases.
      - Integrator, sum high
      - Integrator, sum low
      - vbp buffer
-     - vbn buffer
+     - vbn buffer and level stage
    * - ss_hv_cold
      - 103.3 deg
      - 69.9 deg
      - 69.0 deg
-     - 69.0 deg
+     - 78.2 deg
    * - ff_lv_hot
      - 95.7 deg
      - 65.1 deg
      - 73.2 deg
-     - 137.3 deg
+     - 84.6 deg
    * - ff_hv_cold
      - 94.4 deg
      - 63.9 deg
      - 66.2 deg
-     - 69.8 deg
+     - 78.8 deg
    * - ss_low_rc
      - 105.9 deg
      - 66.2 deg
      - 71.4 deg
-     - 83.5 deg
+     - 83.3 deg
    * - ff_high_rc
      - 95.4 deg
      - 67.6 deg
      - 71.7 deg
-     - 83.3 deg
+     - 82.5 deg
 
-Every crossing now meets the 60 degree rows. These runs are
-``build/crossings/stability.C``, with the bench that clears each integrator's
-hold latch through ``Rhold_high`` and ``Rhold_low`` and loads both bias lines
-with the RF-pin hold replica's gates (commit 0008369). The integrator's lowest
-margin is 63.9 degrees at ff, 1.98 V, -40 C with sum low, where its loop
-crosses over at 125 MHz. The 15.3 degrees recorded there before came from the
-bench without these resistors, whose operating point left the hold latch
-half-way and the CF switch half off. At ff, 1.62 V, 85 C the vbn buffer's loop
-gain is only 1.38 at low frequency, so its large margin there says little.
-Each run took 2 to 4 CPU-seconds.
+Every crossing meets the 60 degree rows. The integrator's lowest margin is
+63.9 degrees at ff, 1.98 V, -40 C with sum low. The vbn buffer's loop gain at
+low frequency is 20 at ff, 1.62 V, 85 C and 26 to 62 elsewhere, and the level
+stage's own margin is 79.0 to 84.6 degrees. Each run took 2 to 4 CPU-seconds.
 
 Noise figure estimate (``noise``)
 ---------------------------------
 
 The figure is an estimate from ``.noise`` on the transistor TIA in the mixer's
-LTI equivalent, at the code of the g2 zero found by the calibration rule.
+LTI equivalent, at the code of the g2 zero found by the calibration rule, with
+vbn from the level stage.
 
 .. list-table::
    :header-rows: 1
@@ -340,44 +390,42 @@ LTI equivalent, at the code of the g2 zero found by the calibration rule.
      - Zeros of the shift in the DAC range
      - Code used
    * - ss_hv_cold
-     - 4.67 dB
+     - 5.65 dB
      - 1
-     - 10
+     - 22
    * - ff_lv_hot
-     - 5.85 dB
-     - 2
-     - 56
+     - 5.99 dB
+     - 1
+     - 51
    * - ff_hv_cold
-     - 4.19 dB
+     - 4.16 dB
      - 1
-     - 28
+     - 36
    * - ss_low_rc
-     - 5.86 dB
+     - 6.73 dB
      - 1
-     - 33
+     - 27
    * - ff_high_rc
-     - 5.29 dB
+     - 5.06 dB
      - 1
-     - 60
+     - 46
 
-The 7 dB row holds everywhere. At ff_lv_hot the shift has two zeros in the
-DAC range, the same fault as at ss_cold (the calibration's zero, listed in
-``signoff/pending``). The 5.5 dB stretch is missed at ff_lv_hot and ss_low_rc.
-The bench extracts the mixer equivalent in the run from a table of duty and
-Rsw keyed by the process, so every ss crossing uses the duty of ss_cold
-(0.1885) and every ff crossing that of ff_hot. At ss, 1.8 V, 27 C the real
-phases are longer, so its 5.86 dB is pessimistic. These runs are
-``build/crossings/noise.C`` on commit 2597ab2, about 2 CPU-seconds each.
+The 7 dB row holds everywhere, and the shift has one zero in the DAC range at
+every crossing. The 5.5 dB stretch is missed at ss_hv_cold, ff_lv_hot and
+ss_low_rc. The bench extracts the mixer equivalent in the run from a table of
+duty and Rsw keyed by the process, so every ss crossing uses the duty of
+ss_cold (0.1885) and every ff crossing that of ff_hot. At ss, 1.8 V, 27 C the
+real phases are longer, so its 6.73 dB is pessimistic. Each run took about 2
+CPU-seconds.
 
 DAC (``dac``)
 -------------
 
 The string is ratiometric to the supply, so its LSB follows it (11.0 mV at
 1.98 V, 9.0 mV at 1.62 V, 10.0 mV at 1.8 V). The bench's error against the
-nominal 10 mV LSB therefore reads 7.2 to 7.4 LSB at the 1.62 V and 1.98 V
-crossings and 0.11 to 0.17 LSB at 1.8 V; INL and DNL stay below 0.0002 LSB
-everywhere. The string current is 11.8 to 17.5 uA. A run on commit 2597ab2
-(``build/crossings/dac.C``) gave the same figures.
+nominal 0.15 V + code x 10 mV therefore reads 7.7 to 7.9 LSB at the 1.62 V and
+1.98 V crossings and 0.11 to 0.16 LSB at 1.8 V. The string current is 11.8 to
+17.5 uA.
 
 Power-down current (``powerdown``)
 ----------------------------------
@@ -393,33 +441,21 @@ asks for at most 5 uA.
    * - Corner
      - Current
      - Row
-     - Run folder
-     - CPU time
    * - ss_hv_cold
      - 0.38 uA
      - met
-     - ``build/crossings/powerdown.ss_hv_cold``
-     - about 6 min
    * - ff_lv_hot
-     - 1.19 uA
+     - 1.26 uA
      - met
-     - ``build/cross_powerdown_ff_lv_hot``
-     - 4.9 min
    * - ff_hv_cold
      - 0.45 uA
      - met
-     - ``build/crossings/powerdown.ff_hv_cold``
-     - 11.3 min
    * - ss_low_rc
      - 0.35 uA
      - met
-     - ``build/crossings/powerdown.ss_low_rc``
-     - about 6 min
    * - ff_high_rc
      - 0.39 uA
      - met
-     - ``build/crossings/powerdown.ff_high_rc``
-     - 6.0 min
 
 Every crossing now meets the row. The first runs at the two ss crossings read
 6.11 and 5.92 uA, more than at any ff crossing. An operating point at ss, 1.8 V,
@@ -428,10 +464,9 @@ step delay chains. In each of their ``dlygate4sd3_1`` cells the hvt pMOS of
 0.42/0.5 um whose gate sits at the supply conducted 0.46 uA; a lone device of
 that size in the kit's ss model conducts 0.47 uA at a Vgs of 0, against
 under 1 fA at tt and ff and for the same device at other sizes. The chains now
-use ``clkdlybuf4s50_1`` buffers, whose hvt pMOS is 0.82/0.5 um. The ss rows
-above are from the tree with that change, the ff rows from a27e10b, whose
-chains did not leak at ff. The CPU times include the extraction of the core that each
-run makes first.
+use ``clkdlybuf4s50_1`` buffers, whose hvt pMOS is 0.82/0.5 um. The rows above
+are from commit 5c94615, with the vbn level stage, whose divider is opened in
+power-down.
 
 Detector (``detector``)
 -----------------------

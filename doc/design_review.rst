@@ -49,8 +49,8 @@ still open is listed in ``signoff/pending``.
      - Power-down current far above 5 uA through the vbn pin, the load and
        combiner resistors, the running logic clock and short pFETs.
      - serious
-     - The vbn pin only feeds a buffer input, every resistive path has an
-       enable switch, the biases and string turn off, the logic's clock is
+     - The vbn pin feeds a buffer's level stage through a divider that
+       opens in power-down, every resistive path has an enable switch, the biases and string turn off, the logic's clock is
        gated by a synchronised enable, and devices held off use longer
        channels, hvt or a header.
      - ``powerdown`` bench at ff_hot with the synthesised logic on kit cells
@@ -295,13 +295,11 @@ otherwise.
    * - R19
      - The vbn buffer sits 52 mV below its pin at ss_cold.
      - serious
-     - Open. The stability bench shows the vbn buffer's loop gain at
-       ss_cold at 1.7 dB against 14.8 dB at tt, which is the same cause.
-       Two-stage buffers that reach the supply met every block figure at
-       the corners and crossings, but inside the receiver both bias lines
-       rang by up to 73 mV during the step and the calibration at tt missed
-       by 6 codes, so they were not adopted (``doc/blocks/bias.md``, section
-       "Buffers that reach the supply").
+     - The vbn buffer is fed by a level stage and has a 320/2 um mirror.
+       At ss_cold vbn sits at 1.51 V, 0.11 V below the supply, where the
+       buffer's loop gain is 11 (``doc/low_supply.rst``). Two-stage buffers
+       that reach the supply were tried before and rang inside the receiver
+       (``doc/blocks/bias.md``).
      - ``calibration`` prints both buffers' errors at every bit;
        ``stability`` prints the loop gain
    * - R20
@@ -333,15 +331,16 @@ otherwise.
      - The switch's gate-source and gate-drain peaks leave nothing at ff,
        1.98 V, -40 C.
      - minor
-     - Met: Vgs peaks at 1.940 V and Vgd at 1.936 V at ss, 1.98 V, -40 C,
-       and 1.885 V and 1.882 V at ff, 1.98 V, -40 C (``doc/crossings.rst``).
+     - Met: Vgs peaks at 1.895 V and Vgd at 1.925 V at ss, 1.98 V, -40 C,
+       and 1.845 V and 1.867 V at ff, 1.98 V, -40 C (``doc/crossings.rst``).
      - ``rsw`` at the crossings (``make crossings``)
    * - R24
      - vbn 0.2 V below the lowest supply leaves no room for the pMOS gate at
        ss_cold.
      - blocking
-     - Open, with R19. vbn stays at 1.60 V at every corner, and no trim
-       rule is written.
+     - The level stage sets vbn one replica Vgs above 0.55 vdd, 1.51 V at
+       ss_cold, with one pin value (0.10 V) at every corner, so no trim rule
+       is needed; the DAC moved five taps up (``doc/low_supply.rst``).
      - calibration bench (both buffers' errors)
    * - R25
      - Sizing for exact g3 cancellation at the g2 zero leaves g2 without
@@ -509,3 +508,37 @@ cases below.
      - serious
      - ``layout/extract.tcl`` sorts and renumbers them.
      - clean-clone sign-off runs
+   * - L4
+     - At 1.62 V the absolute 1.60 V vbn put the TIA in triode: 1.4 to
+       2.8 dB of gain. Four attempts in ``doc/low_supply.rst``.
+     - blocking
+     - Level stage: replica nMOS on a 0.55 vdd tap; DAC five taps up.
+       Phases at 1.62 V still cost about 1 dB.
+     - ``gain_tt_lv_hot``, ``gain_ff_lv_hot``, receiver crossings
+   * - V1
+     - Review of the level stage: g2 zero at code 60.2 at ff, high R,
+       1.98 V, 85 C, and 57.4 to 59.1 over eight seeds at ff_hot, within 4
+       codes of the top.
+     - serious
+     - Open, in ``signoff/pending``. The zero's spread over the corners
+       nearly fills the DAC; a larger replica would cut the seed spread.
+     - ``calibration`` (code 59 at ff_hot, nominal die)
+   * - V2
+     - Review: with a 12-unit tail, vbn was 452 mV low at the first bit at
+       ss_cold.
+     - serious
+     - The buffer's tail is 16 units and the level stage is separate. Not
+       rerun on the review's start-up bench.
+     - ``receiver`` at ss_cold (code 10 against a DC zero of 7 to 10)
+   * - V3
+     - Review: bias_buffer draws 0.85 uA in power-down at ff_hot, mostly
+       the leaking lvt mirror of the vbp buffer.
+     - minor
+     - None; well inside the 5 uA row.
+     - ``powerdown``
+   * - V4
+     - Review: the vbn pin now sinks about 2 uA and sets an offset on
+       0.55 vdd, which the pin description did not say.
+     - minor
+     - The README and the pin table of the bias note say so.
+     - documents

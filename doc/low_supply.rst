@@ -18,10 +18,10 @@ Cause
 The nMOS gate bias was the vbn pin copied by a unity-gain buffer, 1.60 V at
 every corner. The nMOS drain hangs from vdd through RLN, so at 1.62 V the drain
 fell below the gate by more than a threshold. At tt, 1.62 V, 85 C the receiver
-calibrated to code 25 and gave 1.67 dB of gain and -3.01 dB of S11 (LO 1 GHz),
-with 30 to 60 mV across each device at about 300 uA a branch. The shift then
-had three zeros in the DAC range, and the search took a low one where both
-devices were in triode.
+calibrated to code 25 and gave 1.67 dB of gain and -3.01 dB of S11 (LO 1 GHz).
+In the DC sweep below, vbn of 1.60 V at that corner gives the shift three
+zeros in the DAC range, and at the lowest one both devices sit more than
+200 mV below Vdsat at 308 uA a branch.
 
 What the TIA needs
 ------------------
@@ -190,3 +190,33 @@ C --samples 0``, nominal die) found code 37 at tt against 38 from the open
 sweep, with -0.23 dBm of IIP3, and code 59 at
 ff_hot against 57, with +1.09 dBm. The stability bench gives the level stage
 79 to 91 degrees and the buffer 85 to 98 degrees at the three corners.
+
+Phases at 1.62 V
+----------------
+
+One attempt went at the phases. Widening the late NOR's pull-up in
+``cg_conv`` from 3.5 to 5 um shortens the built-in non-overlap, and the
+``clockgen`` bench (``signoff sim benches/crossings.toml clockgen --corner C
+-j 1`` on a scratch copy of 5c94615 with that change) gave a duty of 0.189 to
+0.195 at ff, 1.62 V, 85 C against 0.178 to 0.183, and 0.198 to 0.204 at tt.
+It also cut the gap at 30% of the supply to 0.95 ps at ff_hot against the
+5 ps row (8.3 ps now), and raised the clock power at tt by 0.08 mW, which the
+12 mW row cannot take (11.93 mW now). It was not adopted, and no receiver run
+was made with it.
+
+Where it stands
+---------------
+
+With the level stage the receiver receives at every crossing of 1.62 and
+1.98 V with -40 and 85 C for tt, ss and ff (``doc/crossings.rst``, section
+"Whole receiver"), and every row that held at the sign-off corners before
+still holds; the wake-up at ss_cold is now reached as well. At 1.62 V the gain
+at LO 1 GHz still misses 16 dB except at ff, -40 C. The core alone with ideal
+25% phases gives 17.35 dB at tt, 1.62 V, 85 C and 16.74 dB at ff, 1.62 V,
+85 C, so the TIA's bias is no longer the limit there. The rest is the clock
+generator's phases, whose duty at half the supply is 0.178 to 0.183 at ff,
+1.62 V, 85 C into the drawn core with 2fLO of 2 GHz (``doc/crossings.rst``,
+section "Clock generator"), and which cannot take
+faster drivers within the 0.07 mW left under the 12 mW power row at tt. The
+rows ``gain_tt_lv_hot`` and ``gain_ff_lv_hot`` stay in ``signoff/pending``
+with these figures.

@@ -9,9 +9,10 @@ that corner, which the target writes to ``build/tia_sweep/corner.spice``. The
 log goes to ``build/tia_sweep/CORNER.log``. One sweep costs about 27 CPU-seconds.
 
 The TIA is the schematic in the mixer's LTI equivalent (tt defaults,
-Rsw = 14.2 ohm) with 2 pF loads, ideal bias sources and vbn = 1.60 V at the
-gates, the pin value of every receiver bench. The code sets
-vbp = 0.10 V + code x 10 mV. The common-mode shift is the calibration's (step
+Rsw = 14.2 ohm) with 2 pF loads, vbp from an ideal source and vbn from the
+level stage and buffer of ``bias_buffer`` with the trim pin at 0.10 V through
+10 kohm, as in every receiver bench. The code sets vbp to the DAC's tap,
+(15 + code)/180 of vdd. The common-mode shift is the calibration's (step
 on minus step off, gates held, drains on their loads, mixer side open). Device
 g2 is g'mp - g'mn of replicas of MN1 and MP1 at the receive operating point
 with the gate alone moved. IIP3 is referred to the power available from the
@@ -22,11 +23,14 @@ the two IM3 products.
 Results
 -------
 
-The present TIA has MN 216/1 um (the note "Conversion gain at the corners" explains the change).
-The row for MN 108/1 um is the same bench on the TIA before that change
-(netlisted from the previous commit into ``build/``), so the two can be
-compared. The g2 slope is the change of device g2 from the code below the
-shift's zero to the code above it.
+The present TIA has MN 216/1 um (the note "Conversion gain at the corners"
+explains the change). Its rows were run on 2026-12-24 on the present cells.
+The rows marked "1.60 V" are the same bench before the level stage, with vbn
+held at 1.60 V and the taps five codes lower (0.10 V + code x 10 mV), and the
+rows for MN 108/1 um are the TIA before the width change with that bias, so
+the three can be compared (the codes of the older rows are on the older taps).
+The g2 slope is the change of device g2 from the code below the shift's zero
+to the code above it.
 
 .. list-table::
    :header-rows: 1
@@ -39,13 +43,20 @@ shift's zero to the code above it.
      - Codes at or above +2 dBm
      - Peak IIP3
    * - tt, MN 216
+     - 37.0
+     - none
+     - +0.28 mA/V^2 a code
+     - -2.8 dBm (code 37)
+     - 40 to 44
+     - +8.5 dBm (code 41)
+   * - tt, MN 216, 1.60 V
      - 46.9
      - 35.7 (two zeros)
      - +0.28 mA/V^2 a code
      - -1.1 dBm (code 47)
      - 49 to 52
      - +8.6 dBm (code 50)
-   * - tt, MN 108
+   * - tt, MN 108, 1.60 V
      - 44.4
      - 41.9 (two zeros)
      - -0.50 mA/V^2 a code
@@ -53,13 +64,20 @@ shift's zero to the code above it.
      - 44 to 48
      - +9.7 dBm (code 46)
    * - ss_cold, MN 216
+     - 6.9
+     - none
+     - +0.43 mA/V^2 a code
+     - -5.7 dBm (code 7)
+     - none
+     - -0.3 dBm (code 12)
+   * - ss_cold, MN 216, 1.60 V
      - 11.1 and 23.7
      - 14.9
      - +0.50 mA/V^2 a code
      - -3.4 dBm (code 24)
      - 26
      - +2.6 dBm (code 26)
-   * - ss_cold, MN 108
+   * - ss_cold, MN 108, 1.60 V
      - 7.5 and 21.5
      - 19.4
      - -0.74 mA/V^2 a code
@@ -67,13 +85,20 @@ shift's zero to the code above it.
      - none
      - +1.5 dBm (code 22)
    * - ff_hot, MN 216
+     - 57.8
+     - none
+     - +0.16 mA/V^2 a code
+     - -0.5 dBm (code 58)
+     - 60 to 62
+     - +7.8 dBm (code 62)
+   * - ff_hot, MN 216, 1.60 V
      - 58.0
      - none
      - +0.82 mA/V^2 a code
      - -8.3 dBm (code 58)
      - none
      - -3.5 dBm (code 52)
-   * - ff_hot, MN 108
+   * - ff_hot, MN 108, 1.60 V
      - 48.3
      - 61.2 (two zeros)
      - +1.17 mA/V^2 a code
@@ -81,26 +106,23 @@ shift's zero to the code above it.
      - 62
      - +2.7 dBm (code 62)
 
-The MN 108 rows agree with findings R16 and R17 of the design review. The shift
-has one zero at tt and ff_hot and two at ss_cold, where a search from code 32
-settles on the upper one.
-
-R16 still stands with the present TIA. Its shift's zero misses the +2 dBm
-window at every corner. At tt it now lies two codes below the window, so the
-wider nMOS that mends the gain at ff_hot costs the calibrated code 5 dB of
-IIP3 at tt (+4.1 to -1.1 dBm). At ss_cold the peak rises from +1.5 to
-+2.6 dBm (R17), but the zero stays two codes below it. At ff_hot no code
-reaches +2 dBm. The device g2 at the tt zero is about -17 mA/V^2, far from its
-own zero, which shows how much the drain terms set the IIP3 peak. The slope at
-the zero is under the plan's 1 mA/V^2 a code at every corner. These misses come
-from the calibration's large-signal shift, which the drain shorts of R16 are
-meant to replace, and they are not fixed here.
+With the level stage the shift has one zero at every corner, and ff_hot now
+has a +2 dBm window, three codes above the zero. R16 still stands: the zero
+misses the +2 dBm window at every corner, by three codes at tt and ff_hot, and
+at ss_cold no code reaches +2 dBm (R17). The best IIP3 at ss_cold fell from
++2.6 to -0.3 dBm. The level stage puts vbn at about 1.51 V there, against the
+1.55 V that the old buffer reached from its 1.60 V pin, and the fall has not
+been analysed further. The device g2 has no zero at any corner, which shows
+how much the drain terms set the IIP3 peak. The slope at the zero is under the
+plan's 1 mA/V^2 a code at every corner. These misses come from the
+calibration's large-signal shift, which the drain shorts of R16 are meant to
+replace, and they are not fixed here.
 
 Side runs at tt
 ---------------
 
-Three variants of the present TIA were swept at tt from copies of its netlist
-in ``build/``, to see what moves the shift's zero back onto the window. None of
+Three variants of the TIA with MN 216/1 um were swept at tt with vbn at 1.60 V,
+from copies of its netlist in ``build/``, to see what moves the shift's zero back onto the window. None of
 them was run at the other corners or in the conversion bench.
 
 .. list-table::

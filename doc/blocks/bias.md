@@ -4,29 +4,31 @@ These blocks set the TIA gate biases and sense g2 for the calibration loop. The 
 
 ## DAC
 
-`dac` is a string of 180 equal res_high_po_1p41 units (L = 2 um, 738 ohm each) from vdd down to an nMOS enable switch at the vss end. Ten units sit below tap 0, the 64 tap segments follow, and 106 units sit above the top tap. Every tap is then a ratio of vdd (tap k is (10 + k)/180 of vdd), so out = 0.10 V + code x 10 mV whatever the sheet resistance. The string draws 13.5 uA. The enable switch (W = 10 um) adds about 1.4 mV at code 0. A six-level tree of lvt nMOS switches (W = 1 um, L = 0.18 um) picks the tap, LSB first, with six local inverters for the complements. The output drives only the gate of the vbp buffer, so no current flows through the tree and its resistance only sets a few ns of settling.
+`dac` is a string of 180 equal res_high_po_1p41 units (L = 2 um, 738 ohm each) from vdd down to an nMOS enable switch at the vss end. Fifteen units sit below tap 0, the 64 tap segments follow, and 101 units sit above the top tap. Every tap is then a ratio of vdd (tap k is (15 + k)/180 of vdd), so out = 0.15 V + code x 10 mV at 1.8 V whatever the sheet resistance. The taps sit this high because the g2 zero runs from about code 7 at ss_cold to code 58 at ff_hot with the vbn of the level stage below. The string draws 13.5 uA. The enable switch (W = 10 um) adds about 1.4 mV at code 0. A six-level tree of lvt nMOS switches (W = 1 um, L = 0.18 um) picks the tap, LSB first, with six local inverters for the complements. The output drives only the gate of the vbp buffer, so no current flows through the tree and its resistance only sets a few ns of settling.
 
 | Pin | Direction | Description |
 |---|---|---|
 | code0 ... code5 | input | code, code0 is the LSB, CMOS levels |
-| out | output | 0.10 V + code x 10 mV |
+| out | output | (15 + code)/180 of vdd, 0.15 V + code x 10 mV at 1.8 V |
 | en | input | high turns the string on |
 | vdd, vss | supply | |
 
 ## Bias buffers
 
-`bias_buffer` holds two unity-gain five-transistor OTAs. The vbp buffer has an lvt pMOS pair (W = 320 um, L = 1 um) with its body on vdd, so body effect keeps the pair saturated at 0.10 V in, into a wide lvt nMOS mirror (160/2 um) whose low Vgs does the same. The vbn buffer has a regular nMOS pair (120/1 um) into an lvt pMOS mirror (160/2 um). Each tail is a mirror of a resistor-fed diode (8 uA from about 130 kohm of res_high_po_0p35): 30 units (about 200 uA) for vbp and 20 units (about 160 uA) for vbn. The currents are set by slew into 80 pF. A code step of 320 mV moves 26 pC into the four Cc, so a class-A stage needs about 100 uA of average current for that alone.
+`bias_buffer` holds two unity-gain five-transistor OTAs, and a level stage in front of the vbn one. The vbp buffer has an lvt pMOS pair (W = 320 um, L = 1 um) with its body on vdd, so body effect keeps the pair saturated at 0.10 V in, into a wide lvt nMOS mirror (160/2 um) whose low Vgs does the same. The vbn buffer has a regular nMOS pair (120/1 um) into an lvt pMOS mirror (320/2 um, wide so that its output reaches 0.1 V below a 1.62 V supply). Each tail is a mirror of a resistor-fed diode (8 uA from about 130 kohm of res_high_po_0p35): 30 units (about 200 uA) for vbp and 16 units (about 128 uA) for vbn. The currents are set by slew into 80 pF. A code step of 320 mV moves 26 pC into the four Cc, so a class-A stage needs about 100 uA of average current for that alone.
+
+The TIA branch is one series path from vdd to vss, so the nMOS gate must move with the supply, or at 1.62 V the nMOS drain falls below its gate by more than a threshold. The level stage sets the vbn buffer's input, vbn_t, one TIA nMOS Vgs above a tap at 0.55 vdd + 0.45 Vpin. The tap is a divider of res_high_po_0p35 (450 and 550 um, about 1 Mohm) from vdd, through a pMOS switch that opens it in power-down, to the trim pin. A small OTA (lvt 8/1 um pair, 8/2 um lvt mirror, 4 uA tail) drives the gate of a replica of the TIA nMOS (lvt 8/1 um, body on its source, 8 uA) and holds the replica's source on the tap. The replica runs near the TIA's current density, so its Vgs follows the TIA's over supply, temperature and process, and the TIA input sits near 0.55 vdd + 0.05 V at the g2 zero at every corner. A 2 pF MIM capacitor on vbn_t is the level loop's dominant pole and keeps vbn_t still while the calibration step runs; the buffer of before then drives the gate line with its own feedback. With the replica loop driving the gate line directly, the search at tt ended four codes above the zero (`doc/low_supply.rst`). The trim pin's one setting is 0.10 V, driven through 10 kohm in every bench, and it sinks about 2 uA.
 
 A 0.5 kohm res_high_po link is placed between each output and the gate of its inverting device. It is the only path to that gate, so the stability testbench can inject across it from outside the cell. Its pole with the gate is above 100 MHz.
 
-With en low the reference resistors are switched off, the tail gates are pulled to their rails, vbp_out is pulled to vdd by a 10 um pMOS and vbn_out to vss by a 10 um nMOS.
+With en low the reference resistors and the divider are switched off, the tail gates are pulled to their rails, vbp_out is pulled to vdd by a 10 um pMOS, and vbn_out and vbn_t to vss by nMOS switches.
 
 | Pin | Direction | Description |
 |---|---|---|
-| vbp_in | input | from the DAC, 0.10 to 0.73 V |
+| vbp_in | input | from the DAC, 0.15 to 0.78 V at 1.8 V |
 | vbp_out | output | pMOS gate bias of both TIAs, vdd when off |
-| vbn_in | input | from the vbn pin, 1.3 to 1.6 V |
-| vbn_out | output | nMOS gate bias of both TIAs, vss when off |
+| vbn_in | input | trim pin, 0.10 V through 10 kohm; sets the tap at 0.55 vdd + 0.45 of its voltage and sinks about 2 uA |
+| vbn_out | output | nMOS gate bias of both TIAs, one replica Vgs above the tap, vss when off |
 | en | input | high turns both buffers on |
 | vdd, vss | supply | |
 
@@ -58,26 +60,26 @@ The level above the leaf cells is `spice/detector.spice`.
 
 All figures are from the schematic at tt, 1.8 V, 27 C. The testbench model of the TIA gate load (four gates, each with Cc = 20 pF to a 220 ohm node, through a 100 or 300 ohm short or 20 kohm) and of the baseband nodes (220 ohm and 9 pF) is built from ideal R and C.
 
-The `benches/` rows below were run by hand with plain ngspice, before `benches/.spiceinit` gave those benches the sign-off tool's `ngbehavior=hsa`; they have not been rerun with it.
+The `benches/` rows below were run by hand with plain ngspice, before `benches/.spiceinit` gave those benches the sign-off tool's `ngbehavior=hsa`; they have not been rerun with it, except the `dac.sp` and `buffer_settle.sp` rows, which were rerun on the present cells with it.
 
 | Figure | Value | Testbench |
 |---|---|---|
-| DAC out at codes 0, 32, 63 | 0.1013, 0.4211, 0.7308 V | benches/dac.sp |
+| DAC out at codes 0, 32, 63 | 0.1513, 0.4711, 0.7808 V | benches/dac.sp |
 | DAC LSB | 9.99 mV | benches/dac.sp |
-| DAC worst INL, DNL (endpoint) | 0.050, 0.054 LSB | benches/dac.sp |
-| DAC worst error against 0.10 V + code x 10 mV | 0.13 LSB | benches/dac.sp |
+| DAC worst INL, DNL (endpoint) | 0.0001, 0.0001 LSB | benches/dac.sp |
+| DAC worst error against 0.15 V + code x 10 mV | 0.13 LSB | benches/dac.sp |
 | DAC string current | 13.5 uA | benches/dac.sp |
 | DAC source resistance at codes 0, 63 | 13.6, 47.2 kohm | benches/dac.sp |
 | DAC string current with en low | 0.43 nA | benches/dac.sp |
 | integrator_pm_deg (worse of sum high 109, sum low 66), after CSG became 1.5 pF | 66.3 deg | `stability` bench through signoff sim at tt |
 | vbp_buffer_pm_deg (short 100 ohm 96, 300 ohm 100, released 75) | 74.8 deg | benches/stability.sp |
-| vbn_buffer_pm_deg (short 100 ohm 93, 300 ohm 97, released 90) | 90.4 deg | benches/stability.sp |
+| vbn_buffer_pm_deg (short 100 ohm 91, 300 ohm 94, released 86, level stage 83) | 82.7 deg | `stability` bench through signoff sim at tt |
 | vbp settling to 2.5 mV, 320 mV up and down, DAC driven | 315, 324 ns | benches/buffer_settle.sp |
 | vbp settling to 2.5 mV, 10 mV up and down | 103, 110 ns | benches/buffer_settle.sp |
-| vbn settling to 2.5 mV, 320 mV up and down, 10 kohm pin | 326, 319 ns | benches/buffer_settle.sp |
-| vbn settling to 2.5 mV, 10 mV up and down | 75, 75 ns | benches/buffer_settle.sp |
-| DAC and both buffers, power | 0.70 mW | benches/buffer_settle.sp |
-| DAC and both buffers with en low: current, vbp_out, vbn_out | 12 nA, 1.8 V, 0 V | benches/buffer_settle.sp |
+| vbn settling to 2.5 mV, 88 mV up and down (pin 0.10 to 0.32 V through 10 kohm) | 328, 320 ns | benches/buffer_settle.sp |
+| vbn settling to 2.5 mV, 9 mV up and down (pin 0.10 to 0.122 V) | 162, 162 ns | benches/buffer_settle.sp |
+| DAC, both buffers and the level stage, power | 0.71 mW | benches/buffer_settle.sp |
+| DAC, buffers and level stage with en low: current, vbp_out, vbn_out | 36 nA, 1.8 V, 0 V | benches/buffer_settle.sp |
 | Detector decisions at +40, -40, +10, -10, 0, +2000, -2000 uV a cycle | 1, 0, 1, 0, 0, 1, 0 (all as expected) | benches/detector.sp |
 | Integrator difference per uV of per-cycle shift | 0.169 mV | benches/detector.sp |
 | Integrator difference at +40, -40, 0 uV | -6.41, +7.09, +0.16 mV | benches/detector.sp |
@@ -111,7 +113,7 @@ On their own benches they met everything at tt, ss_cold, ff_hot and the five cro
 | vbp / vbn settling, 10 mV up | 65 / 74 ns | 82 / 76 ns | 55 / 72 ns |
 | DAC and buffers, power | 0.70 mW | 0.44 mW | 1.04 mW |
 
-Power-down current of the whole chip at ff_hot fell from 1.39 to 0.64 uA (`powerdown`). Inside the receiver, however, both bias lines rang together by up to 73 mV at a period of about 200 ns while the on-chip step ran, growing after each code change and settling within 1 mV once the step stopped. The calibration at tt then read code_error_lsb = 6 (one die, `signoff sim signoff/bukira.toml calibration --corner tt --samples 0`). The equal ringing on both lines points at coupling through the TIAs, whose gates meet the same input nodes through Cc. The stability bench's fixed 220 ohm input node does not show it, so a stability bench with the transistor TIA as the load comes first, then a lower closed-loop output impedance around 5 MHz. The present five-transistor buffers stay, and R19 and R24 remain open.
+Power-down current of the whole chip at ff_hot fell from 1.39 to 0.64 uA (`powerdown`). Inside the receiver, however, both bias lines rang together by up to 73 mV at a period of about 200 ns while the on-chip step ran, growing after each code change and settling within 1 mV once the step stopped. The calibration at tt then read code_error_lsb = 6 (one die, `signoff sim signoff/bukira.toml calibration --corner tt --samples 0`). The equal ringing on both lines points at coupling through the TIAs, whose gates meet the same input nodes through Cc. The stability bench's fixed 220 ohm input node does not show it, so a stability bench with the transistor TIA as the load comes first, then a lower closed-loop output impedance around 5 MHz. The five-transistor buffers stay. R19 is answered by the level stage, which puts vbn 0.11 V below the supply at ss_cold, where the buffer with its 320/2 um mirror still has a loop gain of 11 (`doc/low_supply.rst`).
 
 The same work found why the integrator showed 15.3 degrees of phase margin at ff, 1.98 V, -40 C. The stability bench holds az low, so the integrator's hold latch, which only an az pulse clears, rested half-way in the operating point (az_i at 0.84 V there, 0.56 V at tt) and left the CF switch half off, a pole near 65 MHz in the feedback path. In operation the latch is cleared at the first az. The bench now puts the latch in its cleared state with a 1 kohm resistor on hold, which carries no current there. The integrator's margin reads 67.3 degrees at tt and 63.9 degrees at ff, 1.98 V, -40 C (`signoff sim ... stability`), and the planted fault with a 0.1 pF summing capacitor still reads 42.3 degrees at tt.
 
@@ -130,3 +132,4 @@ The same work found why the integrator showed 15.3 degrees of phase margin at ff
 | Comparator kept its last decision up to 3 mV | The NAND latch loaded outp and outn differently in its two states | Identical inverter pairs between the core and the latch |
 | 2 mV decisions flipped | Kickback of the 4 um input pair onto the high-impedance integrator outputs cancelled the input difference during regeneration | Minimum input pair. An RC filter at the inputs (20 kohm, 0.5 pF) was tried and removed, because it slowed the OTA and raised the residual to 3 mV |
 | Stability testbench gave meaningless phase | Loops that shared vref or the vbn source resistor coupled during simultaneous injection | One reference and one vbn resistor per loop |
+| The search at tt ended four codes above the g2 zero, 1.3 dB of gain lost | The replica loop drove the TIA gate line itself, so the line answered the calibration step through the replica | Level stage apart, with 2 pF on its output, feeding the unity-gain buffer of before (`doc/low_supply.rst`) |

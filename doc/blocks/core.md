@@ -25,7 +25,7 @@ A higher code lowers g2. Below the zero the baseband common mode with the step o
 
 With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 40.2). Below the zero it stays negative, but near code 30 the stack is close to triode and the shift comes back to -0.67 mV a node. The search starts at code 32, where the sign is already right.
 
-In the whole receiver the vbn buffer sits 6 to 8 mV below its pin and the vbp buffer a few mV above the DAC. With the pin at 1.57 V that was enough to remove the zero near code 40, and the search settled on the bump's zero at code 25 (IIP3 -3.0 dBm). With the pin at 1.60 V the shift falls steadily through one zero between codes 43 and 44, and the search ends at 43 with +4.5 dBm (`calibration` bench at tt). Every receiver bench therefore drives the vbn pin at 1.60 V. The TIA benches below still use 1.57 V at the gates, which is where attempt 3 was sized.
+In the whole receiver before the vbn level stage (`doc/low_supply.rst`), the vbn buffer sat 6 to 8 mV below its pin and the vbp buffer a few mV above the DAC. With the pin at 1.57 V that was enough to remove the zero near code 40, and the search settled on the bump's zero at code 25 (IIP3 -3.0 dBm). With the pin at 1.60 V the shift falls steadily through one zero between codes 43 and 44, and the search ends at 43 with +4.5 dBm (`calibration` bench at tt). Every receiver bench therefore drives the vbn pin at 1.60 V. The TIA benches below still use 1.57 V at the gates, which is where attempt 3 was sized.
 
 The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 51 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step size trades the zero's place against headroom. A larger step moves the zero up against the IIP3 peak, because the shift is not purely quadratic, but it pushes the compressed nMOS toward triode. At 0.7 times attempt 2's current the compressed nMOS stays 63 mV above its Vdsat at the zero. Note that the source and the sink mirrors do not match exactly, so the step also carries a small common-mode current.
 
