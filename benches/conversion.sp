@@ -29,7 +29,7 @@ vsrc src_p 0 {vdd}
 vsnk snk_n 0 0
 vstep step_en 0 0
 
-* vbn from the level shifter, its trim pin through 10 kohm; vbp from a buffer-like 500 ohm
+* vbn from the level stage, its trim pin through 10 kohm; vbp from a buffer-like 500 ohm
 vvbn vbn_s 0 {vbn_pin}
 rvbn vbn_s vbn_trim 10k
 vbp_idle vbp_idle_in 0 0.5

@@ -5,7 +5,7 @@ Mixer switch on-resistance with inverter gate drive, and RF-pin hold charging
 .include ../build/netlist/bias_buffer.spice
 
 .param vdd=1.8
-* the TIA input DC follows 0.575 of the supply through the vbn level shifter
+* the TIA input DC follows 0.575 of the supply through the vbn level stage
 .param bbdc={0.575*vdd}
 .param vbn_pin=0.10
 .param vbp_mid=0.50

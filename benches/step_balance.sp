@@ -1,6 +1,6 @@
 TIA zero of the step shift: on-chip injector against balanced steps from the bench
 * One TIA with vbp from an ideal source through 500 ohm (0.15 V + 10 mV a code)
-* and vbn from the level shifter, in its calibration state. The summed common-mode shift of the two
+* and vbn from the level stage, in its calibration state. The summed common-mode shift of the two
 * input nodes is read with the on-chip injector and, with the injector off,
 * with ideal balanced steps of 204, 150, 100 and 60 uA, equal and opposite
 * into the two nodes. Not part of CI; run by hand with ngspice.
@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vbpsrc vbp_ideal 0 0.5
 rbp vbp_ideal vbp 500
-* vbn from the level shifter, its trim pin through 10 kohm
+* vbn from the level stage, its trim pin through 10 kohm
 vbnpin vbn_s 0 {vbn_pin}
 rbnpin vbn_s vbn_trim 10k
 vbp_idle vbp_idle_in 0 0.5

@@ -13,7 +13,7 @@ vss vss 0 0
 * vbp from an ideal source through a buffer-like 500 ohm
 vbpsrc vbp_ideal 0 {(15+code)/180*vdd}
 rbp vbp_ideal vbp 500
-* vbn from the level shifter, its trim pin through 10 kohm
+* vbn from the level stage, its trim pin through 10 kohm
 vbnpin vbn_s 0 {vbn_pin}
 rbnpin vbn_s vbn_trim 10k
 vbp_idle vbp_idle_in 0 0.5

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
 vbpsrc vbp 0 0.50
-* vbn from the level shifter, its trim pin through 10 kohm
+* vbn from the level stage, its trim pin through 10 kohm
 vbnpin vbn_s 0 {vbn_pin}
 rbnpin vbn_s vbn_trim 10k
 vbp_idle vbp_idle_in 0 0.5

@@ -537,8 +537,14 @@ cases below.
      - None; well inside the 5 uA row.
      - ``powerdown``
    * - V4
-     - Review: the vbn pin now sinks about 2 uA and sets an offset on
+     - Review: the vbn pin now sources about 2 uA and sets an offset on
        0.55 vdd, which the pin description did not say.
      - minor
      - The README and the pin table of the bias note say so.
+     - documents
+   * - L5
+     - Core note set the vbn pin at 1.60 V: nMOS gates at 1.754 V at tt
+       (op of bias_buffer). Pin current given as sunk.
+     - serious
+     - Pin at 0.10 V through 10 kohm; it sources about 2 uA.
      - documents

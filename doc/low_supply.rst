@@ -70,7 +70,7 @@ tap, so its gate, vbn_t, sits one TIA Vgs above the tap and follows supply,
 temperature and process. A 2 pF capacitor makes vbn_t static. The unity-gain
 buffer of before (regular nMOS pair, now a 320/2 um lvt mirror for reach at
 1.62 V and a 128 uA tail) copies vbn_t onto the TIA gates. The pin's one setting
-is 0.10 V through 10 kohm, and it sinks about 2 uA. The vbp DAC moved up by
+is 0.10 V through 10 kohm, and it sources about 2 uA. The vbp DAC moved up by
 five taps (tap k is (15 + k)/180 of vdd), because with this vbn the zero runs
 from code 9 at ss, 1.62 V, -40 C to code 58 at ff, 1.98 V, 85 C in the same DC
 sweep with the level stage in place.

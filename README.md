@@ -14,7 +14,7 @@ Bukira is a quadrature mixer-first receiver front end in SKY130 for LO frequenci
 
 ## Results
 
-The figures below come from the runs named under the table. The whole receiver and every transistor bench of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core (capacitance only) and the schematics of the other blocks; `conversion` is the core alone, and `clockgen` drives the extracted core with its TIAs powered down. The TIA has its nMOS at 216/1 um. The vbn trim pin is at 0.10 V through 10 kohm at every corner and in every bench: a level stage in `bias_buffer` puts the TIA's nMOS gates one replica Vgs above a tap at 0.55 vdd + 0.45 of the pin voltage, so the TIA's input sits near 0.55 vdd + 0.05 V at every supply, temperature and process, and the pin sinks about 2 uA. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C); the rows marked ff_lv_hot run ff_hot's models and temperature at 1.62 V.
+The figures below come from the runs named under the table. The whole receiver and every transistor bench of `signoff/bukira.toml` simulate the finger-merged extraction of the drawn core (capacitance only) and the schematics of the other blocks; `conversion` is the core alone, and `clockgen` drives the extracted core with its TIAs powered down. The TIA has its nMOS at 216/1 um. The vbn trim pin is at 0.10 V through 10 kohm at every corner and in every bench: a level stage in `bias_buffer` puts the TIA's nMOS gates one replica Vgs above a tap at 0.55 vdd + 0.45 of the pin voltage, so the TIA's input sits near 0.55 vdd + 0.05 V at every supply, temperature and process, and the pin sources about 2 uA, so its driver must sink that current. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C); the rows marked ff_lv_hot run ff_hot's models and temperature at 1.62 V.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench, run |
 |---|---|---|---|---|---|---|

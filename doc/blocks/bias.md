@@ -17,7 +17,7 @@ These blocks set the TIA gate biases and sense g2 for the calibration loop. The 
 
 `bias_buffer` holds two unity-gain five-transistor OTAs, and a level stage in front of the vbn one. The vbp buffer has an lvt pMOS pair (W = 320 um, L = 1 um) with its body on vdd, so body effect keeps the pair saturated at 0.10 V in, into a wide lvt nMOS mirror (160/2 um) whose low Vgs does the same. The vbn buffer has a regular nMOS pair (120/1 um) into an lvt pMOS mirror (320/2 um, wide so that its output reaches 0.1 V below a 1.62 V supply). Each tail is a mirror of a resistor-fed diode (8 uA from about 130 kohm of res_high_po_0p35): 30 units (about 200 uA) for vbp and 16 units (about 128 uA) for vbn. The currents are set by slew into 80 pF. A code step of 320 mV moves 26 pC into the four Cc, so a class-A stage needs about 100 uA of average current for that alone.
 
-The TIA branch is one series path from vdd to vss, so the nMOS gate must move with the supply, or at 1.62 V the nMOS drain falls below its gate by more than a threshold. The level stage sets the vbn buffer's input, vbn_t, one TIA nMOS Vgs above a tap at 0.55 vdd + 0.45 Vpin. The tap is a divider of res_high_po_0p35 (450 and 550 um, about 1 Mohm) from vdd, through a pMOS switch that opens it in power-down, to the trim pin. A small OTA (lvt 8/1 um pair, 8/2 um lvt mirror, 4 uA tail) drives the gate of a replica of the TIA nMOS (lvt 8/1 um, body on its source, 8 uA) and holds the replica's source on the tap. The replica runs near the TIA's current density, so its Vgs follows the TIA's over supply, temperature and process, and the TIA input sits near 0.55 vdd + 0.05 V at the g2 zero at every corner. A 2 pF MIM capacitor on vbn_t is the level loop's dominant pole and keeps vbn_t still while the calibration step runs; the buffer of before then drives the gate line with its own feedback. With the replica loop driving the gate line directly, the search at tt ended four codes above the zero (`doc/low_supply.rst`). The trim pin's one setting is 0.10 V, driven through 10 kohm in every bench, and it sinks about 2 uA.
+The TIA branch is one series path from vdd to vss, so the nMOS gate must move with the supply, or at 1.62 V the nMOS drain falls below its gate by more than a threshold. The level stage sets the vbn buffer's input, vbn_t, one TIA nMOS Vgs above a tap at 0.55 vdd + 0.45 Vpin. The tap is a divider of res_high_po_0p35 (450 and 550 um, about 1 Mohm) from vdd, through a pMOS switch that opens it in power-down, to the trim pin. A small OTA (lvt 8/1 um pair, 8/2 um lvt mirror, 4 uA tail) drives the gate of a replica of the TIA nMOS (lvt 8/1 um, body on its source, 8 uA) and holds the replica's source on the tap. The replica runs near the TIA's current density, so its Vgs follows the TIA's over supply, temperature and process, and the TIA input sits near 0.55 vdd + 0.05 V at the g2 zero at every corner. A 2 pF MIM capacitor on vbn_t is the level loop's dominant pole and keeps vbn_t still while the calibration step runs; the buffer of before then drives the gate line with its own feedback. With the replica loop driving the gate line directly, the search at tt ended four codes above the zero (`doc/low_supply.rst`). The trim pin's one setting is 0.10 V, driven through 10 kohm in every bench. The divider's current flows out of the pin, so the pin sources about 2 uA and its driver must sink it; an operating point of `bias_buffer` alone at tt puts the pin itself at 0.117 V.
 
 A 0.5 kohm res_high_po link is placed between each output and the gate of its inverting device. It is the only path to that gate, so the stability testbench can inject across it from outside the cell. Its pole with the gate is above 100 MHz.
 
@@ -27,7 +27,7 @@ With en low the reference resistors and the divider are switched off, the tail g
 |---|---|---|
 | vbp_in | input | from the DAC, 0.15 to 0.78 V at 1.8 V |
 | vbp_out | output | pMOS gate bias of both TIAs, vdd when off |
-| vbn_in | input | trim pin, 0.10 V through 10 kohm; sets the tap at 0.55 vdd + 0.45 of its voltage and sinks about 2 uA |
+| vbn_in | input | trim pin, 0.10 V through 10 kohm; sets the tap at 0.55 vdd + 0.45 of its voltage and sources about 2 uA, which its driver must sink |
 | vbn_out | output | nMOS gate bias of both TIAs, one replica Vgs above the tap, vss when off |
 | en | input | high turns both buffers on |
 | vdd, vss | supply | |

@@ -25,7 +25,7 @@ A higher code lowers g2. Below the zero the baseband common mode with the step o
 
 With `short` high the four Rc are shorted, so the gates sit on vbp and vbn. The drains stay on their loads, as in the receive state. The first cut switched the drains to the rails instead, which gave a clean single zero but at drain voltages the receiver never sees, so the calibrated code (34) gave -5.4 dBm. With the loads the shift still has one zero in the DAC range at tt (code 40.2). Below the zero it stays negative, but near code 30 the stack is close to triode and the shift comes back to -0.67 mV a node. The search starts at code 32, where the sign is already right.
 
-In the whole receiver before the vbn level stage (`doc/low_supply.rst`), the vbn buffer sat 6 to 8 mV below its pin and the vbp buffer a few mV above the DAC. With the pin at 1.57 V that was enough to remove the zero near code 40, and the search settled on the bump's zero at code 25 (IIP3 -3.0 dBm). With the pin at 1.60 V the shift falls steadily through one zero between codes 43 and 44, and the search ends at 43 with +4.5 dBm (`calibration` bench at tt). Every receiver bench therefore drives the vbn pin at 1.60 V. The TIA benches below still use 1.57 V at the gates, which is where attempt 3 was sized.
+In the whole receiver before the vbn level stage (`doc/low_supply.rst`), the vbn buffer sat 6 to 8 mV below its pin and the vbp buffer a few mV above the DAC. With the pin at 1.57 V that was enough to remove the zero near code 40, and the search settled on the bump's zero at code 25 (IIP3 -3.0 dBm). With the pin at 1.60 V the shift falls steadily through one zero between codes 43 and 44, and the search ends at 43 with +4.5 dBm (`calibration` bench at tt). The receiver benches drove the pin at 1.60 V until the level stage; its one setting is now 0.10 V through 10 kohm in every bench. The TIA figures below were taken with 1.57 V at the gates, which is where attempt 3 was sized.
 
 The step injector is a pMOS source and an nMOS sink, each a 4:1 mirror from a resistor into a diode (about 51 uA into the diode). Both stay connected and are only steered (`src_p` high sends the source to inp, `snk_n` high sends the sink to inn). With `step_en` or `en` low the mirror gates are pulled to their rails and the resistors are opened. The step size trades the zero's place against headroom. A larger step moves the zero up against the IIP3 peak, because the shift is not purely quadratic, but it pushes the compressed nMOS toward triode. At 0.7 times attempt 2's current the compressed nMOS stays 63 mV above its Vdsat at the zero. Note that the source and the sink mirrors do not match exactly, so the step also carries a small common-mode current.
 
@@ -39,7 +39,7 @@ Eight nfet_01v8 switches (76/0.15, nf = 8) connect rfp and rfn to the four baseb
 
 While receiving, `ret` is `bbcm` plus about 0.4 V from a 33 kohm and 25 kohm divider to vdd, of which gate charge pumping takes back about 0.1 V once the clocks run. That network draws about 12 uA and returns it into the baseband nodes. The first cut used 75 and 183 kohm with 100 kohm to each baseband node, and in the whole receiver `ret` then took well over a microsecond to climb from vss after the mixer started, so the gain window saw underdriven switches (12 to 14 dB of conversion gain). The divider is now four times stiffer, `bbcm` is taken through 25 kohm from each node, and the pull-up switches are 4 um wide, so `ret` is within 0.1 V after about 0.3 us. While `mix_on` or `en` is low, the divider is opened and `ret` is pulled to vss, so the gates sit below the baseband DC and no current reaches the baseband nodes.
 
-The RF-pin hold puts both pins at the baseband DC while `en` is high and `mix_on` is low, so that no charge moves into the 1 nF blocks when the switches join the pins to the baseband nodes. It is a quarter-size replica of one TIA branch (lvt nMOS 54/1 um on vbn, lvt pMOS 200/1 um on vbp, a quarter of the load) with its output `rcm` on the pins through two lvt pMOS switches of 64/0.35 um. The switches have their body on `rcm` in their own well, because with the body on vdd, or a regular pMOS at about 1 V of Vsg, the pins took tens of microseconds to charge. The replica draws about 40 uA during calibration and nothing otherwise. In the `rsw` bench (vbn 1.60 V, vbp 0.50 V) the pins charge from 0 V to 1.045 V with a time constant of 1.17 us at tt, 0.92 us at ff_hot and 2.05 us at ss_cold, where they are still 12 mV short of their value at 20 us after 14 us. That bench's fixed vbp starves the replica at ss_cold; at the calibrated vbp there (0.27 V) a block run gave about 1.1 us and settled pins by 10 us. The replica sits 2 to 5 mV above the baseband DC, because its nMOS drain has no share of RLN (design review, cases H1 to H7). The first hold was a divider on each pin, which sat 80 mV below the baseband DC, and the common mode then rang for about 2 us after done (`doc/integration_failures.rst`).
+The RF-pin hold puts both pins at the baseband DC while `en` is high and `mix_on` is low, so that no charge moves into the 1 nF blocks when the switches join the pins to the baseband nodes. It is a quarter-size replica of one TIA branch (lvt nMOS 54/1 um on vbn, lvt pMOS 200/1 um on vbp, a quarter of the load) with its output `rcm` on the pins through two lvt pMOS switches of 64/0.35 um. The switches have their body on `rcm` in their own well, because with the body on vdd, or a regular pMOS at about 1 V of Vsg, the pins took tens of microseconds to charge. The replica draws about 40 uA during calibration and nothing otherwise. In the `rsw` bench as it stood before the level stage (vbn 1.60 V, vbp 0.50 V) the pins charged from 0 V to 1.045 V with a time constant of 1.17 us at tt, 0.92 us at ff_hot and 2.05 us at ss_cold, where they were still 12 mV short of their value at 20 us after 14 us. That bench's fixed vbp starved the replica at ss_cold; at the calibrated vbp there (0.27 V) a block run gave about 1.1 us and settled pins by 10 us. The replica sits 2 to 5 mV above the baseband DC, because its nMOS drain has no share of RLN (design review, cases H1 to H7). The first hold was a divider on each pin, which sat 80 mV below the baseband DC, and the common mode then rang for about 2 us after done (`doc/integration_failures.rst`).
 
 Note that when the clocks start, the gate coupling capacitors dump charge into `ret`, which is then held only by 65 kohm. In an early bench run this lifted `ret` by 0.3 V for several hundred ns. The wake-up bench must show that this settles inside the time allowed for the mixer start.
 
@@ -155,7 +155,7 @@ The outputs carry the bottom plates of Co, the high-impedance side of that capac
 
 Magic extracts one device a finger, 906 MOS devices for the core. `make extract` (`layout/extract.tcl`) flattens the GDS and extracts it again with `ext2spice merge aggressive`, which merges 827 fingers and leaves 79 MOS, 36 resistors and 264 MIM units in `build/layout/core_merged.spice`, with all wiring capacitance (about 36 pF in all). Both `signoff/core.toml` and `signoff/bukira.toml` take it through the `extracted` key, and the sign-off's pex check compares it with its own extraction. The merged devices carry `m`, so a mismatch sample draws one value for a whole merged device, as the schematic does for a device with many fingers.
 
-The `conversion` bench drives the core alone from 100 ohm differential through 1 nF blocks, with four 25% phases (50 ps edges through 50 ohm), 2 pF loads, vbn at 1.60 V through 10 kohm and `mixer_bias` beside it. It first finds the core's own g2 zero: with `short` and `step_en` high and the mixer off, it walks vbp down from 0.75 V in 50 mV steps until the summed shift of the four baseband nodes turns negative, and then bisects ten times. It then runs 600 ns of reception at that vbp and takes the lower of the I and Q gains at 5 MHz IF over the last 200 ns.
+The `conversion` bench drives the core alone from 100 ohm differential through 1 nF blocks, with four 25% phases (50 ps edges through 50 ohm), 2 pF loads, vbn from the level stage, its trim pin at 0.10 V through 10 kohm, and `mixer_bias` beside it. It first finds the core's own g2 zero: with `short` and `step_en` high and the mixer off, it walks vbp down from 0.75 V in 50 mV steps until the summed shift of the four baseband nodes turns negative, and then bisects ten times. It then runs 600 ns of reception at that vbp and takes the lower of the I and Q gains at 5 MHz IF over the last 200 ns.
 
 ### Results
 

@@ -59,7 +59,7 @@ The closed form is the paper's Eq. 12 with g2 = 0 at the source of the equivalen
 
 ## Noise estimate
 
-`benches/noise.sp` is an estimate from .noise on the transistor TIA in the mixer's LTI equivalent, because ngspice has no periodic noise analysis. One tia instance sits between two floating resistors and the equivalent's capacitance on each node, with ideal sources for vbn (1.60 V) and vbp. In the same run:
+`benches/noise.sp` is an estimate from .noise on the transistor TIA in the mixer's LTI equivalent, because ngspice has no periodic noise analysis. One tia instance sits between two floating resistors and the equivalent's capacitance on each node, with vbn from the level stage of `bias_buffer` (trim pin at 0.10 V through 10 kohm) and an ideal source for vbp. In the same run:
 
 1. the code of the g2 zero is found by the calibration's rule (common-mode shift of the inputs between step on and step off, gates held, equivalent disconnected), from DC sweeps of vbp over the 64 codes, taking the code on the nearer side of the sign change,
 2. Rsw is read at DC from a kit nfet_01v8 of the switch's size (76/0.15, nf = 8) with its gate at the corner's top-of-phase drive above the TIA input DC and its body 0.05 V above it,
@@ -67,28 +67,30 @@ The closed form is the paper's Eq. 12 with g2 = 0 at the source of the equivalen
 
 The source's share counts the 100 ohm source in both sidebands of the LO, 2 |H|^2 x 100 / Re(Z_eq), which is the single-sideband figure of the I/Q receiver. The rest of Re(Z_eq) is Rsw and the source's noise folded from the LO harmonics. Both parts sit at 290 K. NF is the total output noise over the output noise of the source's share, at 5 MHz.
 
-| Figure (schematic TIA, `noise` bench in the sign-off run named in the README) | tt | ss_cold | ff_hot |
+| Figure (schematic TIA, `noise` bench, `signoff sim signoff/bukira.toml noise --corner C -j 1`, 2026-12-24; its NF agrees with the sign-off run named in the README) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code used, g2 zero | 47 | 24 | 58 |
+| Code used, g2 zero | 37 | 7 | 58 |
 | Rsw, DC replica | 14.30 ohm | 15.42 ohm | 13.13 ohm |
 | Duty, Csh | 0.1928, 9.09 pF | 0.1426, 10.20 pF | 0.2083, 8.04 pF |
 | H, R a node | 0.946, 170.5 ohm | 0.972, 233.7 ohm | 0.937, 155.9 ohm |
 | Source's share of the equivalent's noise | 0.526 | 0.406 | 0.564 |
 | Noise temperature of the equivalent, read back | 290.0 K | 290.0 K | 290.0 K |
-| Share of output noise: TIA, its four RL | 0.47, 0.18 | 0.38, 0.18 | 0.49, 0.17 |
-| NF | 5.57 dB | 6.00 dB | 5.39 dB |
+| Share of output noise: TIA, its four RL | 0.46, 0.17 | 0.34, 0.16 | 0.54, 0.19 |
+| NF | 5.43 dB | 5.72 dB | 5.82 dB |
 
-Every corner meets the 7 dB row. The 5.5 dB stretch is met at ff_hot only, because the clock generator's shorter phases into the drawn core (duty 0.1928 at tt and 0.1426 at ss_cold) raise R a node and lower the source's share.
+Every corner meets the 7 dB row. The 5.5 dB stretch is met at tt only. At ss_cold the clock generator's shorter phases into the drawn core (duty 0.1426) raise R a node and lower the source's share; at ff_hot the source's share is the largest, but the TIA's share of the output noise is too (0.54).
 
 ## TIA sweep
 
-`benches/tia_sweep.sp` (`make tia-sweep`) gives g2 and IIP3 against code in the equivalent, with the tones of the calibration bench. The result and its reading are in `doc/tia_sweep.rst`. In short, at tt the g2 zero (code 34.2) is the only one in the DAC range, but it lies outside the window where IIP3 >= +2 dBm (codes 44 to 52), and IIP3 there is -5.4 dBm.
+`benches/tia_sweep.sp` (`make tia-sweep`) gives g2 and IIP3 against code in the equivalent, with the tones of the calibration bench. The result and its reading are in `doc/tia_sweep.rst`. In short, at tt the shift's zero (code 37.0) is the only one in the DAC range, but it lies three codes below the window where IIP3 >= +2 dBm (codes 40 to 44), and IIP3 there is -2.8 dBm.
 
-## Findings for other blocks
+## Findings for other blocks, when the equivalent was first built
+
+These were made on the first-cut TIA and its benches; the codes are on the DAC taps of then.
 
 - The core's g2 zero moves with solver tolerance. tia_op.sp at default tolerances reads 34.5, and both benches here read 34.2 with reltol = 1e-6 (1e-5 in the sweep). The shift is a few uV on 1 V.
 - In the receive state (drains on RL) the devices' own g2 = g'mp - g'mn has no zero. It comes closest near codes 29 and 30 (-0.07 mA/V^2) and is -0.9 mA/V^2 at code 34. A side run with the replicas' drains on the rails, as in the calibration state, puts the device zero at code 31. The calibration therefore nulls g2 at drain voltages that the receive state does not have.
-- The calibration bench sets `vtone = sqrt(800*10^(ptone/10))`, which treats dBm as watts. Its tones are 30 dB above the intended -25 dBm (EMF 1.59 V instead of 50 mV). The factor 1e-3 is missing.
+- The calibration bench set `vtone = sqrt(800*10^(ptone/10))`, which treats dBm as watts, so its tones were 30 dB above the intended -25 dBm (EMF 1.59 V instead of 50 mV). The calibration and TIA sweep benches now carry the factor 1e-3.
 
 ## At the corners
 
